@@ -1,0 +1,96 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  Findings of the plan review and their cover
+.. ----------------------------------------------------------------------------
+
+=========================
+Orcet plan review findings
+=========================
+
+1 Findings of the first review
+==============================
+
+The plan was reviewed before design work by reviewers who had no part in it.
+Each finding below is listed with its failing case, its severity, the fix now
+in the design and the bench or test that covers it. A cover marked *pending*
+exists as a bench but its row is not met yet, and it is listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Dead-zone residue booked for one half only. With VOS = 40 mV and
+       A1 = 25, the halves stop at opposite edges and the error jumps by
+       1.5 LSB at the H threshold.
+     - serious
+     - Residue budgeted as 2.2 VOS / A1 <= 1.0 mV, A1 >= 50, self-referenced
+       dead-zone of 20 mV.
+     - ``stage1`` with mirrored inputs of both signs at +-5 mV about 0 and
+       +-10 mV about +-0.15 V (row stage1_error); ``ringamp`` under mismatch
+       (rows ringamp_lock, ringamp_trip).
+   * - R2
+     - SNDR budget had no residue term; at the worst corner 44.0 dB.
+     - serious
+     - Residue budgeted and carried by the model as a function of input.
+     - ``model`` (row model_sndr) and row model_agreement. Not built yet,
+       listed in ``signoff/pending``.
+   * - R3
+     - Node F never initialised, so the wake sample is 6.7 LSB off after
+       power-down at ss.
+     - serious
+     - Each parity's first amplify slot after ENABLE is a clear (CLR).
+     - ``adc_steps`` started with F preset at 0 V and at VDD (row
+       wake_sample).
+   * - R4
+     - Four-input StrongARM thresholds move with common mode, and the old
+       H/L decode disagreed with the DAC where thresholds crossed.
+     - serious
+     - Long-channel input pairs, drift <= 2 mV per stage, d = H + L - 1.
+     - ``stage1`` (figure out_cm_mv, row stage1_cm); ``comparator`` over
+       0.50 to 0.65 V common mode (row comparator_cm_shift); decode tests in
+       ``tests/test_codes.py``.
+   * - R5
+     - A comparator's input was overwritten 0.6 ns into a 1.2 ns decision.
+     - serious
+     - Input switches use PH1S and PH2S, which rise at least 1.5 ns after
+       the other parity's LATCH.
+     - ``sequencer`` bench on kit transistors (row sequencer_s_after_latch);
+       logic bench edge-order checks (row logic_bench); ``adc_steps`` at
+       ss_cold.
+   * - R6
+     - Boosted gate lines exceeded the device ratings (1.94 V at 1.32 V).
+     - serious
+     - Cascoded pull-downs, wells on the boosted node, bootstraps referred
+       to the switch's own source.
+     - Project rows stage1_stress and adc_stress (stress_v <= 1.65 V with
+       drain-source voltages scaled by 1.65/1.5), every corner.
+   * - R7
+     - The 64-sample record was built partly from wake samples.
+     - serious
+     - Each segment discards its first three samples.
+     - ``adc_record`` (rows record_sndr, model_agreement).
+   * - R8
+     - The CPU budget assumed a 34 ps average timestep.
+     - serious
+     - CPU per cycle measured on a two-cycle run, run lengths set from it.
+     - The ``cpu`` figure of ``adc_record`` and CI's printed wall time.
+   * - R9
+     - The DAC could switch before the comparator decided.
+     - minor
+     - Amplification starts after the decision plus the DAC gating delay;
+       DAC switches break before make.
+     - ``sequencer`` bench (row sequencer_amp_after_latch); ``stage1`` inputs
+       on the thresholds.
+   * - R10
+     - Capacitor mismatch and reference IR drop missing from the error
+       budget.
+     - minor
+     - Ladder at about 10 uA, errors and full scale from VRP and VRN at the
+       pins, tones at -0.5 dBFS.
+     - ``stage1`` and the mismatch run of ``ringamp``.
