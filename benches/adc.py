@@ -34,6 +34,7 @@ SOURCE_OHMS = 50
 ENABLE_AT = 30e-9
 FIRST_CLOCK = 50e-9
 FULL_SCALE_DBFS = -0.5
+RAMP = 2e-9
 
 STAGES = 6
 DECISIONS = [f"h{k}" for k in range(1, STAGES + 1)] + [f"l{k}" for k in range(1, STAGES + 1)]
@@ -64,7 +65,7 @@ def spiceinit():
     missing = [name for name in models if not (kit / name).exists()]
     if missing:
         raise SystemExit(f"adc: kit OSDI models missing: {missing}")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     return "\n".join(lines + [f"osdi {kit / name}" for name in models]) + "\n"
 
 
@@ -116,8 +117,8 @@ def deck(env, title, drive, stop, enable=True, presets=None, measure_from=None):
     text += [f".include {path}" for path in includes]
     text.append(f"""
 * supplies and references
-vdda vdda 0 {env['vdd']}
-vddd vddd 0 {dvdd}
+vdda vdda 0 {pwl([(0, 0), (RAMP, env['vdd'])])}
+vddd vddd 0 {pwl([(0, 0), (RAMP, dvdd)])}
 vrp_src vrp_drv 0 {env['vrp']}
 rrp vrp_drv vrp {SOURCE_OHMS}
 vrn_src vrn_drv 0 {env['vrn']}
@@ -136,18 +137,21 @@ rrst rst_drv reset_n {SOURCE_OHMS}
 xadc vinp vinn vrp vrn clk enable reset_n
 + h1 h2 h3 h4 h5 h6 l1 l2 l3 l4 l5 l6 f2 f1 f0 vdda vddd 0 adc
 """)
+    # The supplies ramp from 0 V with every node at rest, because the
+    # operating point of the powered-down converter does not converge.
     for node, value in (presets or {}).items():
         text.append(f".ic v({node})={value:.6g}")
     start = FIRST_CLOCK if measure_from is None else measure_from
     text.append(f"""
 .options method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6
-.tran 100p {stop:.6g}
+.tran 100p {stop:.6g} uic
 .control
 save vinp vinn vrp vrn {' '.join(DECISIONS + FLASH)} i(vdda) i(vddd)
 run
 meas tran idda avg i(vdda) from={start:.6g} to={stop:.6g}
 meas tran iddd avg i(vddd) from={start:.6g} to={stop:.6g}
 echo "supply_a = $&idda $&iddd"
+rusage all
 set wr_vecnames
 set wr_singlescale
 wrdata waves.txt vinp vinn vrp vrn {' '.join(DECISIONS + FLASH)}
@@ -187,8 +191,6 @@ def run_deck(env, name, text):
 
 def cpu_seconds(log_text):
     match = re.search(r"Total analysis time \(seconds\) = (\S+)", log_text)
-    if not match:
-        match = re.search(r"Total elapsed time \(seconds\) = (\S+)", log_text)
     return float(match.group(1)) if match else float("nan")
 
 
@@ -212,11 +214,13 @@ def codes_of(env, result, count):
 # ---------------------------------------------------------------- benches
 def bench_cycles(env, options):
     """Two clocks after wake-up: CPU seconds per clock cycle."""
-    count = 2
-    stop = stop_time(count) - 3 * PERIOD
+    cycles = 2
+    stop = FIRST_CLOCK + cycles * PERIOD
     drive = {"kind": "levels", "levels": [0.1]}
     result = run_all(env, {"cycles": deck(env, "two cycles", drive, stop)})["cycles"]
-    print(f"cpu_s_per_cycle = {result['cpu'] / (stop / PERIOD):.1f}")
+    if not math.isfinite(result["cpu"]):
+        raise RuntimeError("ngspice printed no analysis time")
+    print(f"cpu_s_per_cycle = {result['cpu'] / cycles:.1f}")
 
 
 def bench_steps(env, options):
@@ -268,7 +272,7 @@ def bench_record(env, options):
     kept = samples // segments
     count = kept + discard
     frequency = cycles / (samples * PERIOD)
-    amplitude = 2 * (env["vrp"] - env["vrn"]) * 10 ** (FULL_SCALE_DBFS / 20)
+    amplitude = (env["vrp"] - env["vrn"]) * 10 ** (FULL_SCALE_DBFS / 20)
     decks = {}
     for segment in range(segments):
         # sample n of this segment is record sample segment * kept + n - 1 - discard
