@@ -88,7 +88,9 @@ def input_sources(env, drive):
     if drive["kind"] == "levels":
         points_p, points_n = [], []
         for number, level in enumerate(drive["levels"]):
-            start = 0.0 if number == 0 else FIRST_CLOCK + (number - 1) * PERIOD + PERIOD / 2 + 2e-9
+            # a new level arrives a quarter period after the previous
+            # sample, once stage 1's comparators have decided on it
+            start = 0.0 if number == 0 else FIRST_CLOCK + (number - 1) * PERIOD + 0.75 * PERIOD
             if number:
                 points_p.append((start - EDGE, points_p[-1][1]))
                 points_n.append((start - EDGE, points_n[-1][1]))

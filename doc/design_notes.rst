@@ -94,3 +94,91 @@ With one string for both parities, the other parity's edge drooped a held
 step line from 0.33 V to 0.21 V at ff_hot right at the sampling instant. Each
 parity now has its own string.
 
+3 Ringamp and MDAC
+==================
+
+3.1 Rail-to-rail limit cycle
+----------------------------
+
+The first INV1 (stacked 1 um devices at 5 uA) integrated too slowly, about
+1.8 GHz of gain-bandwidth, and INV2 switched the output devices fully on and
+off, so the output cycled from rail to rail. INV1 is now stacked 1.8/3.6 um at
+L = 0.5 um (15 uA, about 3.2 GHz), both INV2 are skewed and diode-loaded to
+lower their gain, and the output pair is 3 um / 1.5 um.
+
+3.2 Common-mode shift of -20 mV
+-------------------------------
+
+Pulling the boosted gate down dragged the booster's plates and its source,
+which moved X by 4 to 10 mV at the end of refresh, and wide F-join and
+F-to-X switches injected charge onto F. The booster is referred to the
+dead-zone line, the refresh switches are minimum size, and the F-join and
+F-to-X switches are 0.15/0.13 um and 0.6/0.13 um.
+
+3.3 Dead-zone step absorbed by the refresh
+------------------------------------------
+
+The bias cell drops DZP in about 0.15 ns, before the refresh switches open,
+so that step was absorbed, while DZN rises with a 3 ns time constant. X then
+locked 1.4 to 1.8 mV above trip and the common mode moved by 3.5 to 4.7 mV.
+Each step now reaches its injection capacitor through a 2 ns RC inside the
+ringamp, so it lands after the refresh switches have opened.
+
+3.4 Clear failing at ss_cold
+----------------------------
+
+With the autozero booster referred to DZP, which is 0 V during a clear, the
+boosted gate reached only about 1.0 V, INV1 was not autozeroed and the wake
+sample was 48 mV off in common mode. The booster now takes a line that is
+DZP during PHSE and DZN during CLR.
+
+3.5 Overstress in the bootstrap
+-------------------------------
+
+At ff_hot the booster's bottom plate went to -0.44 V at the start of a boost
+(1.9 V across the switch devices), and the node between the pull-down and its
+cascode collapsed before the gate did (1.5 V drain-source). A device gated by
+the clock now holds the bottom plate at the source, the cascode is stronger
+than the pull-down below it, and a PMOS holds the middle node at VDDA while
+the gate is boosted.
+
+3.6 Slow large steps at ss_cold
+-------------------------------
+
+With a 0.15 um output NMOS and its gate limited to 0.75 V, 0.6 V steps were
+28 to 70 mV short after 20 ns. The output pair is now 3 um / 1.5 um.
+
+3.7 Ringing into a purely capacitive load
+-----------------------------------------
+
+Stage 2 and the stage-6 copy rang at 100 to 150 mV into 200 fF to ground.
+The dummy load, like a real next stage, now has the input switch's
+resistance (1 kohm of rppd) in series with its capacitors.
+
+3.8 Supply stress while the stage output floats
+-----------------------------------------------
+
+Stage 1's output reaches 1.6 to 1.74 V between PH1S falling and RA_EN1
+rising, while it floats and stage 2's comparators reset, which puts
+stress_v at 1.69 to 1.80 V against 1.65 V. A bench run of ``stage1`` at
+ff_hot with LATCH held until the previous stage drives again lowered
+stress_v from 1.80 V to 1.70 V only, so the comparator reset is not the
+whole cause. The row is listed in ``signoff/pending``.
+
+4 Whole converter
+=================
+
+4.1 No operating point of the powered-down converter
+----------------------------------------------------
+
+A record segment stopped with "timestep too small" at 502 ns after the
+operating point had failed and fallen back to a transient start. The
+whole-converter decks now ramp both supplies from 0 V in 2 ns and start with
+``uic``, which ran that segment to its end.
+
+4.2 Record overdriven
+---------------------
+
+The first record drove the input at twice full scale, because the
+differential amplitude was taken as 2 (VRP - VRN). It is now
+(VRP - VRN) at -0.5 dBFS.

@@ -94,3 +94,59 @@ exists as a bench but its row is not met yet, and it is listed in
      - Ladder at about 10 uA, errors and full scale from VRP and VRN at the
        pins, tones at -0.5 dBFS.
      - ``stage1`` and the mismatch run of ``ringamp``.
+
+2 Cases of the second review
+============================
+
+A second reading of the plan raised four more cases. Each was checked with
+the shortest run that could show it, and each held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Stage 6 drives only the flash, about 100 fF against 250 fF for the
+       other stages, so its ringamps could overshoot the dead-zone and keep
+       oscillating while step_codes and record_sndr still pass.
+     - serious
+     - A dummy sampling network (``stageload``, the Cf and Cs of one stage
+       behind 1 kohm of rppd) loads stage 6 in ``adc``.
+     - ``ringamp`` runs a copy loaded by the flash and one ``stageload`` as
+       well as stage 1 loaded by stage 2, and prints the larger drift (rows
+       ringamp_lock and ringamp_trip). Not met yet, listed in
+       ``signoff/pending``.
+   * - S2
+     - The ringamp had no port to autozero INV1 during the clear, so F was
+       written off trip and a full-scale wake sample clipped by 7 LSB at
+       ss_cold.
+     - serious
+     - ``ringamp`` has a CLR port that closes INV1's autozero with PHSE or
+       CLR, its boosted gate referred to the step line that is high in
+       each slot.
+     - ``adc_steps`` wakes at +-0.55 V (0.92 of full scale) in both signs,
+       with F preset at 0 V and at VDD (row wake_sample).
+   * - S3
+     - The lock row passed a ringamp that crept toward its target or stopped
+       far from it, because only the excursion over the last 5 ns was
+       judged.
+     - serious
+     - Each mismatch sample also reports how far each X ends from its own
+       autozeroed trip point.
+     - ``ringamp`` figure x_error_mv, project row ringamp_trip (at most
+       0.5 mV, 8 samples at every corner). Not met yet, listed in
+       ``signoff/pending``.
+   * - S4
+     - The stress row let a drain-source voltage of 1.6 V pass against the
+       1.5 V rating, and no run measured stress after ENABLE.
+     - serious
+     - Drain-source voltages are scaled by 1.65/1.5 before the maximum is
+       taken.
+     - ``stage1`` figure stress_v, taken over a run that starts with the
+       clear after ENABLE and includes a railed output (row stage1_stress).
+       Not met yet (1.69 to 1.80 V), listed in ``signoff/pending``.

@@ -19,7 +19,34 @@ The output code is N = 126 + F + Σ d_k·2^(7−k), clipped to 0..255, with d_k 
 
 ## 2 Results
 
-RESULTS_TABLE
+The figures below come from `signoff sim signoff/orcet.toml BENCH --corner C` runs of the schematic (transistors, with estimated wire loads) made while the first cut was built, at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C). No layout is drawn yet and the real-number model is not built, so no figure is extracted or from the model. Rows marked *pending* are not met and stand in `signoff/pending` with their reason.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
+|---|---|---|---|---|---|---|
+| stage1_error | ≤ 2.0 mV | 0.89 | 1.08 | 1.20 | stage1 | met |
+| stage1_span_low | ≤ 0.254 V | 0.250 | 0.250 | 0.252 | stage1 | met |
+| stage1_span_high | ≥ 0.846 V | 0.849 | 0.849 | 0.850 | stage1 | met |
+| ringamp_lock (8 samples) | ≤ 0.5 mV | 1.55 | 41.3 | 0.08 | ringamp | pending |
+| bias_startup | ≤ 50 ns | 17.3 | 19.2 | 15.5 | bias | met |
+| wake_sample | ≤ 1 LSB | 0 | 0 | 0 | adc_steps | met |
+| step_codes | ≤ 1 LSB | 0 | 0 | 1 | adc_steps | met |
+| pd_current | ≤ 20 µA | | | 12.2 | adc_pd | met |
+| power | ≤ 1.0 mW | 0.588 | | | adc_record | met |
+| record_sndr (64 samples) | ≥ 45 dB | 49.6 | | | adc_record | met |
+| model_agreement | ≤ 1.5 dB | | | | adc_record | pending (no model) |
+| model_sndr | ≥ 45 dB | | | | model | pending (no model) |
+| stage1_stress (project) | ≤ 1.65 V | 1.74 | 1.69 | 1.80 | stage1 | pending |
+| stage1_cm (project) | ≤ 2.0 mV | 1.94 | 1.30 | 1.32 | stage1 | met |
+| ringamp_trip (project, 8 samples) | ≤ 0.5 mV | 1.36 | 6.46 | 2.17 | ringamp | pending |
+| comparator_decision (project) | ≤ 1.2 ns | 0.54 | 1.09 | 0.43 | comparator | met |
+| comparator_cm_shift (project) | ≤ 20 mV | 0.84 | 4.90 | 0.14 | comparator | met |
+| sequencer_gap_max (project) | ≤ 2.0 ns | 1.97 | 2.48 | 1.77 | sequencer | pending |
+| sequencer_window (project) | ≥ 20 ns | 22.7 | 22.0 | 23.0 | sequencer | met |
+| logic_bench, logic_reset | 0 | 0, 0 | | | logic | met |
+
+The other sequencer rows (gap at least 0.4 ns, early fall 0.2 to 0.6 ns, input-switch phase at least 1.5 ns after the other parity's LATCH, amplification at least 1.5 ns after its own LATCH) are met at every corner. The stock OpenROAD flow of the sequencer, the model, the drawn stage core and the four planted faults are not built yet and are listed as pending.
+
+A two-cycle whole-converter run at tt (`adc_cycles`) costs 105 s of CPU per clock cycle on a loaded machine; a record segment of about 14 cycles took about 1,000 s. The converter holds 1,924 MOS devices: six stages of 255 (mdac 99, two ringamps of 50, two StrongARMs of 28), the flash 85, the bias 15 and the mapped sequencer 294. That is over the plan's 1,400.
 
 ## 3 Use
 
