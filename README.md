@@ -79,6 +79,7 @@ The project needs the tools below on the PATH and the IHP SG13G2 kit under `$PDK
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: ringamp, mdac, bootswitch, strongarm, flash, bias |
+| `tools/` | generators of the leaf schematics and of the stage1 and ringamp decks (`make generate`) |
 | `spice/` | SPICE levels above them: stage, adc |
 | `rtl/`, `flow/` | sequencer and its mapping to kit cells |
 | `benches/` | ngspice decks and the whole-converter bench script |
