@@ -79,7 +79,9 @@ exists as a bench but its row is not met yet, and it is listed in
      - The CPU budget assumed a 34 ps average timestep.
      - serious
      - CPU per cycle measured on a two-cycle run, run lengths set from it.
-     - The ``cpu`` figure of ``adc_record`` and CI's printed wall time.
+     - ``adc_cycles`` (CPU seconds per clock cycle of a two-cycle run at
+       tt), the CPU time that ``adc_steps`` and ``adc_record`` print for each
+       run, and the wall time that CI prints.
    * - R9
      - The DAC could switch before the comparator decided.
      - minor

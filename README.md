@@ -46,7 +46,7 @@ The figures below come from `signoff sim signoff/orcet.toml BENCH --corner C` ru
 
 The other sequencer rows (gap at least 0.4 ns, early fall 0.2 to 0.6 ns, input-switch phase at least 1.5 ns after the other parity's LATCH, amplification at least 1.5 ns after its own LATCH) are met at every corner. The stock OpenROAD flow of the sequencer, the model, the drawn stage core and the four planted faults are not built yet and are listed as pending.
 
-A two-cycle whole-converter run at tt (`adc_cycles`) costs 105 s of CPU per clock cycle on a loaded machine; a record segment of about 14 cycles took about 1,000 s. The converter holds 1,924 MOS devices: six stages of 255 (mdac 99, two ringamps of 50, two StrongARMs of 28), the flash 85, the bias 15 and the mapped sequencer 294. That is over the plan's 1,400.
+A two-cycle whole-converter run at tt (`adc_cycles`) cost 105 s of CPU per clock cycle on a loaded machine. In the CI run of `.ci/run` on a fresh clone (8 cores, all benches side by side) each of the eight 14-cycle record segments took about 1,280 s, each `adc_steps` run about 1,150 s, and the whole run 1,719 s. The converter holds 1,924 MOS devices: six stages of 255 (mdac 99, two ringamps of 50, two StrongARMs of 28), the flash 85, the bias 15 and the mapped sequencer 294. That is over the plan's 1,400.
 
 ## 3 Use
 
