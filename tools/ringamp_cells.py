@@ -183,7 +183,8 @@ def mdac():
         cell.cmim(f'CSA{half}', f'TA{half}', f'F{half}', 5.8)
         cell.cmim(f'CSB{half}', f'TB{half}', f'F{half}', 5.8)
         cell.nmos(f'MSO{half}', f'OUT{half}', f'GS{half}', f'IN{half}', 'VSS', switch_width, 0.13,
-                  note='input switches on GS, gate about VDDD above IN' if first else None)
+                  note='MSO 2u, MSA and MSB 1u: input switches on GS, gate about VDDD above IN; '
+                       'width follows the capacitance each one charges, so all tops track alike' if first else None)
         cell.nmos(f'MSA{half}', f'TA{half}', f'GS{half}', f'IN{half}', 'VSS', switch_width / 2, 0.13)
         cell.nmos(f'MSB{half}', f'TB{half}', f'GS{half}', f'IN{half}', 'VSS', switch_width / 2, 0.13)
         cell.instance(f'XBS{half}', boot, ['PHS', 'PHSB', f'IN{half}', f'GS{half}', 'VDDA', 'VDDD', 'VSS'])
@@ -194,12 +195,15 @@ def mdac():
         cell.wire(f'CWO{half}', f'OUT{half}', 'VSS', '4f')
 
     # F line switches
-    cell.nmos('MFJ', 'FP', 'GFJ', 'FN', 'VSS', 0.15, 0.13)
+    cell.nmos('MFJ', 'FP', 'GFJ', 'FN', 'VSS', 0.15, 0.13,
+              note='MFJ 0.15u/0.13u: minimum, as it only carries the DAC mean and its charge lands on F')
     cell.instance('XBFJ', boot, ['PHSE', 'PHSEB', 'VRN', 'GFJ', 'VDDA', 'VDDD', 'VSS'],
                   note='F lines referred to VRN, so no charge reaches F')
     cell.instance('XBFX', boot, ['PHAC', 'PHACB', 'VRN', 'GFX', 'VDDA', 'VDDD', 'VSS'])
 
     # phase and decision logic
+    cell.note('Phase and decision gates: minimum-length logic from VDDD, NMOS 0.3u and PMOS 0.6u per input, '
+              'doubled in series stacks; they drive only DAC and booster gates.')
     inverter(cell, 'PHS', 'PHSB', 'PHS')
     inverter(cell, 'PHSE', 'PHSEB', 'PHSE')
     nor(cell, 'PAC', 'PHACB', 'PHA', 'CLR')
@@ -217,7 +221,8 @@ def mdac():
 
     # DAC switches
     cell.pmos('MUAP', 'TAP', 'UAB', 'VRP', 'VDDA', dac_width_p, 0.13,
-              note='DAC: plain switches, PMOS to VRP, NMOS to VRN')
+              note='DAC: plain switches, PMOS 1u to VRP and NMOS 0.5u to VRN, '
+                   'the PMOS twice as wide for a similar on-resistance into one 50 fF unit')
     cell.nmos('MDAP', 'TAP', 'DA', 'VRN', 'VSS', dac_width_n, 0.13)
     cell.pmos('MUBP', 'TBP', 'UBB', 'VRP', 'VDDA', dac_width_p, 0.13)
     cell.nmos('MDBP', 'TBP', 'DB', 'VRN', 'VSS', dac_width_n, 0.13)

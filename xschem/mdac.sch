@@ -26,6 +26,7 @@ C {iopin.sym} -400 450 0 0 {name=p16 lab=VDDD}
 C {iopin.sym} -400 480 0 0 {name=p17 lab=VSS}
 T {C_u = 50 fF (5.8 x 5.8 um). Cf = 2 C_u from OUT to X, Cs_a and Cs_b = C_u each from the tops to F.
 DAC: P half Cs_a on VRP when L, Cs_b on VRP when H. N half the mirror. CLR puts the tops on the d = 0 levels.} -400 550 0 0 0.25 0.25 {}
+T {Phase and decision gates: minimum-length logic from VDDD, NMOS 0.3u and PMOS 0.6u per input, doubled in series stacks; they drive only DAC and booster gates.} -400 610 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CFP1 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l0_c0 lab=OUTP}
 C {lab_pin.sym} 0 30 0 0 {name=l0_c1 lab=XP}
@@ -44,7 +45,7 @@ C {lab_pin.sym} 1620 -30 0 0 {name=l4_D lab=OUTP}
 C {lab_pin.sym} 1580 0 0 0 {name=l4_G lab=GSP}
 C {lab_pin.sym} 1620 30 0 0 {name=l4_S lab=INP}
 C {lab_pin.sym} 1620 0 0 0 {name=l4_B lab=VSS}
-T {input switches on GS, gate about VDDD above IN} 1520 60 0 0 0.2 0.2 {}
+T {MSO 2u, MSA and MSB 1u: input switches on GS, gate about VDDD above IN; width follows the capacitance each one charges, so all tops track alike} 1520 60 0 0 0.2 0.2 {}
 C {lvn.sym} 2000 0 0 0 {name=MSAP w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l5_D lab=TAP}
 C {lab_pin.sym} 1980 0 0 0 {name=l5_G lab=GSP}
@@ -133,6 +134,7 @@ C {lab_pin.sym} 20 870 0 0 {name=l24_D lab=FP}
 C {lab_pin.sym} -20 900 0 0 {name=l24_G lab=GFJ}
 C {lab_pin.sym} 20 930 0 0 {name=l24_S lab=FN}
 C {lab_pin.sym} 20 900 0 0 {name=l24_B lab=VSS}
+T {MFJ 0.15u/0.13u: minimum, as it only carries the DAC mean and its charge lands on F} -80 960 0 0 0.2 0.2 {}
 C {bootswitch.sym} 400 900 0 0 {name=XBFJ}
 C {lab_pin.sym} 280 850 0 0 {name=l25_CK lab=PHSE}
 C {lab_pin.sym} 280 870 0 0 {name=l25_CKB lab=PHSEB}
@@ -365,7 +367,7 @@ C {lab_pin.sym} 2020 2430 0 0 {name=l69_D lab=TAP}
 C {lab_pin.sym} 1980 2400 0 0 {name=l69_G lab=UAB}
 C {lab_pin.sym} 2020 2370 0 0 {name=l69_S lab=VRP}
 C {lab_pin.sym} 2020 2400 0 0 {name=l69_B lab=VDDA}
-T {DAC: plain switches, PMOS to VRP, NMOS to VRN} 1920 2460 0 0 0.2 0.2 {}
+T {DAC: plain switches, PMOS 1u to VRP and NMOS 0.5u to VRN, the PMOS twice as wide for a similar on-resistance into one 50 fF unit} 1920 2460 0 0 0.2 0.2 {}
 C {lvn.sym} 2400 2400 0 0 {name=MDAP w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 2370 0 0 {name=l70_D lab=TAP}
 C {lab_pin.sym} 2380 2400 0 0 {name=l70_G lab=DA}
