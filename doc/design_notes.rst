@@ -7,8 +7,11 @@ Orcet design notes
 ========================
 
 Each note below records a failure met in simulation while the first cut was
-built, with its cause and the fix that was made. Figures come from schematic
-(transistor) runs of the named bench unless a note says otherwise.
+built, with its cause and the fix that was made. Every figure is from a
+schematic (transistor) simulation of an earlier revision of the cell. Where a
+note names a bench, the figure comes from that bench run with ``signoff sim``
+at the corner given. Otherwise it comes from a development deck of the cell
+alone, run in ngspice at that corner, which is not kept in the repository.
 
 1 Sequencer
 ===========
@@ -39,7 +42,7 @@ with ``uic``.
 1.4 Early fall and amplify delay out of range
 ---------------------------------------------
 
-With a ``dlygate4sd2`` the early fall of PHxE reached 0.64 ns at ss_cold
+In ``sequencer``, with a ``dlygate4sd2`` the early fall of PHxE reached 0.64 ns at ss_cold
 (limit 0.6 ns), and with five ``dlygate4sd3`` cells the input-switch phase
 rose only 1.45 ns after the other parity's LATCH at tt (limit 1.5 ns). A
 ``dlygate4sd1`` and a chain of six ``dlygate4sd3`` give 0.25 to 0.57 ns and
@@ -182,3 +185,36 @@ whole-converter decks now ramp both supplies from 0 V in 2 ns and start with
 The first record drove the input at twice full scale, because the
 differential amplitude was taken as 2 (VRP - VRN). It is now
 (VRP - VRN) at -0.5 dBFS.
+
+5 Benches
+=========
+
+5.1 Input step during the stage-1 decision
+------------------------------------------
+
+The first ``adc_steps`` deck moved the input to its next level 2 ns after the
+sampling edge. Stage 1's comparators read the input itself and decide after
+LATCH1 rises, which takes about 1.1 ns at ss_cold, so sample 4 was decided on
+the moving input and came out 54 LSB off at ss_cold (tt passed). Stage 1 has no
+sample-and-hold ahead of its comparators by design, as in any pipeline of this
+kind. Each new level now arrives a quarter period after the previous sample,
+once its decision is made, and ``adc_steps`` gives 0 LSB of wake error at
+every corner.
+
+5.2 Stale figures from ngspice control blocks
+---------------------------------------------
+
+A failed ``meas`` keeps its old value, the names ``e`` and ``c`` are ngspice
+constants (a failed run printed 2.71828 as a figure), ``min`` and ``max`` do
+not exist in control expressions, ``<`` and ``>`` are read as redirections,
+and ``.param`` values are not visible in ``.control``. Every printed figure is
+now folded from freshly named vectors, so a failed measure leaves it
+unprinted, comparisons use ``lt`` and ``gt``, and supplies are read from
+their nodes.
+
+5.3 Sequencer rows without a supply reason
+------------------------------------------
+
+``signoff sim`` refused the ``sequencer`` rows because their deck never uses
+{vdd}. The sequencer runs from VDDD alone, so each row now says so in its
+reason.

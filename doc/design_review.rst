@@ -15,6 +15,10 @@ in the design and the bench or test that covers it. A cover marked *pending*
 exists as a bench but its row is not met yet, and it is listed in
 ``signoff/pending``.
 
+The figures in the failing cases are the reviewers' hand estimates from the
+plan, not simulations. Figures in the cover column come from schematic runs of
+the named bench.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 8 27 25
@@ -101,7 +105,8 @@ exists as a bench but its row is not met yet, and it is listed in
 ============================
 
 A second reading of the plan raised four more cases. Each was checked with
-the shortest run that could show it, and each held for the plan.
+the shortest run that could show it, and each held for the plan. The figures
+in the failing cases are again hand estimates from the plan.
 
 .. list-table::
    :header-rows: 1
