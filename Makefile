@@ -12,7 +12,9 @@ NETLISTS   := $(CELLS:%=$(NETDIR)/%.spice)
 SYMBOLS    := $(wildcard xschem/*.sym)
 STDCELL    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all netlists logic generate test signoff clean
+CROSSED    := ss_hot,ff_hot_low,ff_cold,sf,fs,ss_cold_bcs,ff_hot_wcs
+
+.PHONY: all netlists logic generate test signoff crossed clean
 all: netlists logic
 
 # ---------------------------------------------------------------- netlists
@@ -52,6 +54,15 @@ test:
 # ---------------------------------------------------------------- sign-off
 signoff: all
 	signoff run signoff/orcet.toml
+
+# ---------------------------------------------------------------- crossed corners
+# Each block's shortest bench once at every crossed corner, outside sign-off.
+# The table is copied into doc/ with a line that says where it came from.
+crossed: all
+	signoff sim benches/crossed.toml bias comparator sequencer stage1 ringamp \
+	    --corner $(CROSSED) --samples 1 -j 4 --out $(BUILD)/crossed | tee $(BUILD)/crossed.log
+	{ echo "Written by make crossed from $(BUILD)/crossed/spec/table.md (schematic, one mismatch sample)."; \
+	  echo; cat $(BUILD)/crossed/spec/table.md; } > doc/crossed_corners.md
 
 clean:
 	rm -rf $(BUILD)

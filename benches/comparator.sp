@@ -42,15 +42,16 @@ coutn outn 0 10f
 .control
 set num_threads=1
 setplot const
-let cms      = vector(2)
+let cms      = vector(3)
 let cms[0]   = 0.50
 let cms[1]   = 0.65
-let thresholds  = vector(2)
+let cms[2]   = 0.55
+let thresholds  = vector(3)
 let worst_delay = 0
 let failures    = 0
 
 let k = 0
-while k < 2
+while k < 3
   let cm = cms[k]
   alterparam vin_cm = $&cm
 
@@ -132,15 +133,20 @@ let th_hi_mv    = 1000*thresholds[1]
 let shift_mv    = abs(th_hi_mv - th_lo_mv)*60/150
 let decision_ns = 1e9*worst_delay
 
+* offset at the nominal common mode, against REF_HI - REF_LO = 150 mV
+let offset_mv   = 1000*thresholds[2] - 150
+
 * a failed search or decision must fail both rows
 if failures > 0
   let shift_mv    = 1e6
   let decision_ns = 1e6
+  let offset_mv   = 1e6
 end
 echo "threshold_cm050_mv = $&th_lo_mv"
 echo "threshold_cm065_mv = $&th_hi_mv"
 echo "cm_shift_mv = $&shift_mv"
 echo "decision_ns = $&decision_ns"
+echo "offset_mv = $&offset_mv"
 .endc
 
 .end

@@ -6,6 +6,8 @@
     codes  FILE         prints one line a sample: sample N code C
     sndr   FILE...      prints sndr_db = X
     steps  FILE         prints wake_error_lsb = X and step_error_lsb = Y
+    stress RAW NETLIST... --instances xs1,xs2
+                        prints stress_v = X, the largest MOS terminal stress
 
 Common options (times take SPICE suffixes, 52.5n):
     --first-clock T     rising CLK edge of clock 1 (required)
@@ -25,6 +27,7 @@ prints a message on stderr, prints no figure and exits with status 1.
 
 import argparse
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -32,6 +35,7 @@ from .codes import ideal_code
 from .errors import step_error, wake_error
 from .record import read_codes, read_inputs
 from .spectrum import sndr_db
+from .stress import mos_devices, read_raw, worst_stress
 from .waveform import read_wrdata
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -89,6 +93,10 @@ def parser():
     steps = commands.add_parser("steps", parents=[common])
     steps.add_argument("files", nargs=1)
     steps.add_argument("--levels", type=sample_list)
+    stress = commands.add_parser("stress")
+    stress.add_argument("raw")
+    stress.add_argument("netlists", nargs="+")
+    stress.add_argument("--instances", type=lambda text: text.split(","), required=True)
     return top
 
 
@@ -105,6 +113,17 @@ def run(options):
         _, codes = codes_of(options.files[0], options)
         for number, code in enumerate(codes, start=1):
             print(f"sample {number} code {code}")
+
+    elif options.command == "stress":
+        texts = []
+        for path in options.netlists:
+            if not Path(path).is_file():
+                raise ValueError(f"{path}: no such netlist")
+            texts.append(Path(path).read_text())
+        devices = mos_devices(texts, options.instances)
+        stress, device, pair = worst_stress(devices, read_raw(options.raw))
+        print(f"stress: {len(devices)} devices, worst {device} {pair}")
+        print(f"stress_v = {stress:.4f}")
 
     elif options.command == "sndr":
         if not 0 <= options.discard < options.count:
