@@ -31,4 +31,4 @@ B 5 -22.5 -2.5 -17.5 2.5 {name=G dir=in}
 B 5 17.5 27.5 22.5 32.5 {name=S dir=inout}
 B 5 17.5 -2.5 22.5 2.5 {name=B dir=in}
 T {@name} 5 -30 0 1 0.2 0.2 {}
-T {@w/@l} 25 -15 0 0 0.2 0.2 {}
+T {@w\\/@l} 25 -15 0 0 0.2 0.2 {}
