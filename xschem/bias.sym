@@ -9,7 +9,7 @@ S {}
 E {}
 T {------------------------------------------------
 bias.sym  Dead-zone step bias with switched lines
-------------------------------------------------} -80 160 0 0 0.15 0.15 {}
+------------------------------------------------} -80 160 0 0 0.15 0.15 {hide=instance}
 P 4 5 -80 -20 80 -20 80 120 -80 120 -80 -20 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=EN dir=in}
 L 4 -100 0 -80 0 {}

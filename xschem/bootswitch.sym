@@ -33,4 +33,4 @@ T {@symname} -60 35 0 0 0.2 0.2 {}
 T {@name} -60 -90 0 0 0.2 0.2 {}
 T {------------------------------------------------
 bootswitch.sym  Bootstrapped gate driver referred to S
-------------------------------------------------} -100 60 0 0 0.15 0.15 {}
+------------------------------------------------} -100 60 0 0 0.15 0.15 {hide=instance}

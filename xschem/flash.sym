@@ -9,7 +9,7 @@ S {}
 E {}
 T {------------------------------------------------
 flash.sym  Three-comparator flash on an rppd ladder
-------------------------------------------------} -80 180 0 0 0.15 0.15 {}
+------------------------------------------------} -80 180 0 0 0.15 0.15 {hide=instance}
 P 4 5 -80 -20 80 -20 80 140 -80 140 -80 -20 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=INP dir=in}
 L 4 -100 0 -80 0 {}

@@ -9,7 +9,7 @@ S {}
 E {}
 T {------------------------------------------------
 strongarm.sym  Four-input StrongARM comparator with output latch
-------------------------------------------------} -80 140 0 0 0.15 0.15 {}
+------------------------------------------------} -80 140 0 0 0.15 0.15 {hide=instance}
 P 4 5 -80 -20 80 -20 80 100 -80 100 -80 -20 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=INP dir=in}
 L 4 -100 0 -80 0 {}
