@@ -359,10 +359,10 @@ C {lab_wire.sym} 2010 -200 0 0 {name=lg35 lab=LB}
 C {lvp.sym} 2140 -260 0 0 {name=MPDAB w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2160 -290 0 1 {name=lg36 lab=VDDD}
 C {lab_pin.sym} 2160 -260 0 1 {name=lg37 lab=VDDD}
-C {lvp.sym} 2260 -260 0 0 {name=MPDAA w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2280 -290 0 1 {name=lg38 lab=VDDD}
-C {lab_pin.sym} 2240 -260 0 0 {name=lg39 lab=PHA}
-C {lab_pin.sym} 2280 -260 0 1 {name=lg40 lab=VDDD}
+C {lvp.sym} 2300 -260 0 0 {name=MPDAA w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 -290 0 1 {name=lg38 lab=VDDD}
+C {lab_pin.sym} 2280 -260 0 0 {name=lg39 lab=PHA}
+C {lab_pin.sym} 2320 -260 0 1 {name=lg40 lab=VDDD}
 C {lvn.sym} 2140 -150 0 0 {name=MNDAA w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -150 0 0 {name=lg41 lab=PHA}
 C {lab_pin.sym} 2160 -150 0 1 {name=lg42 lab=VSS}
@@ -370,14 +370,14 @@ C {lvn.sym} 2140 -70 0 0 {name=MNDAB w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p
 C {lab_pin.sym} 2160 -70 0 1 {name=lg43 lab=VSS}
 C {lab_pin.sym} 2160 -40 0 1 {name=lg44 lab=VSS}
 N 2160 -230 2160 -180 {}
-N 2160 -200 2280 -200 {}
-N 2280 -230 2280 -200 {}
-N 2280 -200 2440 -200 {}
+N 2160 -200 2320 -200 {}
+N 2320 -230 2320 -200 {}
+N 2320 -200 2440 -200 {}
 N 2160 -120 2160 -100 {}
 N 2120 -260 2060 -260 {}
 N 2060 -260 2060 -70 {}
 N 2060 -70 2120 -70 {}
-C {lab_wire.sym} 2360 -200 0 0 {name=lg45 lab=DAB}
+C {lab_wire.sym} 2380 -200 0 0 {name=lg45 lab=DAB}
 
 C {lvp.sym} 2480 -250 0 0 {name=MPDA w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2500 -280 0 1 {name=lg46 lab=VDDD}
@@ -395,30 +395,30 @@ C {lab_pin.sym} 2560 -200 0 1 {name=lg50 lab=DA}
 C {lvp.sym} 900 60 0 0 {name=MPUAB w=1.2u l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 30 0 1 {name=lg51 lab=VDDD}
 C {lab_pin.sym} 920 60 0 1 {name=lg52 lab=VDDD}
-C {lvp.sym} 1020 60 0 0 {name=MPUAA w=1.2u l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1040 30 0 1 {name=lg53 lab=VDDD}
-C {lab_pin.sym} 1000 60 0 0 {name=lg54 lab=PHA}
-C {lab_pin.sym} 1040 60 0 1 {name=lg55 lab=VDDD}
+C {lvp.sym} 1060 60 0 0 {name=MPUAA w=1.2u l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 30 0 1 {name=lg53 lab=VDDD}
+C {lab_pin.sym} 1040 60 0 0 {name=lg54 lab=PHA}
+C {lab_pin.sym} 1080 60 0 1 {name=lg55 lab=VDDD}
 N 920 90 920 110 {}
-N 1040 90 1040 110 {}
-N 920 110 1040 110 {}
-C {lvp.sym} 1020 150 0 0 {name=MPUAC w=1.2u l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1000 150 0 0 {name=lg56 lab=CLR}
-C {lab_pin.sym} 1040 150 0 1 {name=lg57 lab=VDDD}
-N 1040 110 1040 120 {}
+N 1080 90 1080 110 {}
+N 920 110 1080 110 {}
+C {lvp.sym} 1060 150 0 0 {name=MPUAC w=1.2u l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1040 150 0 0 {name=lg56 lab=CLR}
+C {lab_pin.sym} 1080 150 0 1 {name=lg57 lab=VDDD}
+N 1080 110 1080 120 {}
 C {lvn.sym} 900 250 0 0 {name=MNUAA w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 250 0 0 {name=lg58 lab=PHA}
 C {lab_pin.sym} 920 250 0 1 {name=lg59 lab=VSS}
 C {lvn.sym} 900 330 0 0 {name=MNUAB w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 330 0 1 {name=lg60 lab=VSS}
 C {lab_pin.sym} 920 360 0 1 {name=lg61 lab=VSS}
-C {lvn.sym} 1020 250 0 0 {name=MNUAC w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 250 0 0 {name=lg62 lab=CLR}
-C {lab_pin.sym} 1040 250 0 1 {name=lg63 lab=VSS}
-C {lab_pin.sym} 1040 280 0 1 {name=lg64 lab=VSS}
-N 1040 180 1040 200 {}
-N 1040 200 1040 220 {}
-N 920 200 1040 200 {}
+C {lvn.sym} 1060 250 0 0 {name=MNUAC w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1040 250 0 0 {name=lg62 lab=CLR}
+C {lab_pin.sym} 1080 250 0 1 {name=lg63 lab=VSS}
+C {lab_pin.sym} 1080 280 0 1 {name=lg64 lab=VSS}
+N 1080 180 1080 200 {}
+N 1080 200 1080 220 {}
+N 920 200 1080 200 {}
 N 920 200 920 220 {}
 N 920 280 920 300 {}
 N 880 60 820 60 {}
@@ -426,8 +426,8 @@ N 820 60 820 330 {}
 N 820 330 880 330 {}
 N 780 200 820 200 {}
 C {lab_pin.sym} 780 200 0 0 {name=lg65 lab=L}
-N 1040 200 1160 200 {}
-C {lab_wire.sym} 1100 200 0 0 {name=lg66 lab=UAB}
+N 1080 200 1160 200 {}
+C {lab_wire.sym} 1120 200 0 0 {name=lg66 lab=UAB}
 
 C {lvp.sym} 1200 150 0 0 {name=MPUA w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 120 0 1 {name=lg67 lab=VDDD}
@@ -445,10 +445,10 @@ C {lab_pin.sym} 1280 200 0 1 {name=lg71 lab=UA}
 C {lvp.sym} 1480 140 0 0 {name=MPUBB w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1500 110 0 1 {name=lg72 lab=VDDD}
 C {lab_pin.sym} 1500 140 0 1 {name=lg73 lab=VDDD}
-C {lvp.sym} 1600 140 0 0 {name=MPUBA w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 110 0 1 {name=lg74 lab=VDDD}
-C {lab_pin.sym} 1580 140 0 0 {name=lg75 lab=PHA}
-C {lab_pin.sym} 1620 140 0 1 {name=lg76 lab=VDDD}
+C {lvp.sym} 1640 140 0 0 {name=MPUBA w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1660 110 0 1 {name=lg74 lab=VDDD}
+C {lab_pin.sym} 1620 140 0 0 {name=lg75 lab=PHA}
+C {lab_pin.sym} 1660 140 0 1 {name=lg76 lab=VDDD}
 C {lvn.sym} 1480 250 0 0 {name=MNUBA w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 250 0 0 {name=lg77 lab=PHA}
 C {lab_pin.sym} 1500 250 0 1 {name=lg78 lab=VSS}
@@ -456,16 +456,16 @@ C {lvn.sym} 1480 330 0 0 {name=MNUBB w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p
 C {lab_pin.sym} 1500 330 0 1 {name=lg79 lab=VSS}
 C {lab_pin.sym} 1500 360 0 1 {name=lg80 lab=VSS}
 N 1500 170 1500 220 {}
-N 1500 200 1620 200 {}
-N 1620 170 1620 200 {}
-N 1620 200 1720 200 {}
+N 1500 200 1660 200 {}
+N 1660 170 1660 200 {}
+N 1660 200 1720 200 {}
 N 1500 280 1500 300 {}
 N 1460 140 1400 140 {}
 N 1400 140 1400 330 {}
 N 1400 330 1460 330 {}
 N 1360 200 1400 200 {}
 C {lab_pin.sym} 1360 200 0 0 {name=lg81 lab=H}
-C {lab_wire.sym} 1670 200 0 0 {name=lg82 lab=UBB}
+C {lab_wire.sym} 1690 200 0 0 {name=lg82 lab=UBB}
 
 C {lvp.sym} 1760 150 0 0 {name=MPUB w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 120 0 1 {name=lg83 lab=VDDD}
@@ -498,37 +498,37 @@ C {lab_wire.sym} 2070 200 0 0 {name=lg93 lab=HB}
 C {lvp.sym} 2200 60 0 0 {name=MPDBB w=1.2u l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 30 0 1 {name=lg94 lab=VDDD}
 C {lab_pin.sym} 2220 60 0 1 {name=lg95 lab=VDDD}
-C {lvp.sym} 2320 60 0 0 {name=MPDBA w=1.2u l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2340 30 0 1 {name=lg96 lab=VDDD}
-C {lab_pin.sym} 2300 60 0 0 {name=lg97 lab=PHA}
-C {lab_pin.sym} 2340 60 0 1 {name=lg98 lab=VDDD}
+C {lvp.sym} 2360 60 0 0 {name=MPDBA w=1.2u l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 30 0 1 {name=lg96 lab=VDDD}
+C {lab_pin.sym} 2340 60 0 0 {name=lg97 lab=PHA}
+C {lab_pin.sym} 2380 60 0 1 {name=lg98 lab=VDDD}
 N 2220 90 2220 110 {}
-N 2340 90 2340 110 {}
-N 2220 110 2340 110 {}
-C {lvp.sym} 2320 150 0 0 {name=MPDBC w=1.2u l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2300 150 0 0 {name=lg99 lab=CLR}
-C {lab_pin.sym} 2340 150 0 1 {name=lg100 lab=VDDD}
-N 2340 110 2340 120 {}
+N 2380 90 2380 110 {}
+N 2220 110 2380 110 {}
+C {lvp.sym} 2360 150 0 0 {name=MPDBC w=1.2u l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2340 150 0 0 {name=lg99 lab=CLR}
+C {lab_pin.sym} 2380 150 0 1 {name=lg100 lab=VDDD}
+N 2380 110 2380 120 {}
 C {lvn.sym} 2200 250 0 0 {name=MNDBA w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 250 0 0 {name=lg101 lab=PHA}
 C {lab_pin.sym} 2220 250 0 1 {name=lg102 lab=VSS}
 C {lvn.sym} 2200 330 0 0 {name=MNDBB w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 330 0 1 {name=lg103 lab=VSS}
 C {lab_pin.sym} 2220 360 0 1 {name=lg104 lab=VSS}
-C {lvn.sym} 2320 250 0 0 {name=MNDBC w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2300 250 0 0 {name=lg105 lab=CLR}
-C {lab_pin.sym} 2340 250 0 1 {name=lg106 lab=VSS}
-C {lab_pin.sym} 2340 280 0 1 {name=lg107 lab=VSS}
-N 2340 180 2340 200 {}
-N 2340 200 2340 220 {}
-N 2220 200 2340 200 {}
+C {lvn.sym} 2360 250 0 0 {name=MNDBC w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2340 250 0 0 {name=lg105 lab=CLR}
+C {lab_pin.sym} 2380 250 0 1 {name=lg106 lab=VSS}
+C {lab_pin.sym} 2380 280 0 1 {name=lg107 lab=VSS}
+N 2380 180 2380 200 {}
+N 2380 200 2380 220 {}
+N 2220 200 2380 200 {}
 N 2220 200 2220 220 {}
 N 2220 280 2220 300 {}
 N 2180 60 2120 60 {}
 N 2120 60 2120 330 {}
 N 2120 330 2180 330 {}
-N 2340 200 2460 200 {}
-C {lab_wire.sym} 2400 200 0 0 {name=lg108 lab=DBB}
+N 2380 200 2460 200 {}
+C {lab_wire.sym} 2420 200 0 0 {name=lg108 lab=DBB}
 
 C {lvp.sym} 2500 150 0 0 {name=MPDB w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 120 0 1 {name=lg109 lab=VDDD}
