@@ -41,6 +41,8 @@ T {MSOP, MSON 2u, MSAx and MSBx 1u:
 gates about VDDD above IN. The width
 follows the capacitance each one
 charges, so all tops track alike.} -460 -1020 0 0 0.2 0.2 {}
+T {XBSP, XBSN: one booster drives
+the three input switches of a half} -460 -930 0 0 0.2 0.2 {}
 T {CFx1, CFx2: C_u each, Cf = 2 units} 380 -1120 0 0 0.2 0.2 {}
 T {MFXP, MFXN 0.6u/0.13u: small,
 so little charge is left on F} 520 -900 0 0 0.2 0.2 {}
