@@ -14,7 +14,7 @@ STDCELL    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 CROSSED    := ss_hot,ff_hot_low,ff_cold,sf,fs,ss_cold_bcs,ff_hot_wcs
 
-.PHONY: all netlists logic generate test signoff crossed clean
+.PHONY: all netlists logic test signoff crossed clean
 all: netlists logic
 
 # ---------------------------------------------------------------- netlists
@@ -26,15 +26,6 @@ $(NETDIR)/%.spice: xschem/%.sch $(SYMBOLS) xschem/xschemrc xschem/leaf.awk
 	    --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $*.raw.spice $(abspath $<) </dev/null
 	awk -v top=$* -f xschem/leaf.awk $(@D)/$*.raw.spice > $@
 	@! grep -q 'IS MISSING' $@ || { echo "$@: missing symbol"; rm -f $@; exit 1; }
-
-# ---------------------------------------------------------------- generated sources
-# The leaf schematics and the stage1 and ringamp decks are written by tools/.
-# The decks list stress node pairs from the netlists, so those come first.
-generate:
-	$(PYTHON) tools/ringamp_cells.py
-	$(PYTHON) tools/comparator_cells.py
-	$(MAKE) netlists
-	$(PYTHON) tools/benches.py
 
 # ---------------------------------------------------------------- logic
 # The sequencer runs as kit cells in every whole-converter simulation.
