@@ -3,9 +3,7 @@
 // -----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-module sequencer #(
-    parameter int CHAIN = 6
-) (
+module sequencer (
     input  logic CLK,
     input  logic ENABLE,
     input  logic RESET_N,
@@ -42,73 +40,101 @@ module sequencer #(
   sequencer_latch_low  started_late_latch  (.d(started_q),      .gate(CLK), .reset_n(RESET_N), .q(started_f));
 
   // ---------------------------------------------------------------- clear slots
-  // The even slot (phase 1 of clock 1) and the odd slot (phase 2 of clock 1)
-  // are flagged from one half period before the slot to one after it.
+  // Each stage's first amplify slot after ENABLE is a clear. started_q is
+  // stable from early phase 1 into phase 2 and started_f from early phase 2
+  // into phase 1, so each spans the whole of its parity's amplify slot.
   logic clear_even, clear_odd;
-  assign clear_even = enable_q & ~started_q;
-  assign clear_odd  = enable_f & ~started_f;
 
-  assign RA_FEN  = enable_q | enable_f;
-  assign BIAS_EN = ENABLE | enable_q | enable_f;
+  sequencer_inv clear_even_inverter (.a(started_q), .y(clear_even));
+  assign clear_odd = clear_even;
 
-  // ---------------------------------------------------------------- amplify delay
-  // The amplify and input-switch phases rise a fixed chain delay after each
-  // CLK edge. The chain sets the time from LATCH rising to PHA and PHS rising.
+  sequencer_or2 ra_fen_gate  (.a(enable_q), .b(enable_f), .y(RA_FEN));
+  sequencer_or2 bias_en_gate (.a(ENABLE),   .b(RA_FEN),   .y(BIAS_EN));
+
+  // ---------------------------------------------------------------- delay chain
+  // The chain delays CLK, and its taps from AMPLIFY on are high in phase 2.
+  // AMPLIFY sets PHA after LATCH. SWITCH closes the next parity's input
+  // switch and resets its comparators once RA_EN has risen. The inverter
+  // after TURN sends both clock edges through rising and falling cells
+  // alike, because dlygate4sd3 falls about 8 % slower than it rises at
+  // ss_cold and the two phases would otherwise differ by 0.2 ns.
+  localparam int TURN    = 3;
+  localparam int AMPLIFY = 5;
+  localparam int SWITCH  = 8;
+
   logic clock_n;
-  logic [CHAIN:0] chain;
-  logic delayed, delayed_n;
+  logic [SWITCH:0] chain;
+  logic turned;
+  logic amplify1, amplify2;
+  logic switch1, switch2;
 
   sequencer_inv clock_inverter (.a(CLK), .y(clock_n));
 
   assign chain[0] = CLK;
-  for (genvar i = 0; i < CHAIN; i++) begin : amplify_delay
-    sequencer_delay #(.SPEED(3)) stage (.a(chain[i]), .y(chain[i+1]));
+  for (genvar i = 0; i < SWITCH; i++) begin : delay
+    if (i == TURN) begin : turn
+      sequencer_inv   turn_inverter (.a(chain[i]), .y(turned));
+      sequencer_delay #(.SPEED(3)) stage (.a(turned), .y(chain[i+1]));
+    end else begin : plain
+      sequencer_delay #(.SPEED(3)) stage (.a(chain[i]), .y(chain[i+1]));
+    end
   end
-  assign delayed = chain[CHAIN];
-  sequencer_inv delayed_inverter (.a(delayed), .y(delayed_n));
+
+  assign amplify2 = chain[AMPLIFY];
+  assign switch2  = chain[SWITCH];
+  sequencer_inv amplify_inverter (.a(amplify2), .y(amplify1));
+  sequencer_inv switch_inverter  (.a(switch2),  .y(switch1));
 
   // ---------------------------------------------------------------- sample phases
   // PHxE rises only after the other parity's amplify or clear output has
-  // fallen, taken from the output nets.
+  // fallen, taken from the output nets. A strong inverter gives PHxE a fast
+  // fall, which LATCHx follows closely.
   logic idle1, idle2;
-  logic sample1, sample2;
+  logic sample1_n, sample2_n;
 
-  sequencer_nor2 idle1_gate (.a(PH1), .b(CLR2), .y(idle1));
-  sequencer_nor2 idle2_gate (.a(PH2), .b(CLR1), .y(idle2));
-  sequencer_and3 ph1e_gate (.a(CLK),     .b(enable_sampled), .c(idle2), .y(sample1));
-  sequencer_and3 ph2e_gate (.a(clock_n), .b(enable_q),       .c(idle1), .y(sample2));
-  assign PH1E = sample1;
-  assign PH2E = sample2;
+  sequencer_nor2  idle1_gate (.a(PH1), .b(CLR2), .y(idle1));
+  sequencer_nor2  idle2_gate (.a(PH2), .b(CLR1), .y(idle2));
+  sequencer_nand3 ph1e_gate  (.a(CLK),     .b(enable_sampled), .c(idle2), .y(sample1_n));
+  sequencer_nand3 ph2e_gate  (.a(clock_n), .b(enable_q),       .c(idle1), .y(sample2_n));
+  sequencer_inv #(.DRIVE(4)) ph1e_driver (.a(sample1_n), .y(PH1E));
+  sequencer_inv #(.DRIVE(4)) ph2e_driver (.a(sample2_n), .y(PH2E));
 
   // ---------------------------------------------------------------- early end
   logic late1, late2;
 
-  sequencer_delay #(.SPEED(1)) late1_delay (.a(sample1), .y(late1));
-  sequencer_delay #(.SPEED(1)) late2_delay (.a(sample2), .y(late2));
+  sequencer_delay #(.SPEED(1)) late1_delay (.a(PH1E), .y(late1));
+  sequencer_delay #(.SPEED(1)) late2_delay (.a(PH2E), .y(late2));
 
   // ---------------------------------------------------------------- comparator clocks
-  // LATCHx rises once PHxE has fallen and holds until the parity's own
-  // amplify or clear output has fallen.
-  logic run1, run2;
+  // LATCHx rises one gate after PHxE falls, from the same node, and holds
+  // until the switch tap of the next half period, when the other parity
+  // drives its outputs. LATCH1 is held low until the first odd slot and falls
+  // as the enables drop after the last one. LATCH2 must stay low across the
+  // rising edge after the last clock, where PH2E falls before enable_q does,
+  // so hold2 drops once the last switch tap has passed with ENABLE low.
+  logic latch1_n, latch2_n;
+  logic stop2, hold2;
 
-  sequencer_nand2 run2_gate (.a(clock_n), .b(enable_q),       .y(run2));
-  sequencer_nand2 run1_gate (.a(CLK),     .b(enable_sampled), .y(run1));
-  sequencer_aoi21 latch1_gate (.a1(run2), .a2(idle2), .b1(sample1), .y(LATCH1));
-  sequencer_aoi21 latch2_gate (.a1(run1), .a2(idle1), .b1(sample2), .y(LATCH2));
+  sequencer_o21ai stop2_gate (.a1(enable_sampled), .a2(switch1), .b1(enable_q), .y(stop2));
+  sequencer_inv   hold2_inverter (.a(stop2), .y(hold2));
+  sequencer_o21ai latch1_gate (.a1(switch2), .a2(sample1_n), .b1(enable_f), .y(latch1_n));
+  sequencer_o21ai latch2_gate (.a1(switch1), .a2(sample2_n), .b1(hold2),    .y(latch2_n));
+  sequencer_inv #(.DRIVE(4)) latch1_driver (.a(latch1_n), .y(LATCH1));
+  sequencer_inv #(.DRIVE(4)) latch2_driver (.a(latch2_n), .y(LATCH2));
 
   // ---------------------------------------------------------------- amplify and switch phases
-  logic keep_even, keep_odd;
+  // RA_EN and PHA are driven from one gate, so RA_EN rises with PHA.
+  logic amplify_even_n, amplify_odd_n;
 
-  sequencer_inv keep_even_inverter (.a(clear_even), .y(keep_even));
-  sequencer_inv keep_odd_inverter  (.a(clear_odd),  .y(keep_odd));
-
-  sequencer_and2 ph1s_gate (.a(late1), .b(delayed),   .y(PH1S));
-  sequencer_and2 ph2s_gate (.a(late2), .b(delayed_n), .y(PH2S));
-  sequencer_and3 ph1_gate  (.a(late1), .b(delayed),   .c(keep_even),  .y(PH1));
-  sequencer_and3 ph2_gate  (.a(late2), .b(delayed_n), .c(keep_odd),   .y(PH2));
-  sequencer_and3 clr2_gate (.a(late1), .b(delayed),   .c(clear_even), .y(CLR2));
-  sequencer_and3 clr1_gate (.a(late2), .b(delayed_n), .c(clear_odd),  .y(CLR1));
-  sequencer_buf  ra_en2_driver (.a(PH1), .y(RA_EN2));
-  sequencer_buf  ra_en1_driver (.a(PH2), .y(RA_EN1));
+  sequencer_nand3 ph1_gate  (.a(late1), .b(amplify1), .c(started_q), .y(amplify_even_n));
+  sequencer_nand3 ph2_gate  (.a(late2), .b(amplify2), .c(started_f), .y(amplify_odd_n));
+  sequencer_inv #(.DRIVE(4)) ph1_driver    (.a(amplify_even_n), .y(PH1));
+  sequencer_inv #(.DRIVE(4)) ph2_driver    (.a(amplify_odd_n),  .y(PH2));
+  sequencer_inv #(.DRIVE(2)) ra_en2_driver (.a(amplify_even_n), .y(RA_EN2));
+  sequencer_inv #(.DRIVE(2)) ra_en1_driver (.a(amplify_odd_n),  .y(RA_EN1));
+  sequencer_and3 clr2_gate (.a(late1), .b(amplify1), .c(clear_even), .y(CLR2));
+  sequencer_and3 clr1_gate (.a(late2), .b(amplify2), .c(clear_odd),  .y(CLR1));
+  sequencer_and2 ph1s_gate (.a(late1), .b(switch1), .y(PH1S));
+  sequencer_and2 ph2s_gate (.a(late2), .b(switch2), .y(PH2S));
 
 endmodule

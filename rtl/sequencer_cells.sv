@@ -30,12 +30,22 @@ module sequencer_delay #(
 `endif
 endmodule
 
-module sequencer_inv (
+module sequencer_inv #(
+    parameter int DRIVE = 1
+) (
     input  logic a,
     output logic y
 );
 `ifdef SYNTHESIS
-  (* keep *) sg13g2_inv_1 kit (.A(a), .Y(y));
+  generate
+    if (DRIVE == 4) begin : x4
+      (* keep *) sg13g2_inv_4 kit (.A(a), .Y(y));
+    end else if (DRIVE == 2) begin : x2
+      (* keep *) sg13g2_inv_2 kit (.A(a), .Y(y));
+    end else begin : x1
+      (* keep *) sg13g2_inv_1 kit (.A(a), .Y(y));
+    end
+  endgenerate
 `else
   assign #(0.04) y = ~a;
 `endif
@@ -64,6 +74,19 @@ module sequencer_nand2 (
 `endif
 endmodule
 
+module sequencer_nand3 (
+    input  logic a,
+    input  logic b,
+    input  logic c,
+    output logic y
+);
+`ifdef SYNTHESIS
+  (* keep *) sg13g2_nand3_1 kit (.A(a), .B(b), .C(c), .Y(y));
+`else
+  assign #(0.06) y = ~(a & b & c);
+`endif
+endmodule
+
 module sequencer_nor2 (
     input  logic a,
     input  logic b,
@@ -73,6 +96,18 @@ module sequencer_nor2 (
   (* keep *) sg13g2_nor2_1 kit (.A(a), .B(b), .Y(y));
 `else
   assign #(0.05) y = ~(a | b);
+`endif
+endmodule
+
+module sequencer_or2 (
+    input  logic a,
+    input  logic b,
+    output logic y
+);
+`ifdef SYNTHESIS
+  (* keep *) sg13g2_or2_1 kit (.A(a), .B(b), .X(y));
+`else
+  assign #(0.10) y = a | b;
 `endif
 endmodule
 
@@ -112,6 +147,20 @@ module sequencer_aoi21 (
   (* keep *) sg13g2_a21oi_2 kit (.A1(a1), .A2(a2), .B1(b1), .Y(y));
 `else
   assign #(0.08) y = ~((a1 & a2) | b1);
+`endif
+endmodule
+
+// y = ~((a1 | a2) & b1)
+module sequencer_o21ai (
+    input  logic a1,
+    input  logic a2,
+    input  logic b1,
+    output logic y
+);
+`ifdef SYNTHESIS
+  (* keep *) sg13g2_o21ai_1 kit (.A1(a1), .A2(a2), .B1(b1), .Y(y));
+`else
+  assign #(0.06) y = ~((a1 | a2) & b1);
 `endif
 endmodule
 

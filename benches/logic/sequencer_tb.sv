@@ -29,9 +29,12 @@ module sequencer_tb;
 
   // ---------------------------------------------------------------- never together
   realtime t_ph1, t_ph2, t_ph1e_fall, t_ph2e_fall, t_latch1, t_latch2, t_enable;
+  realtime t_driven1, t_driven2;
 
   wire amplify1 = PH2 | CLR1;  // odd parity amplifies or clears
   wire amplify2 = PH1 | CLR2;
+  wire driven1 = RA_EN1 | CLR1;  // odd outputs driven or held by the clear
+  wire driven2 = RA_EN2 | CLR2;
 
   always @* begin
     #0;
@@ -43,7 +46,6 @@ module sequencer_tb;
       check(!(CLR1 && PH2) && !(CLR2 && PH1), "CLR and PHA together");
       check(!amplify1 || LATCH1, "LATCH1 low while the odd parity amplifies");
       check(!amplify2 || LATCH2, "LATCH2 low while the even parity amplifies");
-      check(!(LATCH1 && PH1E) && !(LATCH2 && PH2E), "LATCH high while its parity samples");
       check(RA_EN1 === PH2 || $realtime - t_ph2 < 0.2, "RA_EN1 differs from PH2");
       check(RA_EN2 === PH1 || $realtime - t_ph1 < 0.2, "RA_EN2 differs from PH1");
     end
@@ -57,6 +59,8 @@ module sequencer_tb;
   always @(posedge LATCH1) t_latch1 = $realtime;
   always @(posedge LATCH2) t_latch2 = $realtime;
   always @(posedge ENABLE) t_enable = $realtime;
+  always @(posedge driven1) t_driven1 = $realtime;
+  always @(posedge driven2) t_driven2 = $realtime;
 
   always @(negedge PH1) if (RESET_N) check($realtime - t_ph1e_fall >= 0.2, "PH1 falls less than 0.2 ns after PH1E");
   always @(negedge PH2) if (RESET_N) check($realtime - t_ph2e_fall >= 0.2, "PH2 falls less than 0.2 ns after PH2E");
@@ -67,6 +71,36 @@ module sequencer_tb;
   always @(posedge PH2) check($realtime - t_latch1 >= 1.5, "PH2 rises less than 1.5 ns after LATCH1");
   always @(posedge PH1) check($realtime - t_latch2 >= 1.5, "PH1 rises less than 1.5 ns after LATCH2");
   always @(posedge BIAS_EN) check($realtime - t_enable < 1.0, "BIAS_EN waits for a clock");
+
+  // ---------------------------------------------------------------- floating outputs
+  // A stage output floats from its own PHxS falling until RA_EN or CLR rises.
+  // The next parity's input switch closes, and its comparators reset, only
+  // 0.5 ns or more after that. The one exception is LATCH1 falling as the
+  // enables drop after the last clock.
+  int clear_order1, clear_order2;
+
+  always @(posedge PH1S) begin
+    check(driven2 && $realtime - t_driven2 >= 0.5, "PH1S rises less than 0.5 ns after RA_EN2 or CLR2");
+    if (CLR2) clear_order1++;
+    #0.5 check(!LATCH1, "LATCH1 still high 0.5 ns after PH1S rises");
+  end
+  always @(posedge PH2S) begin
+    check(driven1 && $realtime - t_driven1 >= 0.5, "PH2S rises less than 0.5 ns after RA_EN1 or CLR1");
+    if (CLR1) clear_order2++;
+    #0.5 check(!LATCH2, "LATCH2 still high 0.5 ns after PH2S rises");
+  end
+  always @(negedge LATCH2) if (RESET_N) begin
+    check(driven1 && $realtime - t_driven1 >= 0.5, "LATCH2 falls less than 0.5 ns after RA_EN1 or CLR1");
+    if (CLR1) clear_order2++;
+  end
+  always @(negedge LATCH1) if (RESET_N) begin
+    if (PH1E) begin
+      check(driven2 && $realtime - t_driven2 >= 0.5, "LATCH1 falls less than 0.5 ns after RA_EN2 or CLR2");
+      if (CLR2) clear_order1++;
+    end else begin
+      #0.5 check(!RA_FEN, "LATCH1 falls outside an even slot while converting");
+    end
+  end
 
   // ---------------------------------------------------------------- pulse counts
   int count_ph1e, count_ph2e, count_ph1, count_ph2, count_ph1s, count_ph2s;
@@ -101,6 +135,7 @@ module sequencer_tb;
     #5 ENABLE = 1'b1;
     #0.5 check(BIAS_EN === 1'b1, "BIAS_EN does not follow ENABLE up");
     clear_counts();
+    {clear_order1, clear_order2} = '0;
     repeat (clocks) @(posedge CLK);
     @(negedge CLK);
     #5 ENABLE = 1'b0;
@@ -113,6 +148,8 @@ module sequencer_tb;
     check(count_clr1 == 1 && count_clr2 == 1, $sformatf("CLR pulses %0d and %0d, expected 1", count_clr1, count_clr2));
     check(count_ph1 == clocks - 1, $sformatf("PH1 pulses %0d, expected %0d", count_ph1, clocks - 1));
     check(count_ph2 == clocks - 1, $sformatf("PH2 pulses %0d, expected %0d", count_ph2, clocks - 1));
+    check(clear_order1 == 1, $sformatf("PH1S in the CLR2 slot checked %0d times, expected 1", clear_order1));
+    check(clear_order2 == 2, $sformatf("PH2S and LATCH2 in the CLR1 slot checked %0d times, expected 2", clear_order2));
     repeat (rest) begin
       @(posedge CLK);
       #3 check_idle("in power-down after phase 1 edge");
