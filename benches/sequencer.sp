@@ -164,6 +164,64 @@ while n <= 5
   let n = n + 1
 end
 
+* ---------------------------------------------------------------- switch and reset after RA_EN
+* Clocks 1 to 6, both phases. A stage output floats until RA_EN (or CLR in
+* the clear slot of clock 1) rises, so the next parity's PHxS rising and
+* LATCHx falling are timed from that edge. LATCH1 has not risen before the
+* first phase 1, and ENABLE falls 2 ns into clock 6.
+let switchv = vector(12)
+let resetv  = vector(12)
+let n = 0
+while n <= 5
+  let k = 2 * n
+  foreach phase 1 2
+    if $phase eq 1
+      let ts = t1 + n * tp
+      set drive_node = ra_en2
+      set clear_node = clr2
+      set switch_node = ph1s
+      set latch_node = latch1
+    else
+      let ts = t1 + n * tp + tp / 2
+      set drive_node = ra_en1
+      set clear_node = clr1
+      set switch_node = ph2s
+      set latch_node = latch2
+    end
+    let w0 = ts - 1n
+    let wend = ts + 20n
+
+    let m = -1
+    meas tran m when v($drive_node)=$&vh rise=1 td=$&w0
+    if m lt 0 or m gt wend
+      let m = -1
+      meas tran m when v($clear_node)=$&vh rise=1 td=$&w0
+    end
+    let drive_rise = m
+    let m = -1
+    meas tran m when v($switch_node)=$&vh rise=1 td=$&w0
+    let switch_rise = m
+    let m = -1
+    meas tran m when v($latch_node)=$&vh fall=1 td=$&w0
+    let reset_fall = m
+
+    if drive_rise lt 0 or drive_rise gt wend or switch_rise lt 0 or switch_rise gt wend
+      let fails = fails + 1
+    end
+    let switchv[k] = switch_rise - drive_rise
+    let resetv[k] = 1u
+    if reset_fall gt 0 and reset_fall lt wend
+      let resetv[k] = reset_fall - drive_rise
+    else
+      if k gt 0
+        let fails = fails + 1
+      end
+    end
+    let k = k + 1
+  end
+  let n = n + 1
+end
+
 * ---------------------------------------------------------------- enable and clear
 * Clock 1: CLR2 replaces PH1 in phase 1 and CLR1 replaces PH2 in phase 2.
 let c1a = t1 + 1n
@@ -231,6 +289,8 @@ let amp_after_latch_min_ns = vecmin(ampv) * 1e9
 let window_min_ns          = vecmin(winv) * 1e9
 let latch_after_e_min_ns   = vecmin(laev) * 1e9
 let latch_hold_min_ns      = vecmin(holdv) * 1e9
+let s_after_ra_en_min_ns   = vecmin(switchv) * 1e9
+let reset_after_ra_en_min_ns = vecmin(resetv) * 1e9
 echo "gap_min_ns = $&gap_min_ns"
 echo "gap_max_ns = $&gap_max_ns"
 echo "early_min_ns = $&early_min_ns"
@@ -240,6 +300,8 @@ echo "amp_after_latch_min_ns = $&amp_after_latch_min_ns"
 echo "window_min_ns = $&window_min_ns"
 echo "latch_after_e_min_ns = $&latch_after_e_min_ns"
 echo "latch_hold_min_ns = $&latch_hold_min_ns"
+echo "s_after_ra_en_min_ns = $&s_after_ra_en_min_ns"
+echo "reset_after_ra_en_min_ns = $&reset_after_ra_en_min_ns"
 echo "clr_ok = $&clr_ok"
 echo "pd_max_mv = $&pd_max_mv"
 echo "bias_lead_ns = $&bias_lead_ns"

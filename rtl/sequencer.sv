@@ -43,35 +43,30 @@ module sequencer (
   // Each stage's first amplify slot after ENABLE is a clear. started_q is
   // stable from early phase 1 into phase 2 and started_f from early phase 2
   // into phase 1, so each spans the whole of its parity's amplify slot.
-  logic clear_even, clear_odd;
+  logic clear;
 
-  sequencer_inv clear_even_inverter (.a(started_q), .y(clear_even));
-  assign clear_odd = clear_even;
+  sequencer_inv clear_inverter (.a(started_q), .y(clear));
 
   sequencer_or2 ra_fen_gate  (.a(enable_q), .b(enable_f), .y(RA_FEN));
   sequencer_or2 bias_en_gate (.a(ENABLE),   .b(RA_FEN),   .y(BIAS_EN));
 
   // ---------------------------------------------------------------- delay chain
-  // The chain delays CLK, and its taps from AMPLIFY on are high in phase 2.
-  // AMPLIFY sets PHA after LATCH. SWITCH closes the next parity's input
-  // switch and resets its comparators once RA_EN has risen. The inverter
-  // after TURN sends both clock edges through rising and falling cells
-  // alike, because dlygate4sd3 falls about 8 % slower than it rises at
-  // ss_cold and the two phases would otherwise differ by 0.2 ns.
+  // The chain delays CLK, and its last tap is high in phase 2. It sets PHA
+  // after LATCH. The inverter after TURN sends both clock edges through
+  // rising and falling cells alike, because dlygate4sd3 falls about 8 %
+  // slower than it rises at ss_cold and the phases would differ by 0.2 ns.
   localparam int TURN    = 3;
   localparam int AMPLIFY = 5;
-  localparam int SWITCH  = 8;
 
   logic clock_n;
-  logic [SWITCH:0] chain;
+  logic [AMPLIFY:0] chain;
   logic turned;
   logic amplify1, amplify2;
-  logic switch1, switch2;
 
   sequencer_inv clock_inverter (.a(CLK), .y(clock_n));
 
   assign chain[0] = CLK;
-  for (genvar i = 0; i < SWITCH; i++) begin : delay
+  for (genvar i = 0; i < AMPLIFY; i++) begin : delay
     if (i == TURN) begin : turn
       sequencer_inv   turn_inverter (.a(chain[i]), .y(turned));
       sequencer_delay #(.SPEED(3)) stage (.a(turned), .y(chain[i+1]));
@@ -81,9 +76,7 @@ module sequencer (
   end
 
   assign amplify2 = chain[AMPLIFY];
-  assign switch2  = chain[SWITCH];
   sequencer_inv amplify_inverter (.a(amplify2), .y(amplify1));
-  sequencer_inv switch_inverter  (.a(switch2),  .y(switch1));
 
   // ---------------------------------------------------------------- sample phases
   // PHxE rises only after the other parity's amplify or clear output has
@@ -96,8 +89,8 @@ module sequencer (
   sequencer_nor2  idle2_gate (.a(PH2), .b(CLR1), .y(idle2));
   sequencer_nand3 ph1e_gate  (.a(CLK),     .b(enable_sampled), .c(idle2), .y(sample1_n));
   sequencer_nand3 ph2e_gate  (.a(clock_n), .b(enable_q),       .c(idle1), .y(sample2_n));
-  sequencer_inv #(.DRIVE(4)) ph1e_driver (.a(sample1_n), .y(PH1E));
-  sequencer_inv #(.DRIVE(4)) ph2e_driver (.a(sample2_n), .y(PH2E));
+  sequencer_inv #(.DRIVE(2)) ph1e_driver (.a(sample1_n), .y(PH1E));
+  sequencer_inv #(.DRIVE(2)) ph2e_driver (.a(sample2_n), .y(PH2E));
 
   // ---------------------------------------------------------------- early end
   logic late1, late2;
@@ -105,24 +98,42 @@ module sequencer (
   sequencer_delay #(.SPEED(1)) late1_delay (.a(PH1E), .y(late1));
   sequencer_delay #(.SPEED(1)) late2_delay (.a(PH2E), .y(late2));
 
+  // ---------------------------------------------------------------- driven outputs
+  // driven rises two delay cells after either parity's amplify or clear
+  // output rises, taken from the output nets, and falls as soon as that
+  // output falls. Either parity's outputs float until then.
+  logic active, active_mid, active_late, driven;
+
+  sequencer_nand2 active_gate (.a(idle1), .b(idle2), .y(active));
+  sequencer_delay #(.SPEED(3)) active_delay1 (.a(active), .y(active_mid));
+  sequencer_delay #(.SPEED(3)) active_delay2 (.a(active_mid), .y(active_late));
+  sequencer_and2  driven_gate (.a(active), .b(active_late), .y(driven));
+
+  // ---------------------------------------------------------------- input switches
+  logic switch1_n, switch2_n;
+
+  sequencer_nand2 ph1s_gate (.a(late1), .b(driven), .y(switch1_n));
+  sequencer_nand2 ph2s_gate (.a(late2), .b(driven), .y(switch2_n));
+  sequencer_inv #(.DRIVE(2)) ph1s_driver (.a(switch1_n), .y(PH1S));
+  sequencer_inv #(.DRIVE(2)) ph2s_driver (.a(switch2_n), .y(PH2S));
+
   // ---------------------------------------------------------------- comparator clocks
-  // LATCHx rises one gate after PHxE falls, from the same node, and holds
-  // until the switch tap of the next half period, when the other parity
-  // drives its outputs. LATCH1 is held low until the first odd slot and falls
-  // as the enables drop after the last one. LATCH2 must stay low across the
-  // rising edge after the last clock, where PH2E falls before enable_q does,
-  // so hold2 drops once the last switch tap has passed with ENABLE low.
+  // LATCHx rises one gate after PHxE falls, from the same node, and falls as
+  // PHxS rises. LATCH1 is held low until the first odd slot and falls as the
+  // enables drop after the last one. LATCH2 must stay low across the rising
+  // edge after the last clock, where PH2E falls before enable_q does, so
+  // hold2 drops while PH2S is still high once ENABLE is low.
   logic latch1_n, latch2_n;
   logic stop2, hold2;
 
-  sequencer_o21ai stop2_gate (.a1(enable_sampled), .a2(switch1), .b1(enable_q), .y(stop2));
+  sequencer_o21ai stop2_gate (.a1(enable_sampled), .a2(switch2_n), .b1(enable_q), .y(stop2));
   sequencer_inv   hold2_inverter (.a(stop2), .y(hold2));
-  sequencer_o21ai latch1_gate (.a1(switch2), .a2(sample1_n), .b1(enable_f), .y(latch1_n));
-  sequencer_o21ai latch2_gate (.a1(switch1), .a2(sample2_n), .b1(hold2),    .y(latch2_n));
+  sequencer_o21ai latch1_gate (.a1(switch1_n), .a2(sample1_n), .b1(enable_f), .y(latch1_n));
+  sequencer_o21ai latch2_gate (.a1(switch2_n), .a2(sample2_n), .b1(hold2),    .y(latch2_n));
   sequencer_inv #(.DRIVE(4)) latch1_driver (.a(latch1_n), .y(LATCH1));
   sequencer_inv #(.DRIVE(4)) latch2_driver (.a(latch2_n), .y(LATCH2));
 
-  // ---------------------------------------------------------------- amplify and switch phases
+  // ---------------------------------------------------------------- amplify phases
   // RA_EN and PHA are driven from one gate, so RA_EN rises with PHA.
   logic amplify_even_n, amplify_odd_n;
 
@@ -130,11 +141,9 @@ module sequencer (
   sequencer_nand3 ph2_gate  (.a(late2), .b(amplify2), .c(started_f), .y(amplify_odd_n));
   sequencer_inv #(.DRIVE(4)) ph1_driver    (.a(amplify_even_n), .y(PH1));
   sequencer_inv #(.DRIVE(4)) ph2_driver    (.a(amplify_odd_n),  .y(PH2));
-  sequencer_inv #(.DRIVE(2)) ra_en2_driver (.a(amplify_even_n), .y(RA_EN2));
-  sequencer_inv #(.DRIVE(2)) ra_en1_driver (.a(amplify_odd_n),  .y(RA_EN1));
-  sequencer_and3 clr2_gate (.a(late1), .b(amplify1), .c(clear_even), .y(CLR2));
-  sequencer_and3 clr1_gate (.a(late2), .b(amplify2), .c(clear_odd),  .y(CLR1));
-  sequencer_and2 ph1s_gate (.a(late1), .b(switch1), .y(PH1S));
-  sequencer_and2 ph2s_gate (.a(late2), .b(switch2), .y(PH2S));
+  sequencer_inv              ra_en2_driver (.a(amplify_even_n), .y(RA_EN2));
+  sequencer_inv              ra_en1_driver (.a(amplify_odd_n),  .y(RA_EN1));
+  sequencer_and3 clr2_gate (.a(late1), .b(amplify1), .c(clear), .y(CLR2));
+  sequencer_and3 clr1_gate (.a(late2), .b(amplify2), .c(clear), .y(CLR1));
 
 endmodule
