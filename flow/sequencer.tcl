@@ -13,8 +13,8 @@ read_liberty -lib $liberty
 read_slang -D SYNTHESIS rtl/sequencer_cells.sv rtl/sequencer.sv --top sequencer
 
 # ---------------------------------------------------------------- map
-# The timing cells are instanced and kept. Only the enable decode and the
-# supply enables are left to ABC.
+# Every cell is instanced and kept, so ABC finds nothing to map. It still
+# runs, so that a gate written as plain logic is mapped rather than left out.
 synth -top sequencer -flatten
 dfflibmap -liberty $liberty
 abc -liberty $liberty

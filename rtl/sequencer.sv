@@ -40,21 +40,22 @@ module sequencer (
   sequencer_latch_low  started_late_latch  (.d(started_q),      .gate(CLK), .reset_n(RESET_N), .q(started_f));
 
   // ---------------------------------------------------------------- clear slots
-  // Each stage's first amplify slot after ENABLE is a clear. started_q is
-  // stable from early phase 1 into phase 2 and started_f from early phase 2
-  // into phase 1, so each spans the whole of its parity's amplify slot.
+  // started_q is stable through the even slot, so CLR2 and PH1 cannot both
+  // pulse. CLR1 ends as started_q rises in clock 2, up to 0.3 ns before
+  // late2 would end it, which is harmless since the clear drives no output.
   logic clear;
 
   sequencer_inv clear_inverter (.a(started_q), .y(clear));
 
+  // ---------------------------------------------------------------- supply enables
   sequencer_or2 ra_fen_gate  (.a(enable_q), .b(enable_f), .y(RA_FEN));
   sequencer_or2 bias_en_gate (.a(ENABLE),   .b(RA_FEN),   .y(BIAS_EN));
 
-  // ---------------------------------------------------------------- delay chain
-  // The chain delays CLK, and its last tap is high in phase 2. It sets PHA
-  // after LATCH. The inverter after TURN sends both clock edges through
-  // rising and falling cells alike, because dlygate4sd3 falls about 8 %
-  // slower than it rises at ss_cold and the phases would differ by 0.2 ns.
+  // ---------------------------------------------------------------- amplify delay
+  // The chain sets PHA after LATCH, and its last tap is high in phase 2.
+  // dlygate4sd3 falls about 8 % slower than it rises at ss_cold, so the
+  // chain is inverted after TURN to send both clock edges through rising and
+  // falling cells alike. Without it the phases differ by 0.2 ns.
   localparam int TURN    = 3;
   localparam int AMPLIFY = 5;
 
@@ -80,8 +81,10 @@ module sequencer (
 
   // ---------------------------------------------------------------- sample phases
   // PHxE rises only after the other parity's amplify or clear output has
-  // fallen, taken from the output nets. A strong inverter gives PHxE a fast
-  // fall, which LATCHx follows closely.
+  // fallen, taken from the output nets. Its driver is kept small on purpose:
+  // the slow fall delays late, and so PHx, more at ss_cold than at ff_hot,
+  // which keeps the gap under 2 ns there while LATCHx still leads PHA by
+  // 1.5 ns at ff_hot.
   logic idle1, idle2;
   logic sample1_n, sample2_n;
 
@@ -98,15 +101,28 @@ module sequencer (
   sequencer_delay #(.SPEED(1)) late1_delay (.a(PH1E), .y(late1));
   sequencer_delay #(.SPEED(1)) late2_delay (.a(PH2E), .y(late2));
 
+  // ---------------------------------------------------------------- amplify phases
+  // RA_EN is driven from the PHA gate itself, so it rises with PHA.
+  logic amplify_even_n, amplify_odd_n;
+
+  sequencer_nand3 ph1_gate  (.a(late1), .b(amplify1), .c(started_q), .y(amplify_even_n));
+  sequencer_nand3 ph2_gate  (.a(late2), .b(amplify2), .c(started_f), .y(amplify_odd_n));
+  sequencer_inv #(.DRIVE(4)) ph1_driver    (.a(amplify_even_n), .y(PH1));
+  sequencer_inv #(.DRIVE(4)) ph2_driver    (.a(amplify_odd_n),  .y(PH2));
+  sequencer_inv              ra_en2_driver (.a(amplify_even_n), .y(RA_EN2));
+  sequencer_inv              ra_en1_driver (.a(amplify_odd_n),  .y(RA_EN1));
+  sequencer_and3 clr2_gate (.a(late1), .b(amplify1), .c(clear), .y(CLR2));
+  sequencer_and3 clr1_gate (.a(late2), .b(amplify2), .c(clear), .y(CLR1));
+
   // ---------------------------------------------------------------- driven outputs
-  // driven rises two delay cells after either parity's amplify or clear
-  // output rises, taken from the output nets, and falls as soon as that
-  // output falls. Either parity's outputs float until then.
+  // A stage output floats from its own PHxS falling until RA_EN or CLR
+  // rises. driven rises two delay cells after either parity's amplify or
+  // clear output has risen, taken from the output nets, and falls with it.
   logic active, active_mid, active_late, driven;
 
   sequencer_nand2 active_gate (.a(idle1), .b(idle2), .y(active));
-  sequencer_delay #(.SPEED(3)) active_delay1 (.a(active), .y(active_mid));
-  sequencer_delay #(.SPEED(3)) active_delay2 (.a(active_mid), .y(active_late));
+  sequencer_delay #(.SPEED(3)) active_delay  (.a(active),     .y(active_mid));
+  sequencer_delay #(.SPEED(3)) settle_delay  (.a(active_mid), .y(active_late));
   sequencer_and2  driven_gate (.a(active), .b(active_late), .y(driven));
 
   // ---------------------------------------------------------------- input switches
@@ -119,31 +135,18 @@ module sequencer (
 
   // ---------------------------------------------------------------- comparator clocks
   // LATCHx rises one gate after PHxE falls, from the same node, and falls as
-  // PHxS rises. LATCH1 is held low until the first odd slot and falls as the
-  // enables drop after the last one. LATCH2 must stay low across the rising
-  // edge after the last clock, where PH2E falls before enable_q does, so
-  // hold2 drops while PH2S is still high once ENABLE is low.
+  // PHxS rises. LATCH1 stays low until the first odd slot and falls when the
+  // enables drop after the last clock.
+  // After the last clock PH2E falls before enable_q does. hold2 therefore
+  // drops while PH2S is still high once ENABLE is low, or LATCH2 would pulse.
   logic latch1_n, latch2_n;
   logic stop2, hold2;
 
-  sequencer_o21ai stop2_gate (.a1(enable_sampled), .a2(switch2_n), .b1(enable_q), .y(stop2));
+  sequencer_o21ai stop2_gate     (.a1(enable_sampled), .a2(switch2_n), .b1(enable_q), .y(stop2));
   sequencer_inv   hold2_inverter (.a(stop2), .y(hold2));
-  sequencer_o21ai latch1_gate (.a1(switch1_n), .a2(sample1_n), .b1(enable_f), .y(latch1_n));
-  sequencer_o21ai latch2_gate (.a1(switch2_n), .a2(sample2_n), .b1(hold2),    .y(latch2_n));
+  sequencer_o21ai latch1_gate    (.a1(switch1_n), .a2(sample1_n), .b1(enable_f), .y(latch1_n));
+  sequencer_o21ai latch2_gate    (.a1(switch2_n), .a2(sample2_n), .b1(hold2),    .y(latch2_n));
   sequencer_inv #(.DRIVE(4)) latch1_driver (.a(latch1_n), .y(LATCH1));
   sequencer_inv #(.DRIVE(4)) latch2_driver (.a(latch2_n), .y(LATCH2));
-
-  // ---------------------------------------------------------------- amplify phases
-  // RA_EN and PHA are driven from one gate, so RA_EN rises with PHA.
-  logic amplify_even_n, amplify_odd_n;
-
-  sequencer_nand3 ph1_gate  (.a(late1), .b(amplify1), .c(started_q), .y(amplify_even_n));
-  sequencer_nand3 ph2_gate  (.a(late2), .b(amplify2), .c(started_f), .y(amplify_odd_n));
-  sequencer_inv #(.DRIVE(4)) ph1_driver    (.a(amplify_even_n), .y(PH1));
-  sequencer_inv #(.DRIVE(4)) ph2_driver    (.a(amplify_odd_n),  .y(PH2));
-  sequencer_inv              ra_en2_driver (.a(amplify_even_n), .y(RA_EN2));
-  sequencer_inv              ra_en1_driver (.a(amplify_odd_n),  .y(RA_EN1));
-  sequencer_and3 clr2_gate (.a(late1), .b(amplify1), .c(clear), .y(CLR2));
-  sequencer_and3 clr1_gate (.a(late2), .b(amplify2), .c(clear), .y(CLR1));
 
 endmodule

@@ -77,28 +77,28 @@ module sequencer_tb;
   // The next parity's input switch closes, and its comparators reset, only
   // 0.5 ns or more after that. The one exception is LATCH1 falling as the
   // enables drop after the last clock.
-  int clear_order1, clear_order2;
+  int clear_slot_checks1, clear_slot_checks2;
 
   always @(posedge PH1S) begin
     check(driven2 && $realtime - t_driven2 >= 0.5, "PH1S rises less than 0.5 ns after RA_EN2 or CLR2");
-    if (CLR2) clear_order1++;
+    if (CLR2) clear_slot_checks1++;
     #0.5 check(!LATCH1, "LATCH1 still high 0.5 ns after PH1S rises");
   end
   always @(posedge PH2S) begin
     check(driven1 && $realtime - t_driven1 >= 0.5, "PH2S rises less than 0.5 ns after RA_EN1 or CLR1");
-    if (CLR1) clear_order2++;
+    if (CLR1) clear_slot_checks2++;
     #0.5 check(!LATCH2, "LATCH2 still high 0.5 ns after PH2S rises");
   end
   always @(negedge LATCH2) if (RESET_N) begin
     check(driven1 && $realtime - t_driven1 >= 0.5, "LATCH2 falls less than 0.5 ns after RA_EN1 or CLR1");
-    if (CLR1) clear_order2++;
+    if (CLR1) clear_slot_checks2++;
   end
   always @(negedge LATCH1) if (RESET_N) begin
     if (PH1E) begin
       check(driven2 && $realtime - t_driven2 >= 0.5, "LATCH1 falls less than 0.5 ns after RA_EN2 or CLR2");
-      if (CLR2) clear_order1++;
+      if (CLR2) clear_slot_checks1++;
     end else begin
-      #0.5 check(!RA_FEN, "LATCH1 falls outside an even slot while converting");
+      #0.5 check(!RA_FEN, "LATCH1 falls before RA_EN2 or CLR2 while converting");
     end
   end
 
@@ -135,7 +135,7 @@ module sequencer_tb;
     #5 ENABLE = 1'b1;
     #0.5 check(BIAS_EN === 1'b1, "BIAS_EN does not follow ENABLE up");
     clear_counts();
-    {clear_order1, clear_order2} = '0;
+    {clear_slot_checks1, clear_slot_checks2} = '0;
     repeat (clocks) @(posedge CLK);
     @(negedge CLK);
     #5 ENABLE = 1'b0;
@@ -148,8 +148,8 @@ module sequencer_tb;
     check(count_clr1 == 1 && count_clr2 == 1, $sformatf("CLR pulses %0d and %0d, expected 1", count_clr1, count_clr2));
     check(count_ph1 == clocks - 1, $sformatf("PH1 pulses %0d, expected %0d", count_ph1, clocks - 1));
     check(count_ph2 == clocks - 1, $sformatf("PH2 pulses %0d, expected %0d", count_ph2, clocks - 1));
-    check(clear_order1 == 1, $sformatf("PH1S in the CLR2 slot checked %0d times, expected 1", clear_order1));
-    check(clear_order2 == 2, $sformatf("PH2S and LATCH2 in the CLR1 slot checked %0d times, expected 2", clear_order2));
+    check(clear_slot_checks1 == 1, $sformatf("PH1S in the CLR2 slot checked %0d times, expected 1", clear_slot_checks1));
+    check(clear_slot_checks2 == 2, $sformatf("PH2S and LATCH2 in the CLR1 slot checked %0d times, expected 2", clear_slot_checks2));
     repeat (rest) begin
       @(posedge CLK);
       #3 check_idle("in power-down after phase 1 edge");
