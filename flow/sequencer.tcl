@@ -14,7 +14,7 @@ read_slang -D SYNTHESIS rtl/sequencer_cells.sv rtl/sequencer.sv --top sequencer
 
 # ---------------------------------------------------------------- map
 # Every cell is instanced and kept, so ABC finds nothing to map. It still
-# runs, so that a gate written as plain logic is mapped rather than left out.
+# runs so that any gate written as plain logic is mapped to kit cells.
 synth -top sequencer -flatten
 dfflibmap -liberty $liberty
 abc -liberty $liberty
