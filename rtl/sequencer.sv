@@ -3,9 +3,7 @@
 // -----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-module sequencer #(
-    parameter int CHAIN = 6
-) (
+module sequencer (
     input  logic CLK,
     input  logic ENABLE,
     input  logic RESET_N,
@@ -42,73 +40,113 @@ module sequencer #(
   sequencer_latch_low  started_late_latch  (.d(started_q),      .gate(CLK), .reset_n(RESET_N), .q(started_f));
 
   // ---------------------------------------------------------------- clear slots
-  // The even slot (phase 1 of clock 1) and the odd slot (phase 2 of clock 1)
-  // are flagged from one half period before the slot to one after it.
-  logic clear_even, clear_odd;
-  assign clear_even = enable_q & ~started_q;
-  assign clear_odd  = enable_f & ~started_f;
+  // started_q is stable through the even slot, so CLR2 and PH1 cannot both
+  // pulse. CLR1 ends as started_q rises in clock 2, up to 0.3 ns before
+  // late2 would end it, which is harmless since the clear drives no output.
+  logic clear;
 
-  assign RA_FEN  = enable_q | enable_f;
-  assign BIAS_EN = ENABLE | enable_q | enable_f;
+  sequencer_inv clear_inverter (.a(started_q), .y(clear));
+
+  // ---------------------------------------------------------------- supply enables
+  sequencer_or2 ra_fen_gate  (.a(enable_q), .b(enable_f), .y(RA_FEN));
+  sequencer_or2 bias_en_gate (.a(ENABLE),   .b(RA_FEN),   .y(BIAS_EN));
 
   // ---------------------------------------------------------------- amplify delay
-  // The amplify and input-switch phases rise a fixed chain delay after each
-  // CLK edge. The chain sets the time from LATCH rising to PHA and PHS rising.
+  // The chain sets PHA after LATCH, and its last tap is high in phase 2.
+  // dlygate4sd3 falls about 8 % slower than it rises at ss_cold, so the
+  // chain is inverted after TURN to send both clock edges through rising and
+  // falling cells alike. Without it the phases differ by 0.2 ns.
+  localparam int TURN    = 3;
+  localparam int AMPLIFY = 5;
+
   logic clock_n;
-  logic [CHAIN:0] chain;
-  logic delayed, delayed_n;
+  logic [AMPLIFY:0] chain;
+  logic turned;
+  logic amplify1, amplify2;
 
   sequencer_inv clock_inverter (.a(CLK), .y(clock_n));
 
   assign chain[0] = CLK;
-  for (genvar i = 0; i < CHAIN; i++) begin : amplify_delay
-    sequencer_delay #(.SPEED(3)) stage (.a(chain[i]), .y(chain[i+1]));
+  for (genvar i = 0; i < AMPLIFY; i++) begin : delay
+    if (i == TURN) begin : turn
+      sequencer_inv   turn_inverter (.a(chain[i]), .y(turned));
+      sequencer_delay #(.SPEED(3)) stage (.a(turned), .y(chain[i+1]));
+    end else begin : plain
+      sequencer_delay #(.SPEED(3)) stage (.a(chain[i]), .y(chain[i+1]));
+    end
   end
-  assign delayed = chain[CHAIN];
-  sequencer_inv delayed_inverter (.a(delayed), .y(delayed_n));
+
+  assign amplify2 = chain[AMPLIFY];
+  sequencer_inv amplify_inverter (.a(amplify2), .y(amplify1));
 
   // ---------------------------------------------------------------- sample phases
   // PHxE rises only after the other parity's amplify or clear output has
-  // fallen, taken from the output nets.
+  // fallen, taken from the output nets. Its driver is kept small on purpose:
+  // the slow fall delays late, and so PHx, more at ss_cold than at ff_hot,
+  // which keeps the gap under 2 ns there while LATCHx still leads PHA by
+  // 1.5 ns at ff_hot.
   logic idle1, idle2;
-  logic sample1, sample2;
+  logic sample1_n, sample2_n;
 
-  sequencer_nor2 idle1_gate (.a(PH1), .b(CLR2), .y(idle1));
-  sequencer_nor2 idle2_gate (.a(PH2), .b(CLR1), .y(idle2));
-  sequencer_and3 ph1e_gate (.a(CLK),     .b(enable_sampled), .c(idle2), .y(sample1));
-  sequencer_and3 ph2e_gate (.a(clock_n), .b(enable_q),       .c(idle1), .y(sample2));
-  assign PH1E = sample1;
-  assign PH2E = sample2;
+  sequencer_nor2  idle1_gate (.a(PH1), .b(CLR2), .y(idle1));
+  sequencer_nor2  idle2_gate (.a(PH2), .b(CLR1), .y(idle2));
+  sequencer_nand3 ph1e_gate  (.a(CLK),     .b(enable_sampled), .c(idle2), .y(sample1_n));
+  sequencer_nand3 ph2e_gate  (.a(clock_n), .b(enable_q),       .c(idle1), .y(sample2_n));
+  sequencer_inv #(.DRIVE(2)) ph1e_driver (.a(sample1_n), .y(PH1E));
+  sequencer_inv #(.DRIVE(2)) ph2e_driver (.a(sample2_n), .y(PH2E));
 
   // ---------------------------------------------------------------- early end
   logic late1, late2;
 
-  sequencer_delay #(.SPEED(1)) late1_delay (.a(sample1), .y(late1));
-  sequencer_delay #(.SPEED(1)) late2_delay (.a(sample2), .y(late2));
+  sequencer_delay #(.SPEED(1)) late1_delay (.a(PH1E), .y(late1));
+  sequencer_delay #(.SPEED(1)) late2_delay (.a(PH2E), .y(late2));
+
+  // ---------------------------------------------------------------- amplify phases
+  // RA_EN is driven from the PHA gate itself, so it rises with PHA.
+  logic amplify_even_n, amplify_odd_n;
+
+  sequencer_nand3 ph1_gate  (.a(late1), .b(amplify1), .c(started_q), .y(amplify_even_n));
+  sequencer_nand3 ph2_gate  (.a(late2), .b(amplify2), .c(started_f), .y(amplify_odd_n));
+  sequencer_inv #(.DRIVE(4)) ph1_driver    (.a(amplify_even_n), .y(PH1));
+  sequencer_inv #(.DRIVE(4)) ph2_driver    (.a(amplify_odd_n),  .y(PH2));
+  sequencer_inv              ra_en2_driver (.a(amplify_even_n), .y(RA_EN2));
+  sequencer_inv              ra_en1_driver (.a(amplify_odd_n),  .y(RA_EN1));
+  sequencer_and3 clr2_gate (.a(late1), .b(amplify1), .c(clear), .y(CLR2));
+  sequencer_and3 clr1_gate (.a(late2), .b(amplify2), .c(clear), .y(CLR1));
+
+  // ---------------------------------------------------------------- driven outputs
+  // A stage output floats from its own PHxS falling until RA_EN or CLR
+  // rises. driven rises two delay cells after either parity's amplify or
+  // clear output has risen, taken from the output nets, and falls with it.
+  logic active, active_mid, active_late, driven;
+
+  sequencer_nand2 active_gate (.a(idle1), .b(idle2), .y(active));
+  sequencer_delay #(.SPEED(3)) active_delay  (.a(active),     .y(active_mid));
+  sequencer_delay #(.SPEED(3)) settle_delay  (.a(active_mid), .y(active_late));
+  sequencer_and2  driven_gate (.a(active), .b(active_late), .y(driven));
+
+  // ---------------------------------------------------------------- input switches
+  logic switch1_n, switch2_n;
+
+  sequencer_nand2 ph1s_gate (.a(late1), .b(driven), .y(switch1_n));
+  sequencer_nand2 ph2s_gate (.a(late2), .b(driven), .y(switch2_n));
+  sequencer_inv #(.DRIVE(2)) ph1s_driver (.a(switch1_n), .y(PH1S));
+  sequencer_inv #(.DRIVE(2)) ph2s_driver (.a(switch2_n), .y(PH2S));
 
   // ---------------------------------------------------------------- comparator clocks
-  // LATCHx rises once PHxE has fallen and holds until the parity's own
-  // amplify or clear output has fallen.
-  logic run1, run2;
+  // LATCHx rises one gate after PHxE falls, from the same node, and falls as
+  // PHxS rises. LATCH1 stays low until the first odd slot and falls when the
+  // enables drop after the last clock.
+  // After the last clock PH2E falls before enable_q does. hold2 therefore
+  // drops while PH2S is still high once ENABLE is low, or LATCH2 would pulse.
+  logic latch1_n, latch2_n;
+  logic stop2, hold2;
 
-  sequencer_nand2 run2_gate (.a(clock_n), .b(enable_q),       .y(run2));
-  sequencer_nand2 run1_gate (.a(CLK),     .b(enable_sampled), .y(run1));
-  sequencer_aoi21 latch1_gate (.a1(run2), .a2(idle2), .b1(sample1), .y(LATCH1));
-  sequencer_aoi21 latch2_gate (.a1(run1), .a2(idle1), .b1(sample2), .y(LATCH2));
-
-  // ---------------------------------------------------------------- amplify and switch phases
-  logic keep_even, keep_odd;
-
-  sequencer_inv keep_even_inverter (.a(clear_even), .y(keep_even));
-  sequencer_inv keep_odd_inverter  (.a(clear_odd),  .y(keep_odd));
-
-  sequencer_and2 ph1s_gate (.a(late1), .b(delayed),   .y(PH1S));
-  sequencer_and2 ph2s_gate (.a(late2), .b(delayed_n), .y(PH2S));
-  sequencer_and3 ph1_gate  (.a(late1), .b(delayed),   .c(keep_even),  .y(PH1));
-  sequencer_and3 ph2_gate  (.a(late2), .b(delayed_n), .c(keep_odd),   .y(PH2));
-  sequencer_and3 clr2_gate (.a(late1), .b(delayed),   .c(clear_even), .y(CLR2));
-  sequencer_and3 clr1_gate (.a(late2), .b(delayed_n), .c(clear_odd),  .y(CLR1));
-  sequencer_buf  ra_en2_driver (.a(PH1), .y(RA_EN2));
-  sequencer_buf  ra_en1_driver (.a(PH2), .y(RA_EN1));
+  sequencer_o21ai stop2_gate     (.a1(enable_sampled), .a2(switch2_n), .b1(enable_q), .y(stop2));
+  sequencer_inv   hold2_inverter (.a(stop2), .y(hold2));
+  sequencer_o21ai latch1_gate    (.a1(switch1_n), .a2(sample1_n), .b1(enable_f), .y(latch1_n));
+  sequencer_o21ai latch2_gate    (.a1(switch2_n), .a2(sample2_n), .b1(hold2),    .y(latch2_n));
+  sequencer_inv #(.DRIVE(4)) latch1_driver (.a(latch1_n), .y(LATCH1));
+  sequencer_inv #(.DRIVE(4)) latch2_driver (.a(latch2_n), .y(LATCH2));
 
 endmodule
