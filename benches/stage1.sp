@@ -65,31 +65,34 @@ vinn inn_s 0 pwl(0 {vcm}
 rinn inn_s inn 50
 
 *------------------------------------------------------------ clocks
-* Edges as the sequencer gives them at tt, after t0 of power-down. Period 0 is
-* the first after ENABLE, in which each parity clears in its amplify slot. The
-* next parity's input switch closes and its comparators reset 0.8 ns after
-* RA_EN (or CLR) rises.
-vph1e    ph1e_s   0 pulse(0 {dvdd} {t0+1.2n}  100p 100p 24n   {period})
-vph1s    ph1s_s   0 pulse(0 {dvdd} {t0+3.4n}  100p 100p 22.2n {period})
-vpha1    pha1_s   0 pulse(0 {dvdd} {t0+77.6n} 100p 100p 23n   {period})
-vclr1    clr1_s   0 pulse(0 {dvdd} {t0+27.6n} 100p 100p 23n   1u)
-vlatch1  latch1_s 0 pulse(0 {dvdd} {t0+25.8n} 100p 100p 27.5n {period})
-vph2e    ph2e_s   0 pulse(0 {dvdd} {t0+26.2n} 100p 100p 24n   {period})
-vph2s    ph2s_s   0 pulse(0 {dvdd} {t0+28.4n} 100p 100p 22.2n {period})
-vpha2    pha2_s   0 pulse(0 {dvdd} {t0+52.6n} 100p 100p 23n   {period})
-vclr2    clr2_s   0 pulse(0 {dvdd} {t0+2.6n}  100p 100p 23n   1u)
-vlatch2  latch2_s 0 pulse(0 {dvdd} {t0+0.8n}  100p 100p 27.5n {period})
-ven      en_s     0 pwl(0 0 {t0} 0 {t0+0.1n} {dvdd})
+* Edges of the mapped sequencer at tt, taken where each output crosses half
+* VDDD, after t0 of power-down. CLK rises at t0 + k * 50 ns. Period 0 is the
+* first after ENABLE, in which each parity clears in its amplify slot. The next
+* parity's input switch closes and its comparators reset about 1 ns after RA_EN
+* (or CLR) has risen.
+vph1e    ph1e_s   0 pulse(0 {dvdd} {t0+0.84n}  100p 100p 24.18n {period})
+vph1s    ph1s_s   0 pulse(0 {dvdd} {t0+3.16n}  100p 100p 22.21n {period})
+vpha1    pha1_s   0 pulse(0 {dvdd} {t0+77.04n} 100p 100p 23.34n {period})
+vra_en1  ra_en1_s 0 pulse(0 {dvdd} {t0+77.13n} 100p 100p 23.32n {period})
+vclr1    clr1_s   0 pulse(0 {dvdd} {t0+26.99n} 100p 100p 23.25n 1u)
+vlatch1  latch1_s 0 pulse(0 {dvdd} {t0+25.23n} 100p 100p 28.01n {period})
+vph2e    ph2e_s   0 pulse(0 {dvdd} {t0+25.82n} 100p 100p 24.22n {period})
+vph2s    ph2s_s   0 pulse(0 {dvdd} {t0+28.17n} 100p 100p 22.23n {period})
+vpha2    pha2_s   0 pulse(0 {dvdd} {t0+52.06n} 100p 100p 23.30n {period})
+vra_en2  ra_en2_s 0 pulse(0 {dvdd} {t0+52.15n} 100p 100p 23.28n {period})
+vclr2    clr2_s   0 pulse(0 {dvdd} {t0+2.01n}  100p 100p 23.33n 1u)
+vlatch2  latch2_s 0 pulse(0 {dvdd} {t0+0.24n}  100p 100p 27.98n {period})
+ven      en_s     0 pwl(0 0 {t0-0.5n} 0 {t0-0.4n} {dvdd})
 rph1e    ph1e_s   ph1e   50
 rph1s    ph1s_s   ph1s   50
 rpha1    pha1_s   pha1   50
-rra_en1  pha1_s   ra_en1 50
+rra_en1  ra_en1_s ra_en1 50
 rclr1    clr1_s   clr1   50
 rlatch1  latch1_s latch1 50
 rph2e    ph2e_s   ph2e   50
 rph2s    ph2s_s   ph2s   50
 rpha2    pha2_s   pha2   50
-rra_en2  pha2_s   ra_en2 50
+rra_en2  ra_en2_s ra_en2 50
 rclr2    clr2_s   clr2   50
 rlatch2  latch2_s latch2 50
 rra_fen  en_s     ra_fen 50
@@ -124,8 +127,8 @@ let shifts  = vector(levels)
 let halves  = vector(2 * levels)
 let k = 0
 while k < levels
-  let t_in  = t0 + 125.2n + k * 50n
-  let t_out = t0 + 147.6n + k * 50n
+  let t_in  = t0 + 125.0n + k * 50n
+  let t_out = t0 + 147.1n + k * 50n
   unlet ip in op on rp rn dh dl
   meas tran ip find v(inp) at=$&t_in
   meas tran in find v(inn) at=$&t_in
@@ -155,8 +158,8 @@ let nodes = 4
 let excursions = vector(nodes * 15)
 let k = 0
 while k < 15
-  let t_open  = t0 + 26.2n + k * 50n
-  let t_drive = t0 + 27.6n + k * 50n
+  let t_open  = t0 + 25.9n + k * 50n
+  let t_drive = t0 + 27.1n + k * 50n
   unlet hi1 lo1 hi2 lo2 hi3 lo3 hi4 lo4
   meas tran hi1 max v(o1p) from=$&t_open to=$&t_drive
   meas tran lo1 min v(o1p) from=$&t_open to=$&t_drive

@@ -45,10 +45,64 @@ with ``uic``.
 In ``sequencer``, with a ``dlygate4sd2`` the early fall of PHxE reached 0.64 ns at ss_cold
 (limit 0.6 ns), and with five ``dlygate4sd3`` cells the input-switch phase
 rose only 1.45 ns after the other parity's LATCH at tt (limit 1.5 ns). A
-``dlygate4sd1`` and a chain of six ``dlygate4sd3`` give 0.25 to 0.57 ns and
-1.68 ns or more at every corner. The chain now sets the non-overlap gap as
-well, which is 2.48 ns at ss_cold against a 2 ns limit (listed in
-``signoff/pending``).
+``dlygate4sd1`` and a chain of six ``dlygate4sd3`` gave 0.25 to 0.57 ns and
+1.68 ns or more at every corner, but the chain then set the non-overlap gap
+too, which was 2.48 ns at ss_cold against a 2 ns limit.
+
+1.5 Input switch closing onto a floating output
+-----------------------------------------------
+
+The next parity's input switch (PHxS) rose with the amplify phase, and its
+comparator clock fell, which resets the StrongARMs, as PHxE rose. Both came
+while the driving stage's output floated between PHS falling and RA_EN
+rising, and at ss_cold the reset kicked stage 1's output from 0.85 V to
+1.43 V. PHxS now rises from a detector on the driven PHA and CLR nets, two
+delay cells after either parity starts driving, and LATCHx falls as PHxS
+rises. In the ``sequencer`` bench PHxS rises 0.86 to 1.39 ns and LATCHx
+falls 0.96 to 1.60 ns after RA_EN or CLR over the three corners (limit
+0.5 ns).
+
+1.6 Non-overlap gap against amplify delay
+-----------------------------------------
+
+The gap (PHA rising after the other phase falls) and the delay from LATCH to
+PHA come from the same chain, and their ratio from ss_cold to ff_hot is about
+1.5, so a gap of 2 ns at ss_cold and 1.5 ns of amplify delay at ff_hot left
+no room. Each attempt below was run on a scratch edge deck of the mapped
+sequencer at a steady clock, except the first (``sequencer`` bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Change
+     - ss_cold
+     - ff_hot
+   * - First cut
+     - gap 2.48 ns
+     - amplify 1.72 ns
+   * - Chain of eight ``dlygate4sd3`` from the inverted clock, PHA tapped at
+       five, LATCH off the PHxE net
+     - gap 2.06 ns
+     - amplify 1.44 ns
+   * - LATCH from the PHxE gate node through a strong inverter
+     - gap 2.04 ns, phases 0.18 ns apart
+     - amplify 1.56 ns
+   * - Inverter inside the chain, RA_EN from the PHA gate
+     - gap 2.03 ns
+     - amplify 1.61 ns
+   * - PHxS and LATCH fall taken from the driven outputs, chain of five
+     - gap 2.02 ns
+     - amplify 1.60 ns
+   * - The same with a weak PHxE driver
+     - gap 1.96 ns, early fall 0.57 ns
+     - amplify 1.62 ns, early fall 0.25 ns
+
+The weak PHxE driver is deliberate. Its slow edge delays the fall of PHx much
+more at ss_cold than at ff_hot, which closes the gap at the slow corner while
+the amplify delay holds at the fast one. The ``sequencer`` bench gives a gap
+of 1.44 to 1.94 ns and an amplify delay of 1.60 ns or more at the three
+corners, with 298 MOS in the mapped cell.
 
 2 Comparators, flash and bias
 =============================
