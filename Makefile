@@ -14,7 +14,7 @@ STDCELL    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 CROSSED    := ss_hot,ff_hot_low,ff_cold,sf,fs,ss_cold_bcs,ff_hot_wcs
 
-.PHONY: all netlists logic test signoff crossed clean
+.PHONY: all netlists logic test signoff crossed cpu clean
 all: netlists logic
 
 # ---------------------------------------------------------------- netlists
@@ -43,17 +43,36 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # ---------------------------------------------------------------- sign-off
+# Every configuration runs whole and side by side. The target fails unless
+# each verdict is SIGNOFF PASS or SIGNOFF OPEN.
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run signoff/orcet.toml
+	@for config in $(CONFIGS); do \
+	    signoff run $$config > $(BUILD)/signoff-$$(basename $$config .toml).log 2>&1 & \
+	done; wait
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    log=$(BUILD)/signoff-$$(basename $$config .toml).log; \
+	    echo "==== signoff run $$config"; cat $$log; \
+	    case "$$(tail -n 1 $$log)" in \
+	        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	        *) status=1 ;; \
+	    esac; \
+	done; exit $$status
 
 # ---------------------------------------------------------------- crossed corners
 # Each block's shortest bench once at every crossed corner, outside sign-off.
 # The table is copied into doc/ with a line that says where it came from.
 crossed: all
-	signoff sim benches/crossed.toml bias comparator sequencer stage1 ringamp \
+	signoff sim benches/outside.toml bias comparator sequencer stage1 ringamp \
 	    --corner $(CROSSED) --samples 1 -j 4 --out $(BUILD)/crossed | tee $(BUILD)/crossed.log
 	{ echo "Written by make crossed from $(BUILD)/crossed/spec/table.md (schematic, one mismatch sample)."; \
 	  echo; cat $(BUILD)/crossed/spec/table.md; } > doc/crossed_corners.md
+
+# ---------------------------------------------------------------- CPU per clock cycle
+cpu: all
+	signoff sim benches/outside.toml adc_cycles --corner tt --out $(BUILD)/cpu
 
 clean:
 	rm -rf $(BUILD)
