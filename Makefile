@@ -12,7 +12,7 @@ NETLISTS   := $(CELLS:%=$(NETDIR)/%.spice)
 SYMBOLS    := $(wildcard xschem/*.sym)
 STDCELL    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all netlists logic generate test signoff clean
+.PHONY: all netlists logic generate test signoff sweep-deadzone clean
 all: netlists logic
 
 # ---------------------------------------------------------------- netlists
@@ -48,6 +48,12 @@ $(NETDIR)/sequencer.spice: rtl/sequencer.sv rtl/sequencer_cells.sv flow/sequence
 # ---------------------------------------------------------------- tests
 test:
 	$(PYTHON) -m pytest -q tests
+
+# ---------------------------------------------------------------- dead-zone sweep
+# Runs on the schematic netlists outside sign-off, four ngspice runs at a time,
+# and writes doc/deadzone_sweep.txt and doc/deadzone_sweep.png.
+sweep-deadzone: netlists
+	$(PYTHON) benches/deadzone.py --jobs 4
 
 # ---------------------------------------------------------------- sign-off
 signoff: all

@@ -28,9 +28,9 @@ xs6 O5P O5N O6P O6N VRP VRN REF_HI REF_LO DZP2 DZN2 PH2S PH2E PH1 LATCH2
 +   RA_EN2 RA_FEN CLR2 H6 L6 VDDA VDDD VSS stage
 
 * ---------------------------------------------------------------- back end
-* Stage 6 drives only the flash, so a dummy sampling network gives its
-* ringamps the same load as every other stage.
-xload  O6P O6N VSS stageload
+* Stage 6 drives the flash and a dummy stage input, sampled on the phases a
+* stage 7 would use, so its ringamps see the same load as every other stage.
+xload  O6P O6N PH1S PH1E RA_FEN VDDA VDDD VSS stageload
 xflash O6P O6N VRP VRN LATCH1 BIAS_EN F2 F1 F0 REF_HI REF_LO VDDA VSS flash
 
 .ends adc

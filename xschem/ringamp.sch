@@ -6,267 +6,443 @@ S {}
 E {}
 T {------------------------------------------------------------
 ringamp.sch  three-inverter ring amplifier, one half
-------------------------------------------------------------} -400 -120 0 0 0.4 0.4 {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=X}
-C {opin.sym} -400 30 0 0 {name=p2 lab=OUT}
-C {ipin.sym} -400 60 0 0 {name=p3 lab=DZP}
-C {ipin.sym} -400 90 0 0 {name=p4 lab=DZN}
-C {ipin.sym} -400 120 0 0 {name=p5 lab=PHSE}
-C {ipin.sym} -400 150 0 0 {name=p6 lab=RA_FEN}
-C {ipin.sym} -400 180 0 0 {name=p7 lab=RA_EN}
-C {ipin.sym} -400 210 0 0 {name=p8 lab=CLR}
-C {iopin.sym} -400 240 0 0 {name=p9 lab=VDDA}
-C {iopin.sym} -400 270 0 0 {name=p10 lab=VSS}
-T {Refresh (PHSE or CLR): INV1 and both INV2 are autozeroed. The DZP and DZN steps reach BP and BN through
-a 2 ns RC, after the refresh switches have opened, which puts INV2P VOS below and INV2N VOS above their trip points.} -400 340 0 0 0.25 0.25 {}
-C {lvn.sym} 0 0 0 0 {name=MN1A w=1.8u l=0.5u ng=1 m=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l0_D lab=VA}
-C {lab_pin.sym} -20 0 0 0 {name=l0_G lab=X}
-C {lab_pin.sym} 20 30 0 0 {name=l0_S lab=N1M}
-C {lab_pin.sym} 20 0 0 0 {name=l0_B lab=VSS}
-T {MN1A/B 1.8u/0.5u stacked: 15 uA and gain 52 at tt} -80 60 0 0 0.2 0.2 {}
-C {lvn.sym} 400 0 0 0 {name=MN1B w=1.8u l=0.5u ng=1 m=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=l1_D lab=N1M}
-C {lab_pin.sym} 380 0 0 0 {name=l1_G lab=X}
-C {lab_pin.sym} 420 30 0 0 {name=l1_S lab=VN1}
-C {lab_pin.sym} 420 0 0 0 {name=l1_B lab=VSS}
-C {lvn.sym} 800 0 0 0 {name=MN1E w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 0 {name=l2_D lab=VN1}
-C {lab_pin.sym} 780 0 0 0 {name=l2_G lab=RA_FEN}
-C {lab_pin.sym} 820 30 0 0 {name=l2_S lab=VSS}
-C {lab_pin.sym} 820 0 0 0 {name=l2_B lab=VSS}
-T {MN1E/MP1E: RA_FEN enables, wide so they drop little} 720 60 0 0 0.2 0.2 {}
-C {lvp.sym} 1200 0 0 0 {name=MP1A w=3.6u l=0.5u ng=1 m=1 ad=1.224p as=1.224p pd=7.88u ps=7.88u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 0 {name=l3_D lab=VA}
-C {lab_pin.sym} 1180 0 0 0 {name=l3_G lab=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l3_S lab=P1M}
-C {lab_pin.sym} 1220 0 0 0 {name=l3_B lab=VDDA}
-T {MP1A/B 3.6u/0.5u stacked} 1120 60 0 0 0.2 0.2 {}
-C {lvp.sym} 1600 0 0 0 {name=MP1B w=3.6u l=0.5u ng=1 m=1 ad=1.224p as=1.224p pd=7.88u ps=7.88u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 30 0 0 {name=l4_D lab=P1M}
-C {lab_pin.sym} 1580 0 0 0 {name=l4_G lab=X}
-C {lab_pin.sym} 1620 -30 0 0 {name=l4_S lab=VP1}
-C {lab_pin.sym} 1620 0 0 0 {name=l4_B lab=VDDA}
-C {lvp.sym} 2000 0 0 0 {name=MP1E w=4u l=0.13u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 30 0 0 {name=l5_D lab=VP1}
-C {lab_pin.sym} 1980 0 0 0 {name=l5_G lab=FENB}
-C {lab_pin.sym} 2020 -30 0 0 {name=l5_S lab=VDDA}
-C {lab_pin.sym} 2020 0 0 0 {name=l5_B lab=VDDA}
-C {lvn.sym} 2400 0 0 0 {name=MNFI w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 -30 0 0 {name=l6_D lab=FENB}
-C {lab_pin.sym} 2380 0 0 0 {name=l6_G lab=RA_FEN}
-C {lab_pin.sym} 2420 30 0 0 {name=l6_S lab=VSS}
-C {lab_pin.sym} 2420 0 0 0 {name=l6_B lab=VSS}
-C {lvp.sym} 2800 0 0 0 {name=MPFI w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 30 0 0 {name=l7_D lab=FENB}
-C {lab_pin.sym} 2780 0 0 0 {name=l7_G lab=RA_FEN}
-C {lab_pin.sym} 2820 -30 0 0 {name=l7_S lab=VDDA}
-C {lab_pin.sym} 2820 0 0 0 {name=l7_B lab=VDDA}
-C {lvp.sym} 0 300 0 0 {name=MPZ1 w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 330 0 0 {name=l8_D lab=NZ}
-C {lab_pin.sym} -20 300 0 0 {name=l8_G lab=PHSE}
-C {lab_pin.sym} 20 270 0 0 {name=l8_S lab=VDDA}
-C {lab_pin.sym} 20 300 0 0 {name=l8_B lab=VDDA}
-C {lvp.sym} 400 300 0 0 {name=MPZ2 w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 330 0 0 {name=l9_D lab=AZB}
-C {lab_pin.sym} 380 300 0 0 {name=l9_G lab=CLR}
-C {lab_pin.sym} 420 270 0 0 {name=l9_S lab=NZ}
-C {lab_pin.sym} 420 300 0 0 {name=l9_B lab=VDDA}
-C {lvn.sym} 800 300 0 0 {name=MNZ1 w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 270 0 0 {name=l10_D lab=AZB}
-C {lab_pin.sym} 780 300 0 0 {name=l10_G lab=PHSE}
-C {lab_pin.sym} 820 330 0 0 {name=l10_S lab=VSS}
-C {lab_pin.sym} 820 300 0 0 {name=l10_B lab=VSS}
-C {lvn.sym} 1200 300 0 0 {name=MNZ2 w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 270 0 0 {name=l11_D lab=AZB}
-C {lab_pin.sym} 1180 300 0 0 {name=l11_G lab=CLR}
-C {lab_pin.sym} 1220 330 0 0 {name=l11_S lab=VSS}
-C {lab_pin.sym} 1220 300 0 0 {name=l11_B lab=VSS}
-C {lvn.sym} 1600 300 0 0 {name=MNZI w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 270 0 0 {name=l12_D lab=AZ}
-C {lab_pin.sym} 1580 300 0 0 {name=l12_G lab=AZB}
-C {lab_pin.sym} 1620 330 0 0 {name=l12_S lab=VSS}
-C {lab_pin.sym} 1620 300 0 0 {name=l12_B lab=VSS}
-C {lvp.sym} 2000 300 0 0 {name=MPZI w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 330 0 0 {name=l13_D lab=AZ}
-C {lab_pin.sym} 1980 300 0 0 {name=l13_G lab=AZB}
-C {lab_pin.sym} 2020 270 0 0 {name=l13_S lab=VDDA}
-C {lab_pin.sym} 2020 300 0 0 {name=l13_B lab=VDDA}
-C {lvn.sym} 2400 300 0 0 {name=MNEI w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 270 0 0 {name=l14_D lab=ENB}
-C {lab_pin.sym} 2380 300 0 0 {name=l14_G lab=RA_EN}
-C {lab_pin.sym} 2420 330 0 0 {name=l14_S lab=VSS}
-C {lab_pin.sym} 2420 300 0 0 {name=l14_B lab=VSS}
-C {lvp.sym} 2800 300 0 0 {name=MPEI w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 330 0 0 {name=l15_D lab=ENB}
-C {lab_pin.sym} 2780 300 0 0 {name=l15_G lab=RA_EN}
-C {lab_pin.sym} 2820 270 0 0 {name=l15_S lab=VDDA}
-C {lab_pin.sym} 2820 300 0 0 {name=l15_B lab=VDDA}
-C {lvn.sym} 0 600 0 0 {name=MN2E1 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l16_D lab=VN2}
-C {lab_pin.sym} -20 600 0 0 {name=l16_G lab=RA_EN}
-C {lab_pin.sym} 20 630 0 0 {name=l16_S lab=VSS}
-C {lab_pin.sym} 20 600 0 0 {name=l16_B lab=VSS}
-C {lvn.sym} 400 600 0 0 {name=MN2E2 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 570 0 0 {name=l17_D lab=VN2}
-C {lab_pin.sym} 380 600 0 0 {name=l17_G lab=AZ}
-C {lab_pin.sym} 420 630 0 0 {name=l17_S lab=VSS}
-C {lab_pin.sym} 420 600 0 0 {name=l17_B lab=VSS}
-C {lvp.sym} 800 600 0 0 {name=MP2E1 w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 630 0 0 {name=l18_D lab=VP2}
-C {lab_pin.sym} 780 600 0 0 {name=l18_G lab=ENB}
-C {lab_pin.sym} 820 570 0 0 {name=l18_S lab=VDDA}
-C {lab_pin.sym} 820 600 0 0 {name=l18_B lab=VDDA}
-C {lvp.sym} 1200 600 0 0 {name=MP2E2 w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 630 0 0 {name=l19_D lab=VP2}
-C {lab_pin.sym} 1180 600 0 0 {name=l19_G lab=AZB}
-C {lab_pin.sym} 1220 570 0 0 {name=l19_S lab=VDDA}
-C {lab_pin.sym} 1220 600 0 0 {name=l19_B lab=VDDA}
-C {lvn.sym} 1600 600 0 0 {name=MN2P w=0.15u l=0.25u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 570 0 0 {name=l20_D lab=CP}
-C {lab_pin.sym} 1580 600 0 0 {name=l20_G lab=BP}
-C {lab_pin.sym} 1620 630 0 0 {name=l20_S lab=VN2}
-C {lab_pin.sym} 1620 600 0 0 {name=l20_B lab=VSS}
-T {INV2P skewed high and INV2N low, which centres the lock on the trip point} 1520 660 0 0 0.2 0.2 {}
-C {lvp.sym} 2000 600 0 0 {name=MP2P w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 630 0 0 {name=l21_D lab=CP}
-C {lab_pin.sym} 1980 600 0 0 {name=l21_G lab=BP}
-C {lab_pin.sym} 2020 570 0 0 {name=l21_S lab=VP2}
-C {lab_pin.sym} 2020 600 0 0 {name=l21_B lab=VDDA}
-C {lvn.sym} 2400 600 0 0 {name=MN2N w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 570 0 0 {name=l22_D lab=CN}
-C {lab_pin.sym} 2380 600 0 0 {name=l22_G lab=BN}
-C {lab_pin.sym} 2420 630 0 0 {name=l22_S lab=VN2}
-C {lab_pin.sym} 2420 600 0 0 {name=l22_B lab=VSS}
-C {lvp.sym} 2800 600 0 0 {name=MP2N w=0.15u l=0.25u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 630 0 0 {name=l23_D lab=CN}
-C {lab_pin.sym} 2780 600 0 0 {name=l23_G lab=BN}
-C {lab_pin.sym} 2820 570 0 0 {name=l23_S lab=VP2}
-C {lab_pin.sym} 2820 600 0 0 {name=l23_B lab=VDDA}
-C {lvn.sym} 0 900 0 0 {name=MN2PD w=0.15u l=1.5u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 870 0 0 {name=l24_D lab=CP}
-C {lab_pin.sym} -20 900 0 0 {name=l24_G lab=CP}
-C {lab_pin.sym} 20 930 0 0 {name=l24_S lab=VN2}
-C {lab_pin.sym} 20 900 0 0 {name=l24_B lab=VSS}
-T {diode loads lower the INV2 gain, or the ring does not settle} -80 960 0 0 0.2 0.2 {}
-C {lvp.sym} 400 900 0 0 {name=MP2PD w=0.15u l=0.1667u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 930 0 0 {name=l25_D lab=CP}
-C {lab_pin.sym} 380 900 0 0 {name=l25_G lab=CP}
-C {lab_pin.sym} 420 870 0 0 {name=l25_S lab=VP2}
-C {lab_pin.sym} 420 900 0 0 {name=l25_B lab=VDDA}
-C {lvn.sym} 800 900 0 0 {name=MN2ND w=0.15u l=0.1667u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 870 0 0 {name=l26_D lab=CN}
-C {lab_pin.sym} 780 900 0 0 {name=l26_G lab=CN}
-C {lab_pin.sym} 820 930 0 0 {name=l26_S lab=VN2}
-C {lab_pin.sym} 820 900 0 0 {name=l26_B lab=VSS}
-C {lvp.sym} 1200 900 0 0 {name=MP2ND w=0.15u l=1.5u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 930 0 0 {name=l27_D lab=CN}
-C {lab_pin.sym} 1180 900 0 0 {name=l27_G lab=CN}
-C {lab_pin.sym} 1220 870 0 0 {name=l27_S lab=VP2}
-C {lab_pin.sym} 1220 900 0 0 {name=l27_B lab=VDDA}
-C {lvp.sym} 1600 900 0 0 {name=MCP w=3u l=0.13u ng=1 m=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 930 0 0 {name=l28_D lab=OUT}
-C {lab_pin.sym} 1580 900 0 0 {name=l28_G lab=CP}
-C {lab_pin.sym} 1620 870 0 0 {name=l28_S lab=SP}
-C {lab_pin.sym} 1620 900 0 0 {name=l28_B lab=VDDA}
-T {MCP/MCN 3u/1.5u: a 0.6 V step settles within 20 ns at ss} 1520 960 0 0 0.2 0.2 {}
-C {lvp.sym} 2000 900 0 0 {name=MPOE w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 930 0 0 {name=l29_D lab=SP}
-C {lab_pin.sym} 1980 900 0 0 {name=l29_G lab=ENB}
-C {lab_pin.sym} 2020 870 0 0 {name=l29_S lab=VDDA}
-C {lab_pin.sym} 2020 900 0 0 {name=l29_B lab=VDDA}
-C {lvn.sym} 2400 900 0 0 {name=MCN w=1.5u l=0.13u ng=1 m=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 870 0 0 {name=l30_D lab=OUT}
-C {lab_pin.sym} 2380 900 0 0 {name=l30_G lab=CN}
-C {lab_pin.sym} 2420 930 0 0 {name=l30_S lab=SN}
-C {lab_pin.sym} 2420 900 0 0 {name=l30_B lab=VSS}
-C {lvn.sym} 2800 900 0 0 {name=MNOE w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 870 0 0 {name=l31_D lab=SN}
-C {lab_pin.sym} 2780 900 0 0 {name=l31_G lab=RA_EN}
-C {lab_pin.sym} 2820 930 0 0 {name=l31_S lab=VSS}
-C {lab_pin.sym} 2820 900 0 0 {name=l31_B lab=VSS}
-C {lvn.sym} 0 1200 0 0 {name=MAZ1 w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 0 {name=l32_D lab=VA}
-C {lab_pin.sym} -20 1200 0 0 {name=l32_G lab=G}
-C {lab_pin.sym} 20 1230 0 0 {name=l32_S lab=X}
-C {lab_pin.sym} 20 1200 0 0 {name=l32_B lab=VSS}
-T {MAZ: minimum size, charge injection onto X} -80 1260 0 0 0.2 0.2 {}
-C {lvn.sym} 400 1200 0 0 {name=MAZP w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1170 0 0 {name=l33_D lab=CP}
-C {lab_pin.sym} 380 1200 0 0 {name=l33_G lab=G}
-C {lab_pin.sym} 420 1230 0 0 {name=l33_S lab=BP}
-C {lab_pin.sym} 420 1200 0 0 {name=l33_B lab=VSS}
-C {lvn.sym} 800 1200 0 0 {name=MAZN w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1170 0 0 {name=l34_D lab=CN}
-C {lab_pin.sym} 780 1200 0 0 {name=l34_G lab=G}
-C {lab_pin.sym} 820 1230 0 0 {name=l34_S lab=BN}
-C {lab_pin.sym} 820 1200 0 0 {name=l34_B lab=VSS}
-C {bootswitch.sym} 1200 1200 0 0 {name=XBOOT}
-C {lab_pin.sym} 1080 1150 0 0 {name=l35_CK lab=AZ}
-C {lab_pin.sym} 1080 1170 0 0 {name=l35_CKB lab=AZB}
-C {lab_pin.sym} 1080 1190 0 0 {name=l35_S lab=DZH}
-C {lab_pin.sym} 1080 1210 0 0 {name=l35_G lab=G}
-C {lab_pin.sym} 1320 1150 0 0 {name=l35_VDDA lab=VDDA}
-C {lab_pin.sym} 1320 1170 0 0 {name=l35_VDDD lab=VDDA}
-C {lab_pin.sym} 1320 1190 0 0 {name=l35_VSS lab=VSS}
-T {XBOOT: referred to the high dead-zone line, so G stays below VDD + V_DZ} 1120 1260 0 0 0.2 0.2 {}
-C {lvn.sym} 1600 1200 0 0 {name=MDHP w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1170 0 0 {name=l36_D lab=DZH}
-C {lab_pin.sym} 1580 1200 0 0 {name=l36_G lab=PHSE}
-C {lab_pin.sym} 1620 1230 0 0 {name=l36_S lab=DZP}
-C {lab_pin.sym} 1620 1200 0 0 {name=l36_B lab=VSS}
-T {MDHP/MDHN: DZH follows DZP in refresh and DZN in a clear, the line at V_DZ} 1520 1260 0 0 0.2 0.2 {}
-C {lvn.sym} 2000 1200 0 0 {name=MDHN w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1170 0 0 {name=l37_D lab=DZH}
-C {lab_pin.sym} 1980 1200 0 0 {name=l37_G lab=CLR}
-C {lab_pin.sym} 2020 1230 0 0 {name=l37_S lab=DZN}
-C {lab_pin.sym} 2020 1200 0 0 {name=l37_B lab=VSS}
-C {lvn.sym} 2400 1200 0 0 {name=MDH0 w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 1170 0 0 {name=l38_D lab=DZH}
-C {lab_pin.sym} 2380 1200 0 0 {name=l38_G lab=AZB}
-C {lab_pin.sym} 2420 1230 0 0 {name=l38_S lab=VSS}
-C {lab_pin.sym} 2420 1200 0 0 {name=l38_B lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2800 1200 0 0 {name=CDZP model=cap_cmim w=3.651e-6 l=3.651e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2800 1170 0 0 {name=l39_c0 lab=VA}
-C {lab_pin.sym} 2800 1230 0 0 {name=l39_c1 lab=BP}
-T {CDZP/CDZN 20 fF: hold the trip-point difference} 2720 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=CDZN model=cap_cmim w=3.651e-6 l=3.651e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1470 0 0 {name=l40_c0 lab=VA}
-C {lab_pin.sym} 0 1530 0 0 {name=l40_c1 lab=BN}
-C {sg13g2_pr/cap_cmim.sym} 400 1500 0 0 {name=CINJP model=cap_cmim w=1.033e-6 l=1.033e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 1470 0 0 {name=l41_c0 lab=DZPD}
-C {lab_pin.sym} 400 1530 0 0 {name=l41_c1 lab=BP}
-T {CINJ 1.6 fF: VOS = 20 mV for a 0.3 V step} 320 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1500 0 0 {name=CINJN model=cap_cmim w=1.033e-6 l=1.033e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 1470 0 0 {name=l42_c0 lab=DZND}
-C {lab_pin.sym} 800 1530 0 0 {name=l42_c1 lab=BN}
-C {lvn.sym} 1200 1500 0 0 {name=MRDP w=0.15u l=10u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1470 0 0 {name=l43_D lab=DZPD}
-C {lab_pin.sym} 1180 1500 0 0 {name=l43_G lab=VDDA}
-C {lab_pin.sym} 1220 1530 0 0 {name=l43_S lab=DZP}
-C {lab_pin.sym} 1220 1500 0 0 {name=l43_B lab=VSS}
-T {MRDP/MRDN with CDDP/CDDN: about 2 ns, so the step lands after the refresh switches open} 1120 1560 0 0 0.2 0.2 {}
-C {lvn.sym} 1600 1500 0 0 {name=MRDN w=0.15u l=10u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1470 0 0 {name=l44_D lab=DZND}
-C {lab_pin.sym} 1580 1500 0 0 {name=l44_G lab=VDDA}
-C {lab_pin.sym} 1620 1530 0 0 {name=l44_S lab=DZN}
-C {lab_pin.sym} 1620 1500 0 0 {name=l44_B lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2000 1500 0 0 {name=CDDP model=cap_cmim w=1.826e-6 l=1.826e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 1470 0 0 {name=l45_c0 lab=DZPD}
-C {lab_pin.sym} 2000 1530 0 0 {name=l45_c1 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2400 1500 0 0 {name=CDDN model=cap_cmim w=1.826e-6 l=1.826e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2400 1470 0 0 {name=l46_c0 lab=DZND}
-C {lab_pin.sym} 2400 1530 0 0 {name=l46_c1 lab=VSS}
-C {capa.sym} 2800 1500 0 0 {name=CWX value=2f m=1}
-C {lab_pin.sym} 2800 1470 0 0 {name=l47_p lab=X}
-C {lab_pin.sym} 2800 1530 0 0 {name=l47_m lab=VSS}
-T {wire estimate} 2720 1560 0 0 0.2 0.2 {}
-C {capa.sym} 0 1800 0 0 {name=CWVA value=1f m=1}
-C {lab_pin.sym} 0 1770 0 0 {name=l48_p lab=VA}
-C {lab_pin.sym} 0 1830 0 0 {name=l48_m lab=VSS}
-T {wire estimate} -80 1860 0 0 0.2 0.2 {}
-C {capa.sym} 400 1800 0 0 {name=CWOUT value=3f m=1}
-C {lab_pin.sym} 400 1770 0 0 {name=l49_p lab=OUT}
-C {lab_pin.sym} 400 1830 0 0 {name=l49_m lab=VSS}
-T {wire estimate} 320 1860 0 0 0.2 0.2 {}
-T {Generated by python3 tools/ringamp_cells.py; edit the generator, not this file} -400 -180 0 0 0.2 0.2 {}
+------------------------------------------------------------} -200 -640 0 0 0.4 0.4 {}
+T {Refresh (PHSE or CLR) autozeroes INV1, INV2P and INV2N. The DZP and DZN steps reach BP and BN through a 2 ns RC,
+after the refresh switches have opened, and leave INV2P VOS below and INV2N VOS above their trip points.} -200 -560 0 0 0.25 0.25 {}
+
+C {iopin.sym} -200 -460 0 1 {name=p9 lab=VDDA}
+C {iopin.sym} -200 800 0 1 {name=p10 lab=VSS}
+
+T {INV1} 40 -400 0 0 0.3 0.3 {}
+C {lvp.sym} 100 -300 0 0 {name=MP1E w=8u l=0.13u ng=1 m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -330 0 1 {name=l1 lab=VDDA}
+C {lab_pin.sym} 120 -300 0 1 {name=l2 lab=VDDA}
+C {lab_pin.sym} 80 -300 0 0 {name=l3 lab=FENB}
+C {lvp.sym} 100 -200 0 0 {name=MP1B w=7.2u l=0.5u ng=1 m=1 ad=1.224p as=1.224p pd=15.08u ps=15.08u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -200 0 1 {name=l4 lab=VDDA}
+C {lvp.sym} 100 -100 0 0 {name=MP1A w=7.2u l=0.5u ng=1 m=1 ad=1.224p as=1.224p pd=15.08u ps=15.08u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -100 0 1 {name=l5 lab=VDDA}
+C {lvn.sym} 100 0 0 0 {name=MN1A w=3.6u l=0.5u ng=1 m=1 ad=0.612p as=0.612p pd=7.88u ps=7.88u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 0 0 1 {name=l6 lab=VSS}
+C {lvn.sym} 100 100 0 0 {name=MN1B w=3.6u l=0.5u ng=1 m=1 ad=0.612p as=0.612p pd=7.88u ps=7.88u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 100 0 1 {name=l7 lab=VSS}
+C {lvn.sym} 100 200 0 0 {name=MN1E w=4u l=0.13u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 200 0 0 {name=l8 lab=RA_FEN}
+C {lab_pin.sym} 120 200 0 1 {name=l9 lab=VSS}
+C {lab_pin.sym} 120 230 0 1 {name=l10 lab=VSS}
+N 120 -270 120 -230 {lab=VP1}
+N 120 -170 120 -130 {lab=P1M}
+N 120 -70 120 -50 {lab=VA}
+N 120 -50 120 -30 {lab=VA}
+N 120 30 120 70 {lab=N1M}
+N 120 130 120 170 {lab=VN1}
+N 80 -200 60 -200 {lab=X}
+N 60 -200 60 -100 {lab=X}
+N 80 -100 60 -100 {lab=X}
+N 60 -100 60 -50 {lab=X}
+N 60 -50 60 0 {lab=X}
+N 80 0 60 0 {lab=X}
+N 60 0 60 100 {lab=X}
+N 80 100 60 100 {lab=X}
+N 60 100 60 260 {lab=X}
+T {MN1A/B 3.6u, MP1A/B 7.2u, L = 0.5u, stacked:
+gain above 60 at ss_cold; twice the first
+width for 30 uA at tt, so the ring is fast
+enough at ss_cold. Drain areas for two fingers.} 160 -400 0 0 0.2 0.2 {}
+T {MN1E/MP1E: RA_FEN enable,
+wide so that they drop little} 150 230 0 0 0.2 0.2 {}
+
+C {ipin.sym} -200 -50 0 0 {name=p1 lab=X}
+N -200 -50 -60 -50 {lab=X}
+N -60 -50 60 -50 {lab=X}
+C {capa.sym} -60 -20 0 0 {name=CWX value=2f m=1}
+C {lab_pin.sym} -60 10 0 0 {name=l11 lab=VSS}
+T {CWX: wire estimate} -150 30 0 0 0.2 0.2 {}
+
+C {lvp.sym} -100 -400 0 0 {name=MPFI w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 -430 0 1 {name=l12 lab=VDDA}
+C {lab_pin.sym} -80 -400 0 1 {name=l13 lab=VDDA}
+C {lvn.sym} -100 -320 0 0 {name=MNFI w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 -320 0 1 {name=l14 lab=VSS}
+C {lab_pin.sym} -80 -290 0 1 {name=l15 lab=VSS}
+N -80 -370 -80 -360 {lab=FENB}
+N -80 -360 -80 -350 {lab=FENB}
+N -80 -360 -20 -360 {lab=FENB}
+C {lab_pin.sym} -20 -360 0 1 {name=l16 lab=FENB}
+N -120 -400 -140 -400 {lab=RA_FEN}
+N -140 -400 -140 -360 {lab=RA_FEN}
+N -140 -360 -140 -320 {lab=RA_FEN}
+N -140 -320 -120 -320 {lab=RA_FEN}
+N -200 -360 -140 -360 {lab=RA_FEN}
+C {ipin.sym} -200 -360 0 0 {name=p6 lab=RA_FEN}
+T {minimum inverter for the PMOS enable} -200 -290 0 0 0.2 0.2 {}
+
+C {lvn.sym} 260 100 0 0 {name=MAZ1 w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 100 0 0 {name=l17 lab=G}
+C {lab_pin.sym} 280 100 0 1 {name=l18 lab=VSS}
+N 120 -50 280 -50 {lab=VA}
+N 280 -50 280 70 {lab=VA}
+N 280 130 280 260 {lab=X}
+N 60 260 280 260 {lab=X}
+T {MAZ1: minimum, its charge lands on X} 300 130 0 0 0.2 0.2 {}
+N 280 -50 340 -50 {lab=VA}
+C {capa.sym} 340 -20 0 0 {name=CWVA value=1f m=1}
+C {lab_pin.sym} 340 10 0 0 {name=l19 lab=VSS}
+T {CWVA: wire estimate} 300 30 0 0 0.2 0.2 {}
+N 340 -50 420 -50 {lab=VA}
+N 420 -50 420 -200 {lab=VA}
+N 420 -50 420 200 {lab=VA}
+
+T {Dead-zone storage and injection} 420 -460 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 450 -200 1 0 {name=CDZP model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 450 200 1 0 {name=CDZN model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
+T {CDZP/CDZN 5 fF: the smallest that keeps
+k near 0.5, so INV1 drives little at VA} 430 -160 0 0 0.2 0.2 {}
+N 480 -200 560 -200 {lab=BP}
+N 560 -200 700 -200 {lab=BP}
+N 480 200 560 200 {lab=BN}
+N 560 200 700 200 {lab=BN}
+
+C {sg13g2_pr/cap_cmim.sym} 560 -260 0 0 {name=CINJP model=cap_cmim w=1.0e-6 l=1.0e-6 m=1 spiceprefix=X}
+N 560 -230 560 -200 {lab=BP}
+C {sg13g2_pr/cap_cmim.sym} 560 260 2 0 {name=CINJN model=cap_cmim w=1.0e-6 l=1.0e-6 m=1 spiceprefix=X}
+N 560 230 560 200 {lab=BN}
+T {CINJP/CINJN 1.5 fF: VOS from the
+dead-zone sweep} 580 -250 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 500 -260 0 0 {name=CDDP model=cap_cmim w=1.826e-6 l=1.826e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 -230 0 0 {name=l20 lab=VSS}
+N 500 -290 560 -290 {lab=DZPD}
+N 560 -290 600 -290 {lab=DZPD}
+C {lvn.sym} 630 -310 1 0 {name=MRDP w=0.15u l=10u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 630 -330 1 0 {name=l21 lab=VDDA}
+C {lab_pin.sym} 630 -290 3 0 {name=l22 lab=VSS}
+C {ipin.sym} 660 -290 0 1 {name=p3 lab=DZP}
+T {MRDP/MRDN 0.15u/10u with CDDP/CDDN 5 fF:
+about 2 ns, so each step lands after the
+refresh switches have opened} 420 -420 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 500 260 2 0 {name=CDDN model=cap_cmim w=1.826e-6 l=1.826e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 230 0 0 {name=l23 lab=VSS}
+N 500 290 560 290 {lab=DZND}
+N 560 290 600 290 {lab=DZND}
+C {lvn.sym} 630 310 3 0 {name=MRDN w=0.15u l=10u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 630 330 3 0 {name=l24 lab=VDDA}
+C {lab_pin.sym} 630 290 1 0 {name=l25 lab=VSS}
+C {ipin.sym} 660 290 0 1 {name=p4 lab=DZN}
+
+T {INV2P} 740 -460 0 0 0.3 0.3 {}
+C {lvp.sym} 760 -250 0 0 {name=MP2P w=1.2u l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 -280 0 1 {name=l26 lab=VP2}
+C {lab_pin.sym} 780 -250 0 1 {name=l27 lab=VDDA}
+C {lvn.sym} 760 -150 0 0 {name=MN2P w=0.6u l=0.25u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 -120 0 1 {name=l28 lab=VN2}
+C {lab_pin.sym} 780 -150 0 1 {name=l29 lab=VSS}
+N 780 -220 780 -200 {lab=CP}
+N 780 -200 780 -180 {lab=CP}
+N 740 -250 720 -250 {lab=BP}
+N 720 -250 720 -200 {lab=BP}
+N 720 -200 720 -150 {lab=BP}
+N 720 -150 740 -150 {lab=BP}
+N 700 -200 720 -200 {lab=BP}
+C {lvp.sym} 880 -250 0 0 {name=MP2PD w=0.3u l=0.1667u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 -280 0 1 {name=l30 lab=VP2}
+C {lab_pin.sym} 900 -250 0 1 {name=l31 lab=VDDA}
+C {lvn.sym} 880 -150 0 0 {name=MN2PD w=0.45u l=1.5u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 -120 0 1 {name=l32 lab=VN2}
+C {lab_pin.sym} 900 -150 0 1 {name=l33 lab=VSS}
+N 900 -220 900 -200 {lab=CP}
+N 900 -200 900 -180 {lab=CP}
+N 860 -250 840 -250 {lab=CP}
+N 840 -250 840 -200 {lab=CP}
+N 840 -200 840 -150 {lab=CP}
+N 840 -150 860 -150 {lab=CP}
+N 780 -200 820 -200 {lab=CP}
+N 820 -200 840 -200 {lab=CP}
+N 840 -200 900 -200 {lab=CP}
+N 900 -200 1000 -200 {lab=CP}
+N 1000 -200 1000 -50 {lab=CP}
+N 1000 -50 1080 -50 {lab=CP}
+T {MP2P 1.2u/0.13u, MN2P 0.6u/0.25u: skewed high,
+four times the first width, so INV2P is fast at ss_cold} 700 -430 0 0 0.2 0.2 {}
+T {MP2PD/MN2PD diode loads: lower the INV2 gain,
+so the ring settles; the strong pull-up side is
+nearly unclamped} 920 -330 0 0 0.2 0.2 {}
+
+C {lvn.sym} 750 -360 1 0 {name=MAZP w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 750 -380 1 0 {name=l34 lab=G}
+C {lab_pin.sym} 750 -340 3 0 {name=l35 lab=VSS}
+N 720 -340 720 -250 {lab=BP}
+N 780 -340 820 -340 {lab=CP}
+N 820 -340 820 -200 {lab=CP}
+T {MAZP/MAZN: minimum
+refresh switches} 620 -380 0 0 0.2 0.2 {}
+
+T {INV2N} 740 420 0 0 0.3 0.3 {}
+C {lvp.sym} 760 150 0 0 {name=MP2N w=0.6u l=0.25u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 120 0 1 {name=l36 lab=VP2}
+C {lab_pin.sym} 780 150 0 1 {name=l37 lab=VDDA}
+C {lvn.sym} 760 250 0 0 {name=MN2N w=1.2u l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 280 0 1 {name=l38 lab=VN2}
+C {lab_pin.sym} 780 250 0 1 {name=l39 lab=VSS}
+N 780 180 780 200 {lab=CN}
+N 780 200 780 220 {lab=CN}
+N 740 150 720 150 {lab=BN}
+N 720 150 720 200 {lab=BN}
+N 720 200 720 250 {lab=BN}
+N 720 250 740 250 {lab=BN}
+N 700 200 720 200 {lab=BN}
+C {lvp.sym} 880 150 0 0 {name=MP2ND w=0.45u l=1.5u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 120 0 1 {name=l40 lab=VP2}
+C {lab_pin.sym} 900 150 0 1 {name=l41 lab=VDDA}
+C {lvn.sym} 880 250 0 0 {name=MN2ND w=0.3u l=0.1667u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 280 0 1 {name=l42 lab=VN2}
+C {lab_pin.sym} 900 250 0 1 {name=l43 lab=VSS}
+N 900 180 900 200 {lab=CN}
+N 900 200 900 220 {lab=CN}
+N 860 150 840 150 {lab=CN}
+N 840 150 840 200 {lab=CN}
+N 840 200 840 250 {lab=CN}
+N 840 250 860 250 {lab=CN}
+N 780 200 820 200 {lab=CN}
+N 820 200 840 200 {lab=CN}
+N 840 200 900 200 {lab=CN}
+N 900 200 1000 200 {lab=CN}
+N 1000 200 1000 50 {lab=CN}
+N 1000 50 1080 50 {lab=CN}
+T {MN2N 1.2u/0.13u, MP2N 0.6u/0.25u: skewed low,
+the mirror of INV2P} 700 440 0 0 0.2 0.2 {}
+T {MN2ND 0.3u/0.1667u sets the output NMOS
+current as a mirror of MP2N's pull-up} 920 300 0 0 0.2 0.2 {}
+
+C {lvn.sym} 750 360 3 0 {name=MAZN w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 750 380 3 0 {name=l44 lab=G}
+C {lab_pin.sym} 750 340 1 0 {name=l45 lab=VSS}
+N 720 340 720 250 {lab=BN}
+N 780 340 820 340 {lab=CN}
+N 820 340 820 200 {lab=CN}
+
+T {Output pair} 1080 -260 0 0 0.3 0.3 {}
+C {lvp.sym} 1100 -150 0 0 {name=MPOE w=0.667u l=0.13u ng=1 m=1 ad=0.227p as=0.227p pd=2.01u ps=2.01u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -180 0 1 {name=l46 lab=VDDA}
+C {lab_pin.sym} 1120 -150 0 1 {name=l47 lab=VDDA}
+C {lab_pin.sym} 1080 -150 0 0 {name=l48 lab=ENB}
+C {lvp.sym} 1100 -50 0 0 {name=MCP w=2u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=4.68u ps=4.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -50 0 1 {name=l49 lab=VDDA}
+C {lvn.sym} 1100 50 0 0 {name=MCN w=1.5u l=0.13u ng=1 m=1 ad=0.255p as=0.255p pd=3.68u ps=3.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 50 0 1 {name=l50 lab=VSS}
+C {lvn.sym} 1100 150 0 0 {name=MNOE w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 150 0 0 {name=l51 lab=RA_EN}
+C {lab_pin.sym} 1120 150 0 1 {name=l52 lab=VSS}
+C {lab_pin.sym} 1120 180 0 1 {name=l53 lab=VSS}
+N 1120 -120 1120 -80 {lab=SP}
+N 1120 -20 1120 0 {lab=OUT}
+N 1120 0 1120 20 {lab=OUT}
+N 1120 80 1120 120 {lab=SN}
+N 1120 0 1200 0 {lab=OUT}
+N 1200 0 1260 0 {lab=OUT}
+C {opin.sym} 1260 0 0 0 {name=p2 lab=OUT}
+C {capa.sym} 1200 30 0 0 {name=CWOUT value=3f m=1}
+C {lab_pin.sym} 1200 60 0 0 {name=l54 lab=VSS}
+T {CWOUT: wire estimate} 1180 80 0 0 0.2 0.2 {}
+T {MCP 2u, MCN 1.5u: a 0.6 V step in about 8 ns
+at ss_cold, no more current, so the ring locks.
+MPOE/MNOE: own enables, the pair stays off in refresh} 1160 -200 0 0 0.2 0.2 {}
+
+T {INV2 supply enables} 1330 -420 0 0 0.3 0.3 {}
+C {lvp.sym} 1350 -300 0 0 {name=MP2E1 w=4u l=0.13u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1370 -330 0 1 {name=l55 lab=VDDA}
+C {lab_pin.sym} 1370 -300 0 1 {name=l56 lab=VDDA}
+C {lab_pin.sym} 1330 -300 0 0 {name=l57 lab=ENB}
+C {lvp.sym} 1450 -300 0 0 {name=MP2E2 w=4u l=0.13u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1470 -330 0 1 {name=l58 lab=VDDA}
+C {lab_pin.sym} 1470 -300 0 1 {name=l59 lab=VDDA}
+C {lab_pin.sym} 1430 -300 0 0 {name=l60 lab=AZB}
+N 1370 -270 1370 -250 {lab=VP2}
+N 1370 -250 1470 -250 {lab=VP2}
+N 1470 -270 1470 -250 {lab=VP2}
+C {lab_pin.sym} 1370 -250 0 0 {name=l61 lab=VP2}
+C {lvn.sym} 1350 300 0 0 {name=MN2E1 w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1330 300 0 0 {name=l62 lab=RA_EN}
+C {lab_pin.sym} 1370 300 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} 1370 330 0 1 {name=l64 lab=VSS}
+C {lvn.sym} 1450 300 0 0 {name=MN2E2 w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1430 300 0 0 {name=l65 lab=AZ}
+C {lab_pin.sym} 1470 300 0 1 {name=l66 lab=VSS}
+C {lab_pin.sym} 1470 330 0 1 {name=l67 lab=VSS}
+N 1370 270 1370 250 {lab=VN2}
+N 1370 250 1470 250 {lab=VN2}
+N 1470 270 1470 250 {lab=VN2}
+C {lab_pin.sym} 1370 250 0 0 {name=l68 lab=VN2}
+T {on in amplification (RA_EN) and in
+refresh (AZ), wide for INV2 at four
+times the first width} 1520 -300 0 0 0.2 0.2 {}
+
+T {Refresh request AZ = PHSE or CLR, output enable} -200 400 0 0 0.3 0.3 {}
+C {ipin.sym} -200 480 0 0 {name=p5 lab=PHSE}
+C {ipin.sym} -200 580 0 0 {name=p8 lab=CLR}
+N -200 480 80 480 {lab=PHSE}
+N -200 580 80 580 {lab=CLR}
+C {lvp.sym} 100 480 0 0 {name=MPZ1 w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 450 0 1 {name=l69 lab=VDDA}
+C {lab_pin.sym} 120 480 0 1 {name=l70 lab=VDDA}
+C {lvp.sym} 100 580 0 0 {name=MPZ2 w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 580 0 1 {name=l71 lab=VDDA}
+N 120 510 120 550 {lab=NZ}
+C {lvn.sym} 220 680 0 0 {name=MNZ1 w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 200 680 0 0 {name=l72 lab=PHSE}
+C {lab_pin.sym} 240 680 0 1 {name=l73 lab=VSS}
+C {lab_pin.sym} 240 710 0 1 {name=l74 lab=VSS}
+C {lvn.sym} 320 680 0 0 {name=MNZ2 w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 300 680 0 0 {name=l75 lab=CLR}
+C {lab_pin.sym} 340 680 0 1 {name=l76 lab=VSS}
+C {lab_pin.sym} 340 710 0 1 {name=l77 lab=VSS}
+N 120 610 120 630 {lab=AZB}
+N 120 630 240 630 {lab=AZB}
+N 240 630 240 650 {lab=AZB}
+N 240 630 340 630 {lab=AZB}
+N 340 630 340 650 {lab=AZB}
+N 340 630 440 630 {lab=AZB}
+N 440 630 440 610 {lab=AZB}
+N 440 610 460 610 {lab=AZB}
+C {lab_pin.sym} 440 630 0 0 {name=l78 lab=AZB}
+C {lvp.sym} 500 560 0 0 {name=MPZI w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 530 0 1 {name=l79 lab=VDDA}
+C {lab_pin.sym} 520 560 0 1 {name=l80 lab=VDDA}
+C {lvn.sym} 500 660 0 0 {name=MNZI w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 660 0 1 {name=l81 lab=VSS}
+C {lab_pin.sym} 520 690 0 1 {name=l82 lab=VSS}
+N 520 590 520 610 {lab=AZ}
+N 520 610 520 630 {lab=AZ}
+N 520 610 580 610 {lab=AZ}
+C {lab_pin.sym} 580 610 0 1 {name=l83 lab=AZ}
+N 480 560 460 560 {lab=AZB}
+N 460 560 460 610 {lab=AZB}
+N 460 610 460 660 {lab=AZB}
+N 460 660 480 660 {lab=AZB}
+C {lvp.sym} 700 560 0 0 {name=MPEI w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 530 0 1 {name=l84 lab=VDDA}
+C {lab_pin.sym} 720 560 0 1 {name=l85 lab=VDDA}
+C {lvn.sym} 700 660 0 0 {name=MNEI w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 660 0 1 {name=l86 lab=VSS}
+C {lab_pin.sym} 720 690 0 1 {name=l87 lab=VSS}
+N 720 590 720 610 {lab=ENB}
+N 720 610 720 630 {lab=ENB}
+N 720 610 780 610 {lab=ENB}
+C {lab_pin.sym} 780 610 0 1 {name=l88 lab=ENB}
+N 680 560 660 560 {lab=RA_EN}
+N 660 560 660 610 {lab=RA_EN}
+N 660 610 660 660 {lab=RA_EN}
+N 660 660 680 660 {lab=RA_EN}
+N 620 610 660 610 {lab=RA_EN}
+C {ipin.sym} 620 610 0 0 {name=p7 lab=RA_EN}
+T {minimum-size logic} 100 740 0 0 0.2 0.2 {}
+
+T {Refresh booster, referred to the dead-zone line DZH} 940 400 0 0 0.3 0.3 {}
+C {lvn.sym} 940 560 0 0 {name=MDHP w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 560 0 0 {name=l89 lab=PHSE}
+C {lab_pin.sym} 960 560 0 1 {name=l90 lab=VSS}
+C {lab_pin.sym} 960 590 0 1 {name=l91 lab=DZP}
+C {lvn.sym} 1040 560 0 0 {name=MDHN w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 560 0 0 {name=l92 lab=CLR}
+C {lab_pin.sym} 1060 560 0 1 {name=l93 lab=VSS}
+C {lab_pin.sym} 1060 590 0 1 {name=l94 lab=DZN}
+C {lvn.sym} 1140 560 0 0 {name=MDH0 w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 560 0 0 {name=l95 lab=AZB}
+C {lab_pin.sym} 1160 560 0 1 {name=l96 lab=VSS}
+C {lab_pin.sym} 1160 590 0 1 {name=l97 lab=VSS}
+N 960 530 960 500 {lab=DZH}
+N 960 500 1060 500 {lab=DZH}
+N 1060 500 1060 530 {lab=DZH}
+N 1060 500 1160 500 {lab=DZH}
+N 1160 500 1160 530 {lab=DZH}
+N 1160 500 1300 500 {lab=DZH}
+T {MDHP/MDHN: DZH follows DZP in refresh and
+DZN in a clear, the line at V_DZ either way,
+so G stays below VDDA + V_DZ} 900 620 0 0 0.2 0.2 {}
+
+C {lvn.sym} 1280 560 2 1 {name=MBC w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 560 0 0 {name=l98 lab=AZ}
+C {lab_pin.sym} 1300 560 0 1 {name=l99 lab=VSS}
+C {lvn.sym} 1380 560 2 1 {name=MBS w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 560 0 0 {name=l100 lab=G}
+C {lab_pin.sym} 1400 560 0 1 {name=l101 lab=VSS}
+N 1300 500 1300 530 {lab=DZH}
+N 1300 500 1400 500 {lab=DZH}
+N 1400 500 1400 530 {lab=DZH}
+N 1300 590 1300 620 {lab=B}
+N 1300 620 1400 620 {lab=B}
+N 1400 590 1400 620 {lab=B}
+N 1400 620 1500 620 {lab=B}
+N 1500 620 1600 620 {lab=B}
+N 1600 620 1700 620 {lab=B}
+C {lvn.sym} 1480 680 0 0 {name=MB0 w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 680 0 0 {name=l102 lab=AZB}
+C {lab_pin.sym} 1500 680 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 1500 710 0 1 {name=l104 lab=VSS}
+N 1500 620 1500 650 {lab=B}
+T {MB0 0.5u/0.13u: empties B within the 0.5 ns
+between a clear and the next refresh at ss_cold;
+DZH may be pulled down meanwhile, which is harmless.
+MBC, MBS: hold B at DZH while boosted} 1200 740 0 0 0.2 0.2 {}
+
+C {lvp.sym} 1580 440 0 0 {name=MQP w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1600 410 0 1 {name=l105 lab=VDDA}
+C {lab_pin.sym} 1600 440 0 1 {name=l106 lab=VDDA}
+C {lab_pin.sym} 1560 440 0 0 {name=l107 lab=AZ}
+C {lvn.sym} 1580 540 0 0 {name=MQN w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1560 540 0 0 {name=l108 lab=AZ}
+C {lab_pin.sym} 1600 540 0 1 {name=l109 lab=VSS}
+N 1600 470 1600 490 {lab=Q}
+N 1600 490 1600 510 {lab=Q}
+N 1600 570 1600 620 {lab=B}
+N 1600 490 1740 490 {lab=Q}
+N 1740 490 1740 470 {lab=Q}
+N 1740 470 1760 470 {lab=Q}
+T {MQP/MQN: MPT gate to B while
+boosted, so its Vsg is VDDA} 1500 340 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 1700 590 0 0 {name=CB model=cap_cmim w=7.303e-6 l=7.303e-6 m=1 spiceprefix=X}
+T {CB 80 fF: G reaches DZH + 0.95 VDDA
+over the three switch gates} 1720 640 0 0 0.2 0.2 {}
+C {lvp.sym} 1680 360 0 0 {name=MPC w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 330 0 1 {name=l110 lab=VDDA}
+C {lab_pin.sym} 1660 360 0 0 {name=l111 lab=G}
+N 1700 360 1700 390 {lab=T}
+N 1700 390 1700 420 {lab=T}
+N 1700 420 1700 560 {lab=T}
+N 1700 420 1800 420 {lab=T}
+N 1800 420 1800 440 {lab=T}
+N 1800 440 1800 470 {lab=T}
+C {lvp.sym} 1780 470 0 0 {name=MPT w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_pmos spiceprefix=X}
+T {MPC charges CB; MPT 1u passes T to G.
+Both wells ride on T} 1820 330 0 0 0.2 0.2 {}
+
+C {lvn.sym} 1780 560 0 0 {name=MGC w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1760 560 0 0 {name=l112 lab=VDDA}
+C {lab_pin.sym} 1800 560 0 1 {name=l113 lab=VSS}
+N 1800 500 1800 515 {lab=G}
+N 1800 515 1800 530 {lab=G}
+N 1800 515 1860 515 {lab=G}
+C {lab_pin.sym} 1860 515 0 1 {name=l114 lab=G}
+C {lvn.sym} 1780 680 0 0 {name=MGD w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1760 680 0 0 {name=l115 lab=AZB}
+C {lab_pin.sym} 1800 680 0 1 {name=l116 lab=VSS}
+C {lab_pin.sym} 1800 710 0 1 {name=l117 lab=VSS}
+N 1800 590 1800 620 {lab=GM}
+N 1800 620 1800 650 {lab=GM}
+N 1800 620 1960 620 {lab=GM}
+N 1960 620 1960 730 {lab=GM}
+N 1960 730 1920 730 {lab=GM}
+C {lvp.sym} 1900 700 0 0 {name=MGP w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 670 0 1 {name=l118 lab=VDDA}
+C {lab_pin.sym} 1920 700 0 1 {name=l119 lab=VDDA}
+C {lab_pin.sym} 1880 700 0 0 {name=l120 lab=AZB}
+T {MGC cascode, G falls to 0; MGD weaker than
+MGC; MGP holds GM at VDDA while boosted,
+so no device sees more than VDDA} 1840 760 0 0 0.2 0.2 {}
+C {lab_wire.sym} 340 -50 0 0 {name=l121 lab=VA}
+C {lab_wire.sym} 560 -200 0 0 {name=l122 lab=BP}
+C {lab_wire.sym} 560 200 0 0 {name=l123 lab=BN}
+C {lab_wire.sym} 1000 -200 0 0 {name=l124 lab=CP}
+C {lab_wire.sym} 1000 200 0 0 {name=l125 lab=CN}
