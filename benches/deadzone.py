@@ -2,14 +2,15 @@
 # -----------------------------------------------------------------------------
 # deadzone.py  Ringamp dead-zone sweep over corners and samples
 # -----------------------------------------------------------------------------
-"""Dead-zone sweep: python3 benches/deadzone.py [--jobs 4] [--samples 2].
+"""Dead-zone sweep: python3 benches/deadzone.py [--jobs 4] [--samples 2] [--reuse].
 
 Runs the ringamp testbench on the schematic netlists with the injection
 capacitors CINJP and CINJN set to each side in SIDES, at the corners in
 CORNERS, for fixed-seed mismatch samples. The sweep runs outside sign-off and
 outside CI, and reads the schematic, not an extracted layout. It stops after
 the two largest steps (both signs), which is where lock is hardest. The table
-and the plot go to doc/deadzone_sweep.txt and doc/deadzone_sweep.png.
+and the plot go to doc/deadzone_sweep.txt and doc/deadzone_sweep.png; --reuse
+reads the logs of the last sweep instead of running it again.
 """
 
 import argparse
@@ -26,7 +27,7 @@ BUILD = ROOT / "build" / "deadzone"
 NETLIST = ROOT / "build" / "netlist"
 DOC = ROOT / "doc"
 
-CELLS = ["bias", "strongarm", "flash", "bootswitch", "stageload", "ringamp", "mdac"]
+CELLS = ["bias", "strongarm", "flash", "bootswitch", "raboost", "stageload", "ringamp", "mdac"]
 LIMIT_MV = 0.5
 
 # ---------------------------------------------------------------- corners
@@ -101,18 +102,21 @@ def spiceinit():
 
 
 # ---------------------------------------------------------------- runs
-def run(job):
+def run(job, reuse=False):
     corner, side, seed = job
     folder = BUILD / f"{corner}_cinj{side}_s{seed}"
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "cells.spice").write_text(cells(side))
-    (folder / "run.sp").write_text(header(corner, seed) + ".include cells.spice\n" + bench())
     log = folder / "run.log"
-    with open(log, "w") as out:
-        subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    if not reuse:
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        (folder / ".spiceinit").write_text(spiceinit())
+        (folder / "cells.spice").write_text(cells(side))
+        (folder / "run.sp").write_text(header(corner, seed) + ".include cells.spice\n" + bench())
+        with open(log, "w") as out:
+            subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    if not log.exists():
+        return job, {}
     figures = {}
     for line in log.read_text().splitlines():
         match = re.match(r"^(\w+) = (\S+)$", line.strip())
@@ -148,8 +152,8 @@ def table(results, samples):
 
 # ---------------------------------------------------------------- plot
 def plot(results, path):
-    """Worst drift against VOS, one line a corner, log scale, drawn as SVG."""
-    width, height, left, bottom, top, right = 480, 320, 60, 40, 20, 110
+    """Worst drift or X error against VOS, one colour a corner, log scale."""
+    width, height, left, bottom, top, right = 480, 320, 60, 40, 30, 110
     colours = ["#1f77b4", "#d62728", "#2ca02c", "#9467bd", "#ff7f0e"]
     points = {}
     for corner in CORNERS:
@@ -164,12 +168,13 @@ def plot(results, path):
         raise SystemExit("deadzone: no run printed its figures")
     import math
     xmax = max(v for v, _ in every) * 1.1
-    ymin, ymax = -3, 3
+    ymin, ymax = -2, 2
     def x(v):
         return left + (width - left - right) * v / xmax
     def y(d):
         return height - bottom - (height - top - bottom) * (math.log10(d) - ymin) / (ymax - ymin)
-    svg = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}">',
+    svg = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" '
+           f'font-family="DejaVu Sans">',
            f'<rect width="{width}" height="{height}" fill="white"/>',
            f'<line x1="{left}" y1="{height - bottom}" x2="{width - right}" y2="{height - bottom}" stroke="black"/>',
            f'<line x1="{left}" y1="{top}" x2="{left}" y2="{height - bottom}" stroke="black"/>']
@@ -184,13 +189,12 @@ def plot(results, path):
                    f'text-anchor="middle">{value:.0f}</text>')
     svg.append(f'<text x="{(width - right + left) / 2}" y="{height - 6}" font-size="12" '
                f'text-anchor="middle">VOS at the INV2 inputs (mV)</text>')
-    svg.append(f'<text x="14" y="{(height) / 2}" font-size="12" text-anchor="middle" '
-               f'transform="rotate(-90 14 {height / 2})">worst drift or X error (mV)</text>')
+    svg.append(f'<text x="{left}" y="{top - 6}" font-size="12">worst drift or X error (mV)</text>')
     for index, (corner, line) in enumerate(points.items()):
         colour = colours[index % len(colours)]
         line.sort()
-        path_points = " ".join(f"{x(v):.1f},{y(d):.1f}" for v, d in line)
-        svg.append(f'<polyline points="{path_points}" fill="none" stroke="{colour}" stroke-width="2"/>')
+        for v, d in line:
+            svg.append(f'<circle cx="{x(v):.1f}" cy="{y(d):.1f}" r="3" fill="{colour}"/>')
         svg.append(f'<text x="{width - right + 8}" y="{top + 16 * (index + 1)}" font-size="12" '
                    f'fill="{colour}">{corner}</text>')
     svg.append("</svg>")
@@ -204,13 +208,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--samples", type=int, default=2)
+    parser.add_argument("--reuse", action="store_true")
     options = parser.parse_args()
 
     BUILD.mkdir(parents=True, exist_ok=True)
     jobs = [(corner, side, seed) for corner in CORNERS for side in SIDES
             for seed in range(1, options.samples + 1)]
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-        results = list(pool.map(run, jobs))
+        results = list(pool.map(lambda job: run(job, options.reuse), jobs))
 
     failed = [job for job, figures in results if "drift_mv" not in figures]
     text = table(results, options.samples)
