@@ -6,11 +6,9 @@
 .include spice/stage.spice
 
 *---------------------------------------------------------- supplies
-* Supplies and references ramp from zero, so the run starts from a known state
-* and the operating point of the gain sweep sees only the spare ringamp.
+* Supplies and references ramp from zero, so the run starts from a known state.
 vdda     vdda    0 pwl(0 0 1n {vdd})
 vddd     vddd    0 pwl(0 0 1n {dvdd})
-vdda_a1  vdda_a1 0 {vdd}
 
 *-------------------------------------------------------- references
 vvrp     vrp_s    0 pwl(0 0 1n {vrp})
@@ -92,10 +90,11 @@ xflash i3p i3n vrp vrn latch1 en f2 f1 f0 ref_hi6 ref_lo6 vdda 0 flash
 xload  i3p i3n ph1s ph1e ra_fen vdda vddd 0 stageload
 
 *--------------------------------------------------- spare for INV1 gain
-* Output pair and refresh off, INV1 on. Its own supply holds during the sweep
-* while everything else is still at zero.
-vx_a1  x_a1 0 0.5
-xa1    x_a1 out_a1 0 0 0 vdda_a1 0 0 vdda_a1 0 ringamp
+* Output pair and refresh off, INV1 on, X ramped slowly through the trip
+* point (1 mV/ns) on its own supply.
+vdda_a1 vdda_a1 0 pwl(0 0 1n {vdd})
+vx_a1   x_a1    0 pwl(0 0 1n 0.4 10n 0.4 260n 0.65)
+xa1     x_a1 out_a1 0 0 0 vdda_a1 0 0 vdda_a1 0 ringamp
 
 *------------------------------------------------- spare for output current
 * Autozeroed at 0.5 V in the refresh that ends at 75.3 ns, then X is pushed
@@ -114,24 +113,25 @@ vout_io out_io 0 pwl(0 0 1n {vdd/2})
 .control
 set num_threads=1
 
-*------------------------------------------------------------ INV1 gain
-* The gain is the slope between 1 mV either side of the trip point, where
-* the output of INV1 equals its input.
-dc vx_a1 0.3 0.8 0.5m
-let xtrip = 0
-meas dc xtrip when v(xa1.va)=v(x_a1)
-let xlow = xtrip - 1m
-let xhigh = xtrip + 1m
-let valow = 0
-let vahigh = 9
-meas dc valow find v(xa1.va) at=$&xlow
-meas dc vahigh find v(xa1.va) at=$&xhigh
-let a1 = (valow - vahigh) / 2m
-echo "a1 = $&a1"
-echo "trip_v = $&xtrip"
-
 *------------------------------------------------------------ transient
 tran 100p 273n 0 1n uic
+
+*------------------------------------------------------------ INV1 gain
+* The gain is the slope of VA over 1 mV either side of where VA equals X.
+let tcross = 0
+meas tran tcross when v(xa1.va)=v(x_a1) td=20n
+let tlow = tcross - 1n
+let thigh = tcross + 1n
+let valow = 0
+let vahigh = 9
+let xlow = 0
+let xhigh = 1
+meas tran valow find v(xa1.va) at=$&tlow
+meas tran vahigh find v(xa1.va) at=$&thigh
+meas tran xlow find v(x_a1) at=$&tlow
+meas tran xhigh find v(x_a1) at=$&thigh
+let a1 = (valow - vahigh) / (xhigh - xlow)
+let xtrip = (xlow + xhigh) / 2
 
 *------------------------------------------------------------ lock and trip
 * Stage 1 amplifies from 77.6 ns, stage 2 from 102.6 ns, every 50 ns. Drift is
@@ -171,24 +171,11 @@ while window < 4
   let window = window + 1
 end
 
-*------------------------------------------------------------ beta and k
-* On the first largest step of each stage. Beta is X's move against OUT's
-* from 1 ns in (the next input switch has closed, F has joined X) to the end.
-* INV1's drain overlap also moves X while VA swings, so it is an estimate.
-* k is the swing of BP against that of VA.
+*------------------------------------------------------------ k
+* k is the swing of BP against that of VA on each stage's first largest step.
 foreach stage 1 2
   let start = 77.6e-9 + 25e-9 * ($stage - 1)
-  let early = start + 1e-9
   let finish = start + 20e-9
-  let xa = 0
-  let xb = 0
-  let oa = 1
-  let ob = 0
-  meas tran xa find v(xs{$stage}.xp) at=$&early
-  meas tran xb find v(xs{$stage}.xp) at=$&finish
-  meas tran oa find v(o{$stage}p) at=$&early
-  meas tran ob find v(o{$stage}p) at=$&finish
-  let beta{$stage} = (xa - xb) / (oa - ob)
   let vah = 9
   let val = 0
   let bph = 0
@@ -201,23 +188,27 @@ foreach stage 1 2
 end
 
 *------------------------------------------------------------ stage load
-* Charge into stage 2's input (stage 1's load) and into the flash and the
-* dummy (stage 2's load, as stage 6's) from 1 ns into the first largest step
-* to its end, over the output's own move: the effective capacitance each
-* output drives once the next input switch has closed.
-foreach stage 1 2
-  let start = 77.6e-9 + 25e-9 * ($stage - 1)
-  let early = start + 1e-9
-  let finish = start + 20e-9
-  let charge = 0
-  let va = 0
-  let vb = 1
-  meas tran charge integ i(vq{$stage}p) from=$&early to=$&finish
-  meas tran va find v(o{$stage}p) at=$&early
-  meas tran vb find v(o{$stage}p) at=$&finish
-  let load{$stage}_ff = charge / (vb - va) * 1e15
+* Charge drawn by stage 2's input (stage 1's load) and by the flash and the
+* dummy (stage 2's load, as stage 6's) over each amplification, P half, summed
+* as magnitudes over the four steps.
+let qstage = 0
+let qdummy = 0
+let window = 0
+while window < 4
+  foreach stage 1 2
+    let start = 77.6e-9 + 50e-9 * window + 25e-9 * ($stage - 1)
+    let finish = start + 20e-9
+    let charge = 0
+    meas tran charge integ i(vq{$stage}p) from=$&start to=$&finish
+    if $stage eq 1
+      let qstage = qstage + abs(charge) * 1e15
+    else
+      let qdummy = qdummy + abs(charge) * 1e15
+    end
+  end
+  let window = window + 1
 end
-let load_ratio = load2_ff / load1_ff
+let load_ratio = qdummy / qstage
 
 *------------------------------------------------------------ dead-zone and output current
 * VOS is the step that the dead-zone lines leave on BP and BN, from just
@@ -244,12 +235,12 @@ let iout_p_ua = source * 1e6
 
 echo "drift_mv = $&drift_mv"
 echo "x_error_mv = $&x_error_mv"
-echo "beta = $&beta1"
-echo "beta6 = $&beta2"
+echo "a1 = $&a1"
+echo "trip_v = $&xtrip"
 echo "k = $&k1"
 echo "k6 = $&k2"
-echo "load_stage_ff = $&load1_ff"
-echo "load_dummy_ff = $&load2_ff"
+echo "q_stage_fc = $&qstage"
+echo "q_dummy_fc = $&qdummy"
 echo "load_ratio = $&load_ratio"
 echo "vos_mv = $&vos1"
 echo "vos6_mv = $&vos2"
