@@ -14,7 +14,7 @@ STDCELL    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 CROSSED    := ss_hot,ff_hot_low,ff_cold,sf,fs,ss_cold_bcs,ff_hot_wcs
 
-.PHONY: all netlists logic test signoff crossed cpu clean
+.PHONY: all netlists logic test signoff crossed cpu sweep-deadzone clean
 all: netlists logic
 
 # ---------------------------------------------------------------- netlists
@@ -41,6 +41,12 @@ $(NETDIR)/sequencer.spice: rtl/sequencer.sv rtl/sequencer_cells.sv flow/sequence
 # ---------------------------------------------------------------- tests
 test:
 	$(PYTHON) -m pytest -q tests
+
+# ---------------------------------------------------------------- dead-zone sweep
+# Runs on the schematic netlists outside sign-off, four ngspice runs at a time,
+# and writes doc/deadzone_sweep.txt and doc/deadzone_sweep.png.
+sweep-deadzone: netlists
+	$(PYTHON) benches/deadzone.py --jobs 4
 
 # ---------------------------------------------------------------- sign-off
 # Every configuration runs whole and side by side. The target fails unless
