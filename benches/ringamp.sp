@@ -105,10 +105,10 @@ xio     x_io   out_io dzp1 dzn1 ph1e ra_fen ra_en1 0 vdda 0 ringamp
 vout_io out_io 0 pwl(0 0 1n {vdd/2})
 
 .options method=gear reltol=1e-4 rshunt=1e12
-.save v(o1p) v(o1n) v(o2p) v(o2n) v(xs1.xp) v(xs1.xn) v(xs2.xp) v(xs2.xn)
-.save v(xs1.xrap.va) v(xs1.xrap.bp) v(xs2.xrap.va) v(xs2.xrap.bp)
+.save v(o1p) v(o1n) v(o2p) v(o2n) v(xs1.xcore.xp) v(xs1.xcore.xn) v(xs2.xcore.xp) v(xs2.xcore.xn)
+.save v(xs1.xcore.xrap.va) v(xs1.xcore.xrap.bp) v(xs2.xcore.xrap.va) v(xs2.xcore.xrap.bp)
 .save i(vq1p) i(vq2p) v(xa1.va) v(x_a1) i(vout_io)
-.save v(xs1.xrap.bn) v(xs2.xrap.bn)
+.save v(xs1.xcore.xrap.bn) v(xs2.xcore.xrap.bn)
 
 .control
 set num_threads=1

@@ -106,7 +106,7 @@ xs1 inp inn o1p o1n vrp vrn ref_hi ref_lo dzp1 dzn1 ph1s ph1e pha1 latch1
 +   ra_en1 ra_fen clr1 h1 l1 vdda vddd 0 stage
 xs2 o1p o1n o2p o2n vrp vrn ref_hi ref_lo dzp2 dzn2 ph2s ph2e pha2 latch2
 +   ra_en2 ra_fen clr2 h2 l2 vdda vddd 0 stage
-xload o2p o2n 0 stageload
+xload o2p o2n ph1s ph1e ra_fen vdda vddd 0 stageload
 
 .options method=gear reltol=1e-4 rshunt=1e12
 
@@ -165,10 +165,10 @@ while k < 15
   meas tran lo1 min v(o1p) from=$&t_open to=$&t_drive
   meas tran hi2 max v(o1n) from=$&t_open to=$&t_drive
   meas tran lo2 min v(o1n) from=$&t_open to=$&t_drive
-  meas tran hi3 max v(xs1.xp) from=$&t_open to=$&t_drive
-  meas tran lo3 min v(xs1.xp) from=$&t_open to=$&t_drive
-  meas tran hi4 max v(xs1.xn) from=$&t_open to=$&t_drive
-  meas tran lo4 min v(xs1.xn) from=$&t_open to=$&t_drive
+  meas tran hi3 max v(xs1.xcore.xp) from=$&t_open to=$&t_drive
+  meas tran lo3 min v(xs1.xcore.xp) from=$&t_open to=$&t_drive
+  meas tran hi4 max v(xs1.xcore.xn) from=$&t_open to=$&t_drive
+  meas tran lo4 min v(xs1.xcore.xn) from=$&t_open to=$&t_drive
   let slot = k * nodes
   let excursions[$&slot] = (hi1 - lo1) * 1000
   let slot = slot + 1

@@ -113,10 +113,10 @@ C {lab_pin.sym} 840 -30 0 1 {name=l24 lab=VSS}
 N 600 -30 480 -30 {lab=VTP}
 T {XBZ: one booster for MAZP, MAZN and MFJ, referred to VTP} 600 -150 0 0 0.2 0.2 {}
 
-C {lvp.sym} 700 170 0 0 {name=MPTP w=7.2u l=1u ng=1 m=1 ad=2.448p as=2.448p pd=15.08u ps=15.08u model=sg13_lv_pmos spiceprefix=X}
+C {lvp.sym} 700 170 0 0 {name=MPTP w=3.6u l=1u ng=1 m=1 ad=1.224p as=1.224p pd=7.88u ps=7.88u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 140 0 1 {name=l25 lab=VDDA}
 C {lab_pin.sym} 720 170 0 1 {name=l26 lab=VDDA}
-C {lvn.sym} 700 260 0 0 {name=MNTP w=3.6u l=1u ng=1 m=1 ad=1.224p as=1.224p pd=7.88u ps=7.88u model=sg13_lv_nmos spiceprefix=X}
+C {lvn.sym} 700 260 0 0 {name=MNTP w=1.8u l=1u ng=1 m=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 260 0 1 {name=l27 lab=VSS}
 N 720 200 720 215 {lab=VTP}
 N 720 215 720 230 {lab=VTP}
@@ -131,10 +131,10 @@ as one device of twice the length, self-biased.
 X of a real stage is held through its own INV1,
 and that hold damps the driver's ring} 860 170 0 0 0.2 0.2 {}
 
-C {lvp.sym} 700 440 0 0 {name=MPTN w=7.2u l=1u ng=1 m=1 ad=2.448p as=2.448p pd=15.08u ps=15.08u model=sg13_lv_pmos spiceprefix=X}
+C {lvp.sym} 700 440 0 0 {name=MPTN w=3.6u l=1u ng=1 m=1 ad=1.224p as=1.224p pd=7.88u ps=7.88u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 410 0 1 {name=l28 lab=VDDA}
 C {lab_pin.sym} 720 440 0 1 {name=l29 lab=VDDA}
-C {lvn.sym} 700 530 0 0 {name=MNTN w=3.6u l=1u ng=1 m=1 ad=1.224p as=1.224p pd=7.88u ps=7.88u model=sg13_lv_nmos spiceprefix=X}
+C {lvn.sym} 700 530 0 0 {name=MNTN w=1.8u l=1u ng=1 m=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 530 0 1 {name=l30 lab=VSS}
 N 720 470 720 485 {lab=VTN}
 N 720 485 720 500 {lab=VTN}
