@@ -72,8 +72,8 @@ signoff: all
 # The table is copied into doc/ with a line that says where it came from.
 crossed: all
 	signoff sim benches/outside.toml bias comparator sequencer stage1 ringamp \
-	    --corner $(CROSSED) --samples 1 -j 4 --out $(BUILD)/crossed | tee $(BUILD)/crossed.log
-	{ echo "Written by make crossed from $(BUILD)/crossed/spec/table.md (schematic, one mismatch sample)."; \
+	    --corner $(CROSSED) --samples 2 -j 4 --out $(BUILD)/crossed | tee $(BUILD)/crossed.log
+	{ echo "Written by make crossed from $(BUILD)/crossed/spec/table.md (schematic, two mismatch samples)."; \
 	  echo; cat $(BUILD)/crossed/spec/table.md; } > doc/crossed_corners.md
 
 # ---------------------------------------------------------------- CPU per clock cycle

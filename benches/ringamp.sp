@@ -155,8 +155,8 @@ while window < 4
       let xref = 0
       meas tran high max v(o{$stage}{$half}) from=$&settle to=$&finish
       meas tran low min v(o{$stage}{$half}) from=$&settle to=$&finish
-      meas tran xend find v(xs{$stage}.x{$half}) at=$&finish
-      meas tran xref find v(xs{$stage}.x{$half}) at=$&before
+      meas tran xend find v(xs{$stage}.xcore.x{$half}) at=$&finish
+      meas tran xref find v(xs{$stage}.xcore.x{$half}) at=$&before
       let swing = (high - low) * 1000
       let offset = abs(xend - xref) * 1000
       echo "window $&window stage $stage half $half drift $&swing mV x $&offset mV"
@@ -180,10 +180,10 @@ foreach stage 1 2
   let val = 0
   let bph = 0
   let bpl = 0
-  meas tran vah max v(xs{$stage}.xrap.va) from=$&start to=$&finish
-  meas tran val min v(xs{$stage}.xrap.va) from=$&start to=$&finish
-  meas tran bph max v(xs{$stage}.xrap.bp) from=$&start to=$&finish
-  meas tran bpl min v(xs{$stage}.xrap.bp) from=$&start to=$&finish
+  meas tran vah max v(xs{$stage}.xcore.xrap.va) from=$&start to=$&finish
+  meas tran val min v(xs{$stage}.xcore.xrap.va) from=$&start to=$&finish
+  meas tran bph max v(xs{$stage}.xcore.xrap.bp) from=$&start to=$&finish
+  meas tran bpl min v(xs{$stage}.xcore.xrap.bp) from=$&start to=$&finish
   let k{$stage} = (bph - bpl) / (vah - val)
 end
 
@@ -220,10 +220,10 @@ foreach stage 1 2
   let bpb = 0
   let bna = 0
   let bnb = 0
-  meas tran bpa find v(xs{$stage}.xrap.bp) at=$&before
-  meas tran bpb find v(xs{$stage}.xrap.bp) at=$&after
-  meas tran bna find v(xs{$stage}.xrap.bn) at=$&before
-  meas tran bnb find v(xs{$stage}.xrap.bn) at=$&after
+  meas tran bpa find v(xs{$stage}.xcore.xrap.bp) at=$&before
+  meas tran bpb find v(xs{$stage}.xcore.xrap.bp) at=$&after
+  meas tran bna find v(xs{$stage}.xcore.xrap.bn) at=$&before
+  meas tran bnb find v(xs{$stage}.xcore.xrap.bn) at=$&after
   let vos{$stage} = (bnb - bna + bpa - bpb) / 2 * 1000
 end
 let sink = 0

@@ -209,18 +209,63 @@ With a 0.15 um output NMOS and its gate limited to 0.75 V, 0.6 V steps were
 -----------------------------------------
 
 Stage 2 and the stage-6 copy rang at 100 to 150 mV into 200 fF to ground.
-The dummy load, like a real next stage, now has the input switch's
-resistance (1 kohm of rppd) in series with its capacitors.
+The first dummy load put 1 kohm of rppd in series with its capacitors. That
+resistor was a guess, and it is now replaced by a copy of the mdac's input
+half-circuits (note 3.10).
 
 3.8 Supply stress while the stage output floats
 -----------------------------------------------
 
-Stage 1's output reaches 1.6 to 1.74 V between PH1S falling and RA_EN1
-rising, while it floats and stage 2's comparators reset, which puts
-stress_v at 1.69 to 1.80 V against 1.65 V. A bench run of ``stage1`` at
-ff_hot with LATCH held until the previous stage drives again lowered
-stress_v from 1.80 V to 1.70 V only, so the comparator reset is not the
-whole cause. The row is listed in ``signoff/pending``.
+Stage 1's output reached 1.6 to 1.74 V between PH1S falling and RA_EN1
+rising, while it floated and stage 2's input switch closed and its
+comparators reset, which put stress_v at 1.69 to 1.80 V against 1.65 V. The
+sequencer now holds the next parity's input switch and comparator reset until
+RA_EN has risen (note 1.5). The ``stage1`` bench, with its phases moved to
+that order, gives stress_v of 1.56 V at tt and 1.59 V at ss_cold, and the
+largest excursion of the floating outputs and X (figure float_mv) is 6.4 to
+7.0 mV.
+
+3.9 Ringamp rework for ss_cold
+------------------------------
+
+The second attempt at lock over the corners kept the diode-clamped INV2 and
+resized the ring: INV1 at twice the width, CDZ 5 fF, CINJ 2 fF, INV2 four
+times wider and an output pair of 2 um / 1.5 um. With 8 mismatch samples in
+``ringamp`` it drifted 0.42 to 0.44 mV at tt, 1.26 to 1.98 mV at ss_cold and
+0.52 to 0.57 mV at ff_hot (limit 0.5 mV), against 41 mV at ss_cold for the
+first cut. It draws 61.5 uA a ringamp at tt against 30.5 uA, which puts the
+converter near 1.1 mW against the 1.0 mW power row, and its dead-zone residue
+computed from A1, k and INV1's drain overlap is 3.6 to 8.3 mV against a
+1.0 mV budget. The variants tried on the way, at ss_cold on a shortened
+bench, were a full-swing skewed INV2 (limit cycles of 150 to 270 mV), INV1 at
+four times the width (0.41 to 0.57 mV, at 60 uA for INV1 alone), INV1 at
+twice the width with CDZ 10 fF (188 mV), larger or mirrored output NMOS
+(oscillation of 36 to 209 mV at ff_hot) and INV2 at twice the width (1.8 to
+2.0 mV at ss_cold, 30 mV oscillation at ff_hot). The dead-zone sweep
+(``make sweep-deadzone``, doc/deadzone_sweep.txt) found no injection
+capacitor at which ss_cold locks, so no VOS range holds at every corner.
+
+3.10 Dummy load for stage 6
+---------------------------
+
+A first copy of the mdac input network held both Cf bottoms at one shared
+trip node, which left each half's common mode unloaded, and stage 2 rang at
+230 to 520 mV. Each half now has its own hold. A second version enabled its
+trip inverters only on PHSE, 2.2 ns before the input switch closed, and
+stage 2 drifted 58 to 104 mV. The inverters now run on RA_FEN, as INV1 does.
+In ``ringamp`` the flash and the dummy draw 218 to 220 fC over a window where
+a real stage input draws 139 to 146 fC.
+
+3.11 Refresh booster slow to recover at ss_cold
+-----------------------------------------------
+
+The ringamp's refresh booster shared the bootswitch cell, whose weak bottom
+plate pull-down left the plate high through the 0.5 ns between a clear and
+the next refresh at ss_cold. The boosted gate then reached only 0.85 V and
+INV1 was not autozeroed, which left X 1.8 to 3.1 mV off in the first window.
+The ringamp now has its own booster, ``raboost``, whose pull-down is
+0.5/0.13 um, and X is within 0.1 mV there. The mdac's input boosters still
+use the weak pull-down.
 
 4 Whole converter
 =================
@@ -272,3 +317,34 @@ their nodes.
 ``signoff sim`` refused the ``sequencer`` rows because their deck never uses
 {vdd}. The sequencer runs from VDDD alone, so each row now says so in its
 reason.
+
+5.4 Comparator kickback while the input switch is closed
+--------------------------------------------------------
+
+With the first reordered sequencer, LATCHx rose 0.25 ns before its own
+parity's input switch opened. The StrongARMs' kickback then landed on the
+stage input while the sampling capacitors were still connected, and
+``stage1`` at tt showed a common-mode shift of 19.8 mV (row stage1_cm, 2 mV)
+and a low output of 0.267 V. With only the LATCH rise moved 0.3 ns after PHS
+falls, the same run gave 1.24 mV and 0.250 V. LATCHx now rises after its own
+PHxS has fallen.
+
+5.5 Cold start in the stage bench
+---------------------------------
+
+``stage1`` now ramps its supplies and starts with ``uic``. When ENABLE came
+0.7 ns after the supplies, stage 1's input booster had had 3 ns to charge, the
+input switch did not conduct in the first sample, and the first sample after
+the clear was 19 mV off at ss_cold. The bench now holds power-down for 10 ns,
+as the converter does before ENABLE, and leaves the first period after the
+clear unjudged, because the wake-up sample is held by row wake_sample.
+
+5.6 INV1 gain, feedback factor and load in the ringamp bench
+------------------------------------------------------------
+
+A DC sweep of a spare INV1 stalled in gmin stepping at ff_hot under
+mismatch, so A1 is taken from a 1 mV/ns ramp in the transient. The feedback
+factor taken from X against OUT came out at 0.07 to 0.15 and negative,
+because INV1's overlap moves X, so beta is estimated from the capacitances
+(0.35). An effective load capacitance was ill-conditioned, so the load is
+compared as charge.

@@ -47,8 +47,8 @@ N 80 100 60 100 {lab=X}
 N 60 100 60 260 {lab=X}
 T {MN1A/B 1.8u, MP1A/B 3.6u, L = 0.5u, stacked:
 15 uA and a gain of about 50 at tt. Twice the
-width locks closer at ss_cold but the 12 ringamps
-then overrun the power row. Drain areas for two fingers.} 160 -400 0 0 0.2 0.2 {}
+width locks closer at ss_cold, but the 12 ringamps
+then overrun the power row.} 160 -400 0 0 0.2 0.2 {}
 T {MN1E/MP1E: RA_FEN enable,
 wide so that they drop little} 150 230 0 0 0.2 0.2 {}
 
@@ -94,21 +94,21 @@ N 420 -50 420 -200 {lab=VA}
 N 420 -50 420 200 {lab=VA}
 
 T {Dead-zone storage and injection} 420 -460 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 450 -200 1 0 {name=CDZP model=cap_cmim w=3.651e-6 l=3.651e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 450 200 1 0 {name=CDZN model=cap_cmim w=3.651e-6 l=3.651e-6 m=1 spiceprefix=X}
-T {CDZP/CDZN 20 fF: hold the trip-point
-difference through the amplify phase} 430 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 450 -200 1 0 {name=CDZP model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 450 200 1 0 {name=CDZN model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
+T {CDZP/CDZN 5 fF: the smallest that keeps
+k near 0.5, so INV1 drives little at VA} 430 -160 0 0 0.2 0.2 {}
 N 480 -200 560 -200 {lab=BP}
 N 560 -200 700 -200 {lab=BP}
 N 480 200 560 200 {lab=BN}
 N 560 200 700 200 {lab=BN}
 
-C {sg13g2_pr/cap_cmim.sym} 560 -260 0 0 {name=CINJP model=cap_cmim w=1.033e-6 l=1.033e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 560 -260 0 0 {name=CINJP model=cap_cmim w=1.15e-6 l=1.15e-6 m=1 spiceprefix=X}
 N 560 -230 560 -200 {lab=BP}
-C {sg13g2_pr/cap_cmim.sym} 560 260 2 0 {name=CINJN model=cap_cmim w=1.033e-6 l=1.033e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 560 260 2 0 {name=CINJN model=cap_cmim w=1.15e-6 l=1.15e-6 m=1 spiceprefix=X}
 N 560 230 560 200 {lab=BN}
-T {CINJP/CINJN 1.6 fF: VOS about 20 mV
-for the 0.3 V dead-zone step} 580 -250 0 0 0.2 0.2 {}
+T {CINJP/CINJN 2 fF: VOS 16 mV at ss_cold,
+23 mV at ff_hot, from the dead-zone sweep} 580 -250 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 500 -260 0 0 {name=CDDP model=cap_cmim w=1.826e-6 l=1.826e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -230 0 0 {name=l20 lab=VSS}
@@ -132,10 +132,10 @@ C {lab_pin.sym} 630 290 1 0 {name=l25 lab=VSS}
 C {ipin.sym} 660 290 0 1 {name=p4 lab=DZN}
 
 T {INV2P} 740 -460 0 0 0.3 0.3 {}
-C {lvp.sym} 760 -250 0 0 {name=MP2P w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_pmos spiceprefix=X}
+C {lvp.sym} 760 -250 0 0 {name=MP2P w=1.2u l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -280 0 1 {name=l26 lab=VP2}
 C {lab_pin.sym} 780 -250 0 1 {name=l27 lab=VDDA}
-C {lvn.sym} 760 -150 0 0 {name=MN2P w=0.15u l=0.25u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lvn.sym} 760 -150 0 0 {name=MN2P w=0.6u l=0.25u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -120 0 1 {name=l28 lab=VN2}
 C {lab_pin.sym} 780 -150 0 1 {name=l29 lab=VSS}
 N 780 -220 780 -200 {lab=CP}
@@ -145,10 +145,10 @@ N 720 -250 720 -200 {lab=BP}
 N 720 -200 720 -150 {lab=BP}
 N 720 -150 740 -150 {lab=BP}
 N 700 -200 720 -200 {lab=BP}
-C {lvp.sym} 880 -250 0 0 {name=MP2PD w=0.15u l=0.1667u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u model=sg13_lv_pmos spiceprefix=X}
+C {lvp.sym} 880 -250 0 0 {name=MP2PD w=0.3u l=0.1667u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 -280 0 1 {name=l30 lab=VP2}
 C {lab_pin.sym} 900 -250 0 1 {name=l31 lab=VDDA}
-C {lvn.sym} 880 -150 0 0 {name=MN2PD w=0.15u l=1.5u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lvn.sym} 880 -150 0 0 {name=MN2PD w=0.45u l=1.5u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 -120 0 1 {name=l32 lab=VN2}
 C {lab_pin.sym} 900 -150 0 1 {name=l33 lab=VSS}
 N 900 -220 900 -200 {lab=CP}
@@ -163,8 +163,8 @@ N 840 -200 900 -200 {lab=CP}
 N 900 -200 1000 -200 {lab=CP}
 N 1000 -200 1000 -50 {lab=CP}
 N 1000 -50 1080 -50 {lab=CP}
-T {MP2P 0.3u/0.13u, MN2P 0.15u/0.25u: skewed high,
-which centres the lock on the trip point} 700 -430 0 0 0.2 0.2 {}
+T {MP2P 1.2u/0.13u, MN2P 0.6u/0.25u: skewed high,
+four times the first width, so INV2P is fast at ss_cold} 700 -430 0 0 0.2 0.2 {}
 T {MP2PD/MN2PD diode loads: lower the INV2 gain,
 so the ring settles; the strong pull-up side is
 nearly unclamped} 920 -330 0 0 0.2 0.2 {}
@@ -179,10 +179,10 @@ T {MAZP/MAZN: minimum
 refresh switches} 620 -380 0 0 0.2 0.2 {}
 
 T {INV2N} 740 420 0 0 0.3 0.3 {}
-C {lvp.sym} 760 150 0 0 {name=MP2N w=0.15u l=0.25u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u model=sg13_lv_pmos spiceprefix=X}
+C {lvp.sym} 760 150 0 0 {name=MP2N w=0.6u l=0.25u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 120 0 1 {name=l36 lab=VP2}
 C {lab_pin.sym} 780 150 0 1 {name=l37 lab=VDDA}
-C {lvn.sym} 760 250 0 0 {name=MN2N w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {lvn.sym} 760 250 0 0 {name=MN2N w=1.2u l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 280 0 1 {name=l38 lab=VN2}
 C {lab_pin.sym} 780 250 0 1 {name=l39 lab=VSS}
 N 780 180 780 200 {lab=CN}
@@ -192,10 +192,10 @@ N 720 150 720 200 {lab=BN}
 N 720 200 720 250 {lab=BN}
 N 720 250 740 250 {lab=BN}
 N 700 200 720 200 {lab=BN}
-C {lvp.sym} 880 150 0 0 {name=MP2ND w=0.15u l=1.5u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u model=sg13_lv_pmos spiceprefix=X}
+C {lvp.sym} 880 150 0 0 {name=MP2ND w=0.45u l=1.5u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 120 0 1 {name=l40 lab=VP2}
 C {lab_pin.sym} 900 150 0 1 {name=l41 lab=VDDA}
-C {lvn.sym} 880 250 0 0 {name=MN2ND w=0.15u l=0.1667u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lvn.sym} 880 250 0 0 {name=MN2ND w=0.3u l=0.1667u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 280 0 1 {name=l42 lab=VN2}
 C {lab_pin.sym} 900 250 0 1 {name=l43 lab=VSS}
 N 900 180 900 200 {lab=CN}
@@ -210,9 +210,9 @@ N 840 200 900 200 {lab=CN}
 N 900 200 1000 200 {lab=CN}
 N 1000 200 1000 50 {lab=CN}
 N 1000 50 1080 50 {lab=CN}
-T {MN2N 0.3u/0.13u, MP2N 0.15u/0.25u: skewed low,
+T {MN2N 1.2u/0.13u, MP2N 0.6u/0.25u: skewed low,
 the mirror of INV2P} 700 440 0 0 0.2 0.2 {}
-T {MN2ND 0.15u/0.1667u sets the output NMOS
+T {MN2ND 0.3u/0.1667u sets the output NMOS
 current as a mirror of MP2N's pull-up} 920 300 0 0 0.2 0.2 {}
 
 C {lvn.sym} 750 360 3 0 {name=MAZN w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u model=sg13_lv_nmos spiceprefix=X}
@@ -223,13 +223,13 @@ N 780 340 820 340 {lab=CN}
 N 820 340 820 200 {lab=CN}
 
 T {Output pair} 1080 -260 0 0 0.3 0.3 {}
-C {lvp.sym} 1100 -150 0 0 {name=MPOE w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_pmos spiceprefix=X}
+C {lvp.sym} 1100 -150 0 0 {name=MPOE w=0.667u l=0.13u ng=1 m=1 ad=0.227p as=0.227p pd=2.01u ps=2.01u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -180 0 1 {name=l46 lab=VDDA}
 C {lab_pin.sym} 1120 -150 0 1 {name=l47 lab=VDDA}
 C {lab_pin.sym} 1080 -150 0 0 {name=l48 lab=ENB}
-C {lvp.sym} 1100 -50 0 0 {name=MCP w=3u l=0.13u ng=1 m=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u model=sg13_lv_pmos spiceprefix=X}
+C {lvp.sym} 1100 -50 0 0 {name=MCP w=2u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=4.68u ps=4.68u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -50 0 1 {name=l49 lab=VDDA}
-C {lvn.sym} 1100 50 0 0 {name=MCN w=1.5u l=0.13u ng=1 m=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u model=sg13_lv_nmos spiceprefix=X}
+C {lvn.sym} 1100 50 0 0 {name=MCN w=1.5u l=0.13u ng=1 m=1 ad=0.255p as=0.255p pd=3.68u ps=3.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 50 0 1 {name=l50 lab=VSS}
 C {lvn.sym} 1100 150 0 0 {name=MNOE w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 150 0 0 {name=l51 lab=RA_EN}
@@ -245,16 +245,16 @@ C {opin.sym} 1260 0 0 0 {name=p2 lab=OUT}
 C {capa.sym} 1200 30 0 0 {name=CWOUT value=3f m=1}
 C {lab_pin.sym} 1200 60 0 0 {name=l54 lab=VSS}
 T {CWOUT: wire estimate} 1180 80 0 0 0.2 0.2 {}
-T {MCP 3u, MCN 1.5u: twice this pair oscillates
-at ss_cold and at ff_hot.
+T {MCP 2u, MCN 1.5u: a 0.6 V step in about 8 ns
+at ss_cold, no more current, so the ring locks.
 MPOE/MNOE: own enables, the pair stays off in refresh} 1160 -200 0 0 0.2 0.2 {}
 
 T {INV2 supply enables} 1330 -420 0 0 0.3 0.3 {}
-C {lvp.sym} 1350 -300 0 0 {name=MP2E1 w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_pmos spiceprefix=X}
+C {lvp.sym} 1350 -300 0 0 {name=MP2E1 w=4u l=0.13u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1370 -330 0 1 {name=l55 lab=VDDA}
 C {lab_pin.sym} 1370 -300 0 1 {name=l56 lab=VDDA}
 C {lab_pin.sym} 1330 -300 0 0 {name=l57 lab=ENB}
-C {lvp.sym} 1450 -300 0 0 {name=MP2E2 w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_pmos spiceprefix=X}
+C {lvp.sym} 1450 -300 0 0 {name=MP2E2 w=4u l=0.13u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1470 -330 0 1 {name=l58 lab=VDDA}
 C {lab_pin.sym} 1470 -300 0 1 {name=l59 lab=VDDA}
 C {lab_pin.sym} 1430 -300 0 0 {name=l60 lab=AZB}
@@ -262,11 +262,11 @@ N 1370 -270 1370 -250 {lab=VP2}
 N 1370 -250 1470 -250 {lab=VP2}
 N 1470 -270 1470 -250 {lab=VP2}
 C {lab_pin.sym} 1370 -250 0 0 {name=l61 lab=VP2}
-C {lvn.sym} 1350 300 0 0 {name=MN2E1 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {lvn.sym} 1350 300 0 0 {name=MN2E1 w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1330 300 0 0 {name=l62 lab=RA_EN}
 C {lab_pin.sym} 1370 300 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1370 330 0 1 {name=l64 lab=VSS}
-C {lvn.sym} 1450 300 0 0 {name=MN2E2 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {lvn.sym} 1450 300 0 0 {name=MN2E2 w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1430 300 0 0 {name=l65 lab=AZ}
 C {lab_pin.sym} 1470 300 0 1 {name=l66 lab=VSS}
 C {lab_pin.sym} 1470 330 0 1 {name=l67 lab=VSS}
@@ -275,8 +275,8 @@ N 1370 250 1470 250 {lab=VN2}
 N 1470 270 1470 250 {lab=VN2}
 C {lab_pin.sym} 1370 250 0 0 {name=l68 lab=VN2}
 T {on in amplification (RA_EN) and in
-refresh (AZ), wide enough that INV2
-sees little of them} 1520 -300 0 0 0.2 0.2 {}
+refresh (AZ), wide for INV2 at four
+times the first width} 1520 -300 0 0 0.2 0.2 {}
 
 T {Refresh request AZ = PHSE or CLR, output enable} -200 400 0 0 0.3 0.3 {}
 C {ipin.sym} -200 480 0 0 {name=p5 lab=PHSE}
