@@ -116,37 +116,45 @@ module sequencer (
 
   // ---------------------------------------------------------------- driven outputs
   // A stage output floats from its own PHxS falling until RA_EN or CLR
-  // rises. driven rises two delay cells after either parity's amplify or
-  // clear output has risen, taken from the output nets, and falls with it.
-  logic active, active_mid, active_late, driven;
+  // rises. active rises with either parity's amplify or clear output, taken
+  // from the output nets, and the input switches wait two delay cells more.
+  logic active, active_mid, active_late;
 
   sequencer_nand2 active_gate (.a(idle1), .b(idle2), .y(active));
   sequencer_delay #(.SPEED(3)) active_delay  (.a(active),     .y(active_mid));
   sequencer_delay #(.SPEED(3)) settle_delay  (.a(active_mid), .y(active_late));
-  sequencer_and2  driven_gate (.a(active), .b(active_late), .y(driven));
 
   // ---------------------------------------------------------------- input switches
-  logic switch1_n, switch2_n;
+  // PHxS falls from the PHxE gate node, one gate after it as PHxE is, so
+  // that LATCHx can follow soon enough. Its pull-down is half as strong as
+  // PHxE's driver at the same load, which keeps it the later of the two.
+  // late holds the rise back: PHxE rises before active has fallen at the
+  // end of an amplify phase.
+  logic block1_n, block2_n;
 
-  sequencer_nand2 ph1s_gate (.a(late1), .b(driven), .y(switch1_n));
-  sequencer_nand2 ph2s_gate (.a(late2), .b(driven), .y(switch2_n));
-  sequencer_inv #(.DRIVE(2)) ph1s_driver (.a(switch1_n), .y(PH1S));
-  sequencer_inv #(.DRIVE(2)) ph2s_driver (.a(switch2_n), .y(PH2S));
+  sequencer_nand3 ph1s_block (.a(late1), .b(active), .c(active_late), .y(block1_n));
+  sequencer_nand3 ph2s_block (.a(late2), .b(active), .c(active_late), .y(block2_n));
+  sequencer_nor2  ph1s_gate  (.a(sample1_n), .b(block1_n), .y(PH1S));
+  sequencer_nor2  ph2s_gate  (.a(sample2_n), .b(block2_n), .y(PH2S));
 
   // ---------------------------------------------------------------- comparator clocks
-  // LATCHx rises one gate after PHxE falls, from the same node, and falls as
-  // PHxS rises. LATCH1 stays low until the first odd slot and falls when the
-  // enables drop after the last clock.
-  // After the last clock PH2E falls before enable_q does. hold2 therefore
-  // drops while PH2S is still high once ENABLE is low, or LATCH2 would pulse.
-  logic latch1_n, latch2_n;
+  // LATCHx rises three gates after its own PHxS falls, taken from the
+  // output net, because a StrongARM fired onto a closed input switch kicks
+  // the stage input. It falls as PHxS rises. LATCH1 stays low until the
+  // first odd slot and falls when the enables drop after the last clock.
+  // hold2 falls with the clock once ENABLE is low: after the last clock
+  // PH2S falls while enable_q is still high, and LATCH2 would pulse.
+  logic opened1, opened2, latch1_n, latch2_n;
   logic stop2, hold2;
 
-  sequencer_o21ai stop2_gate     (.a1(enable_sampled), .a2(switch2_n), .b1(enable_q), .y(stop2));
+  sequencer_o21ai stop2_gate     (.a1(enable_sampled), .a2(clock_n), .b1(enable_q), .y(stop2));
   sequencer_inv   hold2_inverter (.a(stop2), .y(hold2));
-  sequencer_o21ai latch1_gate    (.a1(switch1_n), .a2(sample1_n), .b1(enable_f), .y(latch1_n));
-  sequencer_o21ai latch2_gate    (.a1(switch2_n), .a2(sample2_n), .b1(hold2),    .y(latch2_n));
-  sequencer_inv #(.DRIVE(4)) latch1_driver (.a(latch1_n), .y(LATCH1));
-  sequencer_inv #(.DRIVE(4)) latch2_driver (.a(latch2_n), .y(LATCH2));
+
+  sequencer_inv   #(.DRIVE(2)) latch1_inverter (.a(PH1S), .y(opened1));
+  sequencer_inv   #(.DRIVE(2)) latch2_inverter (.a(PH2S), .y(opened2));
+  sequencer_nand2 #(.DRIVE(2)) latch1_gate     (.a(opened1), .b(enable_f), .y(latch1_n));
+  sequencer_nand2 #(.DRIVE(2)) latch2_gate     (.a(opened2), .b(hold2),    .y(latch2_n));
+  sequencer_inv   #(.DRIVE(4)) latch1_driver   (.a(latch1_n), .y(LATCH1));
+  sequencer_inv   #(.DRIVE(4)) latch2_driver   (.a(latch2_n), .y(LATCH2));
 
 endmodule
