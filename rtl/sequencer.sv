@@ -56,6 +56,9 @@ module sequencer (
   // dlygate4sd3 falls about 8 % slower than it rises at ss_cold, so the
   // chain is inverted after TURN to send both clock edges through rising and
   // falling cells alike. Without it the phases differ by 0.2 ns.
+  // The turn and amplify inverters are oversized on purpose: their input
+  // load trims PHA about 0.03 ns later at ff_hot, where LATCHx must lead it
+  // by 1.5 ns.
   localparam int TURN    = 3;
   localparam int AMPLIFY = 5;
 
@@ -69,7 +72,7 @@ module sequencer (
   assign chain[0] = CLK;
   for (genvar i = 0; i < AMPLIFY; i++) begin : delay
     if (i == TURN) begin : turn
-      sequencer_inv   turn_inverter (.a(chain[i]), .y(turned));
+      sequencer_inv #(.DRIVE(4)) turn_inverter (.a(chain[i]), .y(turned));
       sequencer_delay #(.SPEED(3)) stage (.a(turned), .y(chain[i+1]));
     end else begin : plain
       sequencer_delay #(.SPEED(3)) stage (.a(chain[i]), .y(chain[i+1]));
@@ -77,14 +80,11 @@ module sequencer (
   end
 
   assign amplify2 = chain[AMPLIFY];
-  sequencer_inv amplify_inverter (.a(amplify2), .y(amplify1));
+  sequencer_inv #(.DRIVE(2)) amplify_inverter (.a(amplify2), .y(amplify1));
 
   // ---------------------------------------------------------------- sample phases
   // PHxE rises only after the other parity's amplify or clear output has
-  // fallen, taken from the output nets. Its driver is kept small on purpose:
-  // the slow fall delays late, and so PHx, more at ss_cold than at ff_hot,
-  // which keeps the gap under 2 ns there while LATCHx still leads PHA by
-  // 1.5 ns at ff_hot.
+  // fallen, taken from the output nets.
   logic idle1, idle2;
   logic sample1_n, sample2_n;
 
@@ -92,21 +92,25 @@ module sequencer (
   sequencer_nor2  idle2_gate (.a(PH2), .b(CLR1), .y(idle2));
   sequencer_nand3 ph1e_gate  (.a(CLK),     .b(enable_sampled), .c(idle2), .y(sample1_n));
   sequencer_nand3 ph2e_gate  (.a(clock_n), .b(enable_q),       .c(idle1), .y(sample2_n));
-  sequencer_inv #(.DRIVE(2)) ph1e_driver (.a(sample1_n), .y(PH1E));
-  sequencer_inv #(.DRIVE(2)) ph2e_driver (.a(sample2_n), .y(PH2E));
+  sequencer_inv #(.DRIVE(4)) ph1e_driver (.a(sample1_n), .y(PH1E));
+  sequencer_inv #(.DRIVE(4)) ph2e_driver (.a(sample2_n), .y(PH2E));
 
   // ---------------------------------------------------------------- early end
+  // dlygate4sd2 slows about 1.9 times from ff_hot to ss_cold, against 1.4
+  // for the amplify chain. PHx then falls near the end of the early-fall
+  // window at ss_cold, which holds the gap under 2 ns there.
   logic late1, late2;
 
-  sequencer_delay #(.SPEED(1)) late1_delay (.a(PH1E), .y(late1));
-  sequencer_delay #(.SPEED(1)) late2_delay (.a(PH2E), .y(late2));
+  sequencer_delay #(.SPEED(2)) late1_delay (.a(PH1E), .y(late1));
+  sequencer_delay #(.SPEED(2)) late2_delay (.a(PH2E), .y(late2));
 
   // ---------------------------------------------------------------- amplify phases
-  // RA_EN is driven from the PHA gate itself, so it rises with PHA.
+  // RA_EN is driven from the PHA gate itself, so it rises with PHA. The
+  // amplify tap enters next to ground, the slowest input, as it comes last.
   logic amplify_even_n, amplify_odd_n;
 
-  sequencer_nand3 ph1_gate  (.a(late1), .b(amplify1), .c(started_q), .y(amplify_even_n));
-  sequencer_nand3 ph2_gate  (.a(late2), .b(amplify2), .c(started_f), .y(amplify_odd_n));
+  sequencer_nand3 ph1_gate  (.a(late1), .b(started_q), .c(amplify1), .y(amplify_even_n));
+  sequencer_nand3 ph2_gate  (.a(late2), .b(started_f), .c(amplify2), .y(amplify_odd_n));
   sequencer_inv #(.DRIVE(4)) ph1_driver    (.a(amplify_even_n), .y(PH1));
   sequencer_inv #(.DRIVE(4)) ph2_driver    (.a(amplify_odd_n),  .y(PH2));
   sequencer_inv              ra_en2_driver (.a(amplify_even_n), .y(RA_EN2));
@@ -127,15 +131,16 @@ module sequencer (
   // ---------------------------------------------------------------- input switches
   // PHxS falls from the PHxE gate node, one gate after it as PHxE is, so
   // that LATCHx can follow soon enough. Its pull-down is half as strong as
-  // PHxE's driver at the same load, which keeps it the later of the two.
+  // PHxE's driver at the same load, and it also drives the LATCHx inverter,
+  // which keeps it the later of the two.
   // late holds the rise back: PHxE rises before active has fallen at the
   // end of an amplify phase.
   logic block1_n, block2_n;
 
   sequencer_nand3 ph1s_block (.a(late1), .b(active), .c(active_late), .y(block1_n));
   sequencer_nand3 ph2s_block (.a(late2), .b(active), .c(active_late), .y(block2_n));
-  sequencer_nor2  ph1s_gate  (.a(sample1_n), .b(block1_n), .y(PH1S));
-  sequencer_nor2  ph2s_gate  (.a(sample2_n), .b(block2_n), .y(PH2S));
+  sequencer_nor2 #(.DRIVE(2)) ph1s_gate (.a(sample1_n), .b(block1_n), .y(PH1S));
+  sequencer_nor2 #(.DRIVE(2)) ph2s_gate (.a(sample2_n), .b(block2_n), .y(PH2S));
 
   // ---------------------------------------------------------------- comparator clocks
   // LATCHx rises three gates after its own PHxS falls, taken from the
@@ -150,8 +155,8 @@ module sequencer (
   sequencer_o21ai stop2_gate     (.a1(enable_sampled), .a2(clock_n), .b1(enable_q), .y(stop2));
   sequencer_inv   hold2_inverter (.a(stop2), .y(hold2));
 
-  sequencer_inv   #(.DRIVE(2)) latch1_inverter (.a(PH1S), .y(opened1));
-  sequencer_inv   #(.DRIVE(2)) latch2_inverter (.a(PH2S), .y(opened2));
+  sequencer_inv   #(.DRIVE(4)) latch1_inverter (.a(PH1S), .y(opened1));
+  sequencer_inv   #(.DRIVE(4)) latch2_inverter (.a(PH2S), .y(opened2));
   sequencer_nand2 #(.DRIVE(2)) latch1_gate     (.a(opened1), .b(enable_f), .y(latch1_n));
   sequencer_nand2 #(.DRIVE(2)) latch2_gate     (.a(opened2), .b(hold2),    .y(latch2_n));
   sequencer_inv   #(.DRIVE(4)) latch1_driver   (.a(latch1_n), .y(LATCH1));

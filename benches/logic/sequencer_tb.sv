@@ -28,7 +28,8 @@ module sequencer_tb;
   always #(PERIOD / 2) CLK = ~CLK;
 
   // ---------------------------------------------------------------- never together
-  realtime t_ph1, t_ph2, t_ph1e_fall, t_ph2e_fall, t_latch1, t_latch2, t_enable;
+  realtime t_ph1, t_ph2, t_ph1e_fall, t_ph2e_fall, t_ph1s_fall, t_ph2s_fall;
+  realtime t_latch1, t_latch2, t_enable;
   realtime t_driven1, t_driven2;
 
   wire amplify1 = PH2 | CLR1;  // odd parity amplifies or clears
@@ -56,6 +57,8 @@ module sequencer_tb;
   always @(PH2) t_ph2 = $realtime;
   always @(negedge PH1E) t_ph1e_fall = $realtime;
   always @(negedge PH2E) t_ph2e_fall = $realtime;
+  always @(negedge PH1S) t_ph1s_fall = $realtime;
+  always @(negedge PH2S) t_ph2s_fall = $realtime;
   always @(posedge LATCH1) t_latch1 = $realtime;
   always @(posedge LATCH2) t_latch2 = $realtime;
   always @(posedge ENABLE) t_enable = $realtime;
@@ -66,6 +69,10 @@ module sequencer_tb;
   always @(negedge PH2) if (RESET_N) check($realtime - t_ph2e_fall >= 0.2, "PH2 falls less than 0.2 ns after PH2E");
   always @(posedge LATCH1) check(!PH1E, "LATCH1 rises before PH1E falls");
   always @(posedge LATCH2) check(!PH2E, "LATCH2 rises before PH2E falls");
+  always @(posedge LATCH1) check(!PH1S && $realtime - t_ph1s_fall >= 0.1, "LATCH1 rises less than 0.1 ns after PH1S falls");
+  always @(posedge LATCH2) check(!PH2S && $realtime - t_ph2s_fall >= 0.1, "LATCH2 rises less than 0.1 ns after PH2S falls");
+  always @(negedge PH1S) check(!PH1E, "PH1S falls before PH1E");
+  always @(negedge PH2S) check(!PH2E, "PH2S falls before PH2E");
   always @(posedge PH2S) check($realtime - t_latch1 >= 1.5, "PH2S rises less than 1.5 ns after LATCH1");
   always @(posedge PH1S) check($realtime - t_latch2 >= 1.5, "PH1S rises less than 1.5 ns after LATCH2");
   always @(posedge PH2) check($realtime - t_latch1 >= 1.5, "PH2 rises less than 1.5 ns after LATCH1");
