@@ -225,18 +225,22 @@ end
 * ---------------------------------------------------------------- comparator clock after input switch
 * Clocks 1 to 6, both phases. A StrongARM fired while its own input switch
 * is still closed kicks the stage input, so LATCHx rises only after PHxS has
-* fallen. No PH2S pulse comes before the first LATCH2 in clock 1.
+* fallen. PHxS in turn falls after PHxE. No PH2S pulse comes before the
+* first LATCH2 in clock 1.
 let latchv = vector(11)
+let openv  = vector(11)
 let k = 0
 let n = 0
 while n <= 5
   foreach phase 1 2
     if $phase eq 1
       let ts = t1 + n * tp
+      set sample_node = ph2e
       set switch_node = ph2s
       set latch_node = latch2
     else
       let ts = t1 + n * tp + tp / 2
+      set sample_node = ph1e
       set switch_node = ph1s
       set latch_node = latch1
     end
@@ -245,16 +249,23 @@ while n <= 5
       let wend = ts + 5n
 
       let m = -1
+      meas tran m when v($sample_node)=$&vh fall=1 td=$&w0
+      let sample_fall = m
+      let m = -1
       meas tran m when v($switch_node)=$&vh fall=1 td=$&w0
       let switch_fall = m
       let m = -1
       meas tran m when v($latch_node)=$&vh rise=1 td=$&w0
       let latch_rise = m
 
+      if sample_fall lt 0 or sample_fall gt wend
+        let fails = fails + 1
+      end
       if switch_fall lt 0 or switch_fall gt wend or latch_rise lt 0 or latch_rise gt wend
         let fails = fails + 1
       end
       let latchv[k] = latch_rise - switch_fall
+      let openv[k]  = switch_fall - sample_fall
       let k = k + 1
     end
   end
@@ -331,6 +342,7 @@ let latch_hold_min_ns      = vecmin(holdv) * 1e9
 let s_after_ra_en_min_ns   = vecmin(switchv) * 1e9
 let reset_after_ra_en_min_ns = vecmin(resetv) * 1e9
 let latch_after_s_min_ns   = vecmin(latchv) * 1e9
+let s_after_e_min_ns       = vecmin(openv) * 1e9
 echo "gap_min_ns = $&gap_min_ns"
 echo "gap_max_ns = $&gap_max_ns"
 echo "early_min_ns = $&early_min_ns"
@@ -343,6 +355,7 @@ echo "latch_hold_min_ns = $&latch_hold_min_ns"
 echo "s_after_ra_en_min_ns = $&s_after_ra_en_min_ns"
 echo "reset_after_ra_en_min_ns = $&reset_after_ra_en_min_ns"
 echo "latch_after_s_min_ns = $&latch_after_s_min_ns"
+echo "s_after_e_min_ns = $&s_after_e_min_ns"
 echo "clr_ok = $&clr_ok"
 echo "pd_max_mv = $&pd_max_mv"
 echo "bias_lead_ns = $&bias_lead_ns"
