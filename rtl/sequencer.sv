@@ -56,9 +56,9 @@ module sequencer (
   // dlygate4sd3 falls about 8 % slower than it rises at ss_cold, so the
   // chain is inverted after TURN to send both clock edges through rising and
   // falling cells alike. Without it the phases differ by 0.2 ns.
-  // The turn and amplify inverters are oversized on purpose: their input
-  // load trims PHA about 0.03 ns later at ff_hot, where LATCHx must lead it
-  // by 1.5 ns.
+  // The turn and amplify inverters are oversized on purpose. Their input
+  // load moves PHA 0.02 to 0.03 ns later at ff_hot, where LATCHx must lead
+  // it by 1.5 ns.
   localparam int TURN    = 3;
   localparam int AMPLIFY = 5;
 
@@ -97,7 +97,7 @@ module sequencer (
 
   // ---------------------------------------------------------------- early end
   // dlygate4sd2 slows about 1.9 times from ff_hot to ss_cold, against 1.4
-  // for the amplify chain. PHx then falls near the end of the early-fall
+  // to 1.5 for the amplify chain. PHx then falls near the end of the early-fall
   // window at ss_cold, which holds the gap under 2 ns there.
   logic late1, late2;
 
@@ -106,7 +106,8 @@ module sequencer (
 
   // ---------------------------------------------------------------- amplify phases
   // RA_EN is driven from the PHA gate itself, so it rises with PHA. The
-  // amplify tap enters next to ground, the slowest input, as it comes last.
+  // amplify tap takes the input next to ground, the slower position, which
+  // holds PHA back a few picoseconds more.
   logic amplify_even_n, amplify_odd_n;
 
   sequencer_nand3 ph1_gate  (.a(late1), .b(started_q), .c(amplify1), .y(amplify_even_n));

@@ -115,42 +115,13 @@ module sequencer_nor2 #(
 `endif
 endmodule
 
-// y = ~a & b_n
-module sequencer_nor2b #(
-    parameter int DRIVE = 1
-) (
-    input  logic a,
-    input  logic b_n,
-    output logic y
-);
-`ifdef SYNTHESIS
-  generate
-    if (DRIVE == 2) begin : x2
-      (* keep *) sg13g2_nor2b_2 kit (.A(a), .B_N(b_n), .Y(y));
-    end else begin : x1
-      (* keep *) sg13g2_nor2b_1 kit (.A(a), .B_N(b_n), .Y(y));
-    end
-  endgenerate
-`else
-  assign #(0.08) y = ~a & b_n;
-`endif
-endmodule
-
-module sequencer_or2 #(
-    parameter int DRIVE = 1
-) (
+module sequencer_or2 (
     input  logic a,
     input  logic b,
     output logic y
 );
 `ifdef SYNTHESIS
-  generate
-    if (DRIVE == 2) begin : x2
-      (* keep *) sg13g2_or2_2 kit (.A(a), .B(b), .X(y));
-    end else begin : x1
-      (* keep *) sg13g2_or2_1 kit (.A(a), .B(b), .X(y));
-    end
-  endgenerate
+  (* keep *) sg13g2_or2_1 kit (.A(a), .B(b), .X(y));
 `else
   assign #(0.10) y = a | b;
 `endif
