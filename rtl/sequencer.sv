@@ -79,7 +79,8 @@ module sequencer (
     end
   end
 
-  assign amplify2 = chain[AMPLIFY];
+  // trim for the later LATCH: PHA must still follow it by 1.5 ns at ff_hot
+  sequencer_delay #(.SPEED(3)) trim (.a(chain[AMPLIFY]), .y(amplify2));
   sequencer_inv #(.DRIVE(2)) amplify_inverter (.a(amplify2), .y(amplify1));
 
   // ---------------------------------------------------------------- sample phases
@@ -140,8 +141,8 @@ module sequencer (
 
   sequencer_nand3 ph1s_block (.a(late1), .b(active), .c(active_late), .y(block1_n));
   sequencer_nand3 ph2s_block (.a(late2), .b(active), .c(active_late), .y(block2_n));
-  sequencer_nor2 #(.DRIVE(2)) ph1s_gate (.a(sample1_n), .b(block1_n), .y(PH1S));
-  sequencer_nor2 #(.DRIVE(2)) ph2s_gate (.a(sample2_n), .b(block2_n), .y(PH2S));
+  sequencer_inv #(.DRIVE(2)) ph1s_gate (.a(block1_n), .y(PH1S));
+  sequencer_inv #(.DRIVE(2)) ph2s_gate (.a(block2_n), .y(PH2S));
 
   // ---------------------------------------------------------------- comparator clocks
   // LATCHx rises three gates after its own PHxS falls, taken from the

@@ -86,12 +86,15 @@ module sequencer_tb;
   // enables drop after the last clock.
   int clear_slot_checks1, clear_slot_checks2;
 
-  always @(posedge PH1S) begin
+  // An asynchronous reset can pulse CLR and PHxS while the enables fall.
+  // Nothing that is converted is sampled then, so the order is checked while
+  // RESET_N is high; check_idle holds every output low 1 ns into the reset.
+  always @(posedge PH1S) if (RESET_N) begin
     check(driven2 && $realtime - t_driven2 >= 0.5, "PH1S rises less than 0.5 ns after RA_EN2 or CLR2");
     if (CLR2) clear_slot_checks1++;
     #0.5 check(!LATCH1, "LATCH1 still high 0.5 ns after PH1S rises");
   end
-  always @(posedge PH2S) begin
+  always @(posedge PH2S) if (RESET_N) begin
     check(driven1 && $realtime - t_driven1 >= 0.5, "PH2S rises less than 0.5 ns after RA_EN1 or CLR1");
     if (CLR1) clear_slot_checks2++;
     #0.5 check(!LATCH2, "LATCH2 still high 0.5 ns after PH2S rises");
