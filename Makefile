@@ -71,10 +71,17 @@ signoff: all
 # Each block's shortest bench once at every crossed corner, outside sign-off.
 # The table is copied into doc/ with a line that says where it came from.
 crossed: all
-	signoff sim benches/outside.toml bias comparator sequencer stage1 ringamp \
-	    --corner $(CROSSED) --samples 2 -j 4 --out $(BUILD)/crossed | tee $(BUILD)/crossed.log
-	{ echo "Written by make crossed from $(BUILD)/crossed/spec/table.md (schematic, two mismatch samples)."; \
-	  echo; cat $(BUILD)/crossed/spec/table.md; } > doc/crossed_corners.md
+	@for run in bias:0 comparator:2 sequencer:0 stage1:0 ringamp:2; do \
+	    bench=$${run%:*}; \
+	    signoff sim benches/outside.toml $$bench --corner $(CROSSED) --samples $${run#*:} -j 4 \
+	        --out $(BUILD)/crossed/$$bench > $(BUILD)/crossed-$$bench.log 2>&1 \
+	        || { tail -n 5 $(BUILD)/crossed-$$bench.log; exit 1; }; \
+	done
+	@{ echo "Written by make crossed from build/crossed/BENCH/spec/table.md (schematic; two mismatch samples"; \
+	  echo "for the comparator offset and the ringamp rows, none for the rest)."; \
+	  for bench in bias comparator sequencer stage1 ringamp; do \
+	      echo; echo "## $$bench"; echo; cat $(BUILD)/crossed/$$bench/spec/table.md; \
+	  done; } > doc/crossed_corners.md
 
 # ---------------------------------------------------------------- CPU per clock cycle
 cpu: all

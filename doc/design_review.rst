@@ -72,8 +72,9 @@ the named bench.
      - serious
      - Cascoded pull-downs, wells on the boosted node, bootstraps referred
        to the switch's own source.
-     - Project rows stage1_stress and adc_stress (stress_v <= 1.65 V with
-       drain-source voltages scaled by 1.65/1.5), every corner.
+     - Project row stage1_stress (stress_v <= 1.65 V over every MOS of
+       stages 1 and 2, gate to source or drain, with drain-source voltages
+       scaled by 1.65/1.5), every corner.
    * - R7
      - The 64-sample record was built partly from wake samples.
      - serious
@@ -157,3 +158,96 @@ in the failing cases are again hand estimates from the plan.
      - ``stage1`` figure stress_v, taken over a run that starts with the
        clear after ENABLE and includes a railed output (row stage1_stress).
        Not met yet (1.69 to 1.80 V), listed in ``signoff/pending``.
+
+3 Findings on the first cut
+===========================
+
+The first cut was measured whole and the changed plan was read again by a
+reviewer who had no part in it. D1 to D3 and D8 come from the measurement,
+D4 to D7 from the reading. Figures in the cover column come from schematic
+runs of the named bench at the corners given, listed in the README's table of
+results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The ringamp does not lock at ss_cold. All 8 samples drift 14 to
+       41 mV over the last 5 ns, because the ring delay (INV1 driving VA into
+       the dead-zone capacitors) is long against the output slew.
+     - serious
+     - Second attempt: CDZ 5 fF, CINJ 2 fF, INV2 four times wider, a
+       2 um / 1.5 um output pair and a refresh booster of the ringamp's own
+       (``raboost``). INV1 at twice the width was tried and locks closer at
+       ss_cold, but the 12 ringamps then overrun the power row, so it stays
+       at the first width. Not met at ss_cold and ff_hot, listed in
+       ``signoff/pending``.
+     - ``ringamp`` with 8 samples at each corner (rows ringamp_lock,
+       ringamp_trip); ``make sweep-deadzone`` over ss_cold, ff_hot, ff at
+       1.32 V and -40 C, sf and fs.
+   * - D2
+     - A stage output floats from PHS falling to RA_EN rising while the next
+       stage's input switch closes and its comparators reset onto it, which
+       kicked o1p to 1.43 V at ss_cold.
+     - serious
+     - The next parity's PHxS rises and its LATCH falls only after RA_EN or
+       CLR has risen, from a detector on the driven nets.
+     - ``stage1`` figure float_mv (row stage1_float) and row stage1_stress;
+       ``sequencer`` rows sequencer_s_after_ra_en and
+       sequencer_reset_after_ra_en; edge-order checks in the ``logic``
+       bench (row logic_bench).
+   * - D3
+     - Stage 6's load was a guessed 1 kohm resistor and four units.
+     - serious
+     - ``stageload``, a copy of the mdac's input half-circuits run on PH1S
+       and PH1E, with each Cf bottom held through its own INV1 copy.
+     - ``ringamp``, whose stage 2 is loaded by the flash and ``stageload``
+       as stage 6 is, and prints q_stage_fc, q_dummy_fc and load_ratio.
+   * - D4
+     - Enabling the output pair at PHS falling rings far harder than the
+       amplify loop.
+     - serious
+     - RA_EN stays with PHA; the edge order of D2 removes the kick instead.
+     - ``sequencer`` (RA_EN is driven from the PHA gate), ``stage1`` at
+       every corner.
+   * - D5
+     - The residue budget does not close with the measured INV1.
+     - serious
+     - Not fixed. The residue from the measured A1, k and INV1's drain
+       overlap is 3.6 to 8.3 mV against 1.0 mV on the second attempt. A
+       cascoded INV1 has not been tried.
+     - ``ringamp`` prints a1, k and vos_mv at every corner; row
+       stage1_error at every corner and row stage1_error_mismatch (8
+       samples at tt).
+   * - D6
+     - The clear slot leaves the output floating while the next parity
+       samples.
+     - minor
+     - The same edge order holds in the clear slot, with CLR in place of
+       RA_EN.
+     - ``stage1``, whose run starts with the clear after ENABLE (row
+       stage1_stress, figure float_mv); the ``logic`` bench's clear-slot
+       checks.
+   * - D7
+     - Benches that reach a drawn leaf directly lose its wire loads.
+     - minor
+     - ``stage_core`` (mdac with both ringamps) is a schematic of its own,
+       and ``stage`` reaches the mdac and ringamps only through it. The
+       ``ringamp`` bench still holds two spare ringamps (INV1 gain and
+       output current), which will lose their wire loads once the core is
+       drawn.
+     - Reading of the decks; the core is not drawn yet.
+   * - D8
+     - Schematics were grids of labelled devices and benches were written
+       by a program.
+     - minor
+     - Every leaf is drawn by hand in its topology with wires, and
+       ``stage1`` and ``ringamp`` are plain decks with control loops. The
+       generators are deleted.
+     - Reading of the sources; no check judges style.

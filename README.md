@@ -19,47 +19,61 @@ The output code is N = 126 + F + Σ d_k·2^(7−k), clipped to 0..255, with d_k 
 
 ## 2 Results
 
-The figures below come from `signoff sim signoff/orcet.toml BENCH --corner C` runs of the schematic (transistors, with estimated wire loads) made while the first cut was built, at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C). No layout is drawn yet and the real-number model is not built, so no figure is extracted or from the model. Rows marked *pending* are not met and stand in `signoff/pending` with their reason.
+The figures below come from `signoff sim signoff/orcet.toml BENCH --corner C` runs of the schematic (transistors, with estimated wire loads) made while this revision was built, at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C). The stage core is drawn as a schematic only and the real-number model is not built, so no figure is extracted or from the model. Rows marked *pending* are not met and stand in `signoff/pending` with their reason. The `stage1` and `ringamp` benches drive the phases from sources at the mapped sequencer's tt edges at every corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| stage1_error | ≤ 2.0 mV | 0.89 | 1.08 | 1.20 | stage1 | met |
-| stage1_span_low | ≤ 0.254 V | 0.250 | 0.250 | 0.252 | stage1 | met |
-| stage1_span_high | ≥ 0.846 V | 0.849 | 0.849 | 0.850 | stage1 | met |
-| ringamp_lock (8 samples) | ≤ 0.5 mV | 1.55 | 41.3 | 0.08 | ringamp | pending |
+| stage1_error | ≤ 2.0 mV | 0.81 | 1.66 | 1.38 | stage1 | met |
+| stage1_span_low | ≤ 0.254 V | 0.249 | 0.250 | 0.249 | stage1 | met |
+| stage1_span_high | ≥ 0.846 V | 0.849 | 0.849 | 0.848 | stage1 | met |
+| ringamp_lock (2 samples) | ≤ 0.5 mV | 0.35–0.44 | 2.3–5.5 | 0.34–0.66 | ringamp | pending |
 | bias_startup | ≤ 50 ns | 17.3 | 19.2 | 15.5 | bias | met |
-| wake_sample | ≤ 1 LSB | 0 | 0 | 0 | adc_steps | met |
-| step_codes | ≤ 1 LSB | 0 | 0 | 1 | adc_steps | met |
-| pd_current | ≤ 20 µA | | | 12.2 | adc_pd | met |
-| power | ≤ 1.0 mW | 0.588 | | | adc_record | met |
-| record_sndr (64 samples) | ≥ 45 dB | 49.6 | | | adc_record | met |
-| model_agreement | ≤ 1.5 dB | | | | adc_record | pending (no model) |
-| model_sndr | ≥ 45 dB | | | | model | pending (no model) |
-| stage1_stress (project) | ≤ 1.65 V | 1.74 | 1.69 | 1.80 | stage1 | pending |
-| stage1_cm (project) | ≤ 2.0 mV | 1.94 | 1.30 | 1.32 | stage1 | met |
-| ringamp_trip (project, 8 samples) | ≤ 0.5 mV | 1.36 | 6.46 | 2.17 | ringamp | pending |
-| comparator_decision (project) | ≤ 1.2 ns | 0.54 | 1.09 | 0.43 | comparator | met |
+| wake_sample | ≤ 1 LSB | 0 | 1 | 0 | adc_steps | met |
+| step_codes | ≤ 1 LSB | 1 | 2 | 1 | adc_steps | pending |
+| power | ≤ 1.0 mW | 0.862 | | | adc_record | met |
+| record_sndr (64 samples) | ≥ 45 dB | 46.6 | | | adc_record | met |
+| model_agreement, model_sndr | | | | | adc_record, model | pending (no model) |
+| stage1_stress (project) | ≤ 1.65 V | 1.59 | 1.60 | 1.71 | stage1 | pending |
+| stage1_float (project) | ≤ 10 mV | 7.5 | 6.6 | 6.2 | stage1 | met |
+| stage1_cm (project) | ≤ 2.0 mV | 1.74 | 1.70 | 2.50 | stage1 | pending |
+| ringamp_trip (project, 2 samples) | ≤ 0.5 mV | 0.21–0.36 | 1.05–1.08 | 0.38–0.49 | ringamp | pending |
+| comparator_decision (project) | ≤ 1.2 ns | 0.54 | 1.09 | 0.42 | comparator | met |
+| comparator_offset (project, 3σ of 8 samples) | ≤ 50 mV | 26.3 | 24.6 | 30.8 | comparator | met |
 | comparator_cm_shift (project) | ≤ 20 mV | 0.84 | 4.90 | 0.14 | comparator | met |
-| sequencer_gap_max (project) | ≤ 2.0 ns | 1.97 | 2.48 | 1.77 | sequencer | pending |
-| sequencer_window (project) | ≥ 20 ns | 22.7 | 22.0 | 23.0 | sequencer | met |
+| sequencer_gap_max (project) | ≤ 2.0 ns | 1.95 | 2.45 | 1.76 | sequencer | pending |
+| sequencer_amp_after_latch (project) | ≥ 1.5 ns | 1.75 | 2.12 | 1.62 | sequencer | met |
+| sequencer_s_after_ra_en (project) | ≥ 0.5 ns | 0.99 | 1.34 | 0.84 | sequencer | met |
+| sequencer_reset_after_ra_en (project) | ≥ 0.5 ns | 1.15 | 1.61 | 0.95 | sequencer | met |
+| sequencer_latch_after_s (project) | ≥ 0.1 ns | 0.18 | 0.30 | 0.12 | sequencer | met |
+| sequencer_window (project) | ≥ 20 ns | 22.6 | 21.9 | 22.9 | sequencer | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic | met |
 
-The other sequencer rows (gap at least 0.4 ns, early fall 0.2 to 0.6 ns, input-switch phase at least 1.5 ns after the other parity's LATCH, amplification at least 1.5 ns after its own LATCH) are met at every corner. The stock OpenROAD flow of the sequencer, the model, the drawn stage core and the four planted faults are not built yet and are listed as pending.
+The ringamp rows are from a two-sample run; sign-off runs eight samples at each corner. The other sequencer rows (gap at least 0.4 ns, early fall 0.2 to 0.6 ns, input-switch phase at least 1.5 ns after the other parity's LATCH) are met at every corner. The power-down current, the stage-1 error under 8 mismatch samples and the planted ringamp fault are judged by sign-off and were not run on their own for this table. The stock OpenROAD flow of the sequencer, the model, the stage core's layout and three planted faults are not built yet and are listed as pending.
 
-A two-cycle whole-converter run at tt (`adc_cycles`) cost 105 s of CPU per clock cycle on a loaded machine. In the CI run of `.ci/run` on a fresh clone (8 cores, all benches side by side) each of the eight 14-cycle record segments took about 1,280 s, each `adc_steps` run about 1,150 s, and the whole run 1,719 s. The converter holds 1,924 MOS devices: six stages of 255 (mdac 99, two ringamps of 50, two StrongARMs of 28), the flash 85, the bias 15 and the mapped sequencer 294. That is over the plan's 1,400.
+The stage-1 error, span and float rows are also held on the stage core alone by `signoff/stage_core.toml`, which waits for the layout.
+
+The converter holds 1,978 MOS devices: six stages of 255 (mdac 99 with four bootswitches, two ringamps of 50 with their own refresh boosters, two StrongARMs of 28), the flash 85, the bias 15, the stage-6 dummy input 44 and the mapped sequencer 304. Each of the eight 14-cycle record segments of `adc_record` took about 1,080 s of CPU at tt on a loaded machine.
 
 ## 3 Use
 
-Set up once, then run the main job (netlists, logic mapping and the whole sign-off):
+Set up once, then run the main job (netlists, logic mapping and every sign-off configuration):
 
     python3 -m pip install -r requirements.txt
     make signoff
 
-Run the tests of the measurement code:
+`make signoff` runs `signoff run` whole on each configuration in `signoff/` (`orcet.toml` for the converter, `stage_core.toml` for the drawn stage core) and fails unless every verdict is SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. CI runs `.ci/run`, which installs what it needs, builds from source, runs `make test` and `make signoff`, and prints the pending list, the wall time and the CPU time.
 
-    make test
+The other targets are listed below.
 
-`make all` builds every netlist from source into `build/`. One bench at one corner runs with `signoff sim signoff/orcet.toml BENCH --corner tt`.
+| Target | What it runs |
+|---|---|
+| `make all` | every netlist into `build/netlist`, and the sequencer mapped to kit cells |
+| `make test` | the tests of the measurement code |
+| `make crossed` | each block's shortest bench at the crossed corners (slow and hot, fast at low supply, fast and cold, sf, fs, passives against transistors), outside sign-off; writes `doc/crossed_corners.md` |
+| `make sweep-deadzone` | the dead-zone sweep of the ringamp over five corners, outside sign-off; writes `doc/deadzone_sweep.txt` and `doc/deadzone_sweep.png` |
+| `make cpu` | a two-cycle whole-converter run at tt that prints CPU seconds per clock cycle |
+
+One bench at one corner runs with `signoff sim signoff/orcet.toml BENCH --corner tt`.
 
 ## 4 Tools
 
@@ -67,23 +81,23 @@ The project needs the tools below on the PATH and the IHP SG13G2 kit under `$PDK
 
 | Tool | Used for |
 |---|---|
-| signoff | the project's sign-off (`signoff run signoff/orcet.toml`); only a last line of SIGNOFF PASS is signed off |
+| signoff | the project's sign-off (`signoff run signoff/NAME.toml`); only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 | every transistor simulation, with the kit's OSDI models |
-| xschem | netlists of the leaf cells |
+| xschem | netlists of the schematics |
 | Yosys with read_slang | mapping the sequencer to sg13g2_stdcell |
 | Icarus Verilog | the logic bench and the reset test |
-| Python 3 with NumPy and pytest | the measurement code, the whole-converter benches and the tests |
+| Python 3 with NumPy and pytest | the measurement code, the whole-converter benches, the sweep and the tests |
+| ImageMagick (`magick`) | the PNG plot of the dead-zone sweep only |
 
 ## 5 Files
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: ringamp, mdac, bootswitch, strongarm, flash, bias |
-| `tools/` | generators of the leaf schematics and of the stage1 and ringamp decks (`make generate`) |
+| `xschem/` | schematics drawn by hand: ringamp, raboost (its refresh booster), mdac, bootswitch, strongarm, flash, bias, stageload (the dummy stage input after stage 6) and stage_core (mdac with both ringamps) |
 | `spice/` | SPICE levels above them: stage, adc |
 | `rtl/`, `flow/` | sequencer and its mapping to kit cells |
-| `benches/` | ngspice decks and the whole-converter bench script |
-| `measure/` | RSD sum, alignment, SNDR, wake and step errors |
-| `tests/` | pytest tests; `tests/cases/` holds inputs the project writes |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | plan review findings and design notes |
+| `benches/` | ngspice decks, the whole-converter bench script, the dead-zone sweep and the configuration of runs outside sign-off (`outside.toml`) |
+| `measure/` | RSD sum, alignment, SNDR, wake and step errors, device stress |
+| `tests/` | pytest tests; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `doc/` | plan review findings, design notes, crossed corners and the dead-zone sweep |
