@@ -69,12 +69,14 @@ signoff: all
 
 # ---------------------------------------------------------------- crossed corners
 # Each block's shortest bench once at every crossed corner, outside sign-off.
-# The table is copied into doc/ with a line that says where it came from.
+# A missed row is a result here, so only a run that leaves no table stops it.
+# The tables are copied into doc/ with a line that says where they came from.
 crossed: all
 	@for run in bias:0 comparator:2 sequencer:0 stage1:0 ringamp:2; do \
 	    bench=$${run%:*}; \
 	    signoff sim benches/outside.toml $$bench --corner $(CROSSED) --samples $${run#*:} -j 4 \
-	        --out $(BUILD)/crossed/$$bench > $(BUILD)/crossed-$$bench.log 2>&1 \
+	        --out $(BUILD)/crossed/$$bench > $(BUILD)/crossed-$$bench.log 2>&1; \
+	    test -s $(BUILD)/crossed/$$bench/spec/table.md \
 	        || { tail -n 5 $(BUILD)/crossed-$$bench.log; exit 1; }; \
 	done
 	@{ echo "Written by make crossed from build/crossed/BENCH/spec/table.md (schematic; two mismatch samples"; \
