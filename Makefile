@@ -14,7 +14,7 @@ STDCELL    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 CROSSED    := ss_hot,ff_hot_low,ff_cold,sf,fs,ss_cold_bcs,ff_hot_wcs
 
-.PHONY: all netlists logic test signoff crossed cpu sweep-deadzone clean
+.PHONY: all netlists logic test signoff crossed crossed-table cpu sweep-deadzone clean
 all: netlists logic
 
 # ---------------------------------------------------------------- netlists
@@ -79,10 +79,15 @@ crossed: all
 	    test -s $(BUILD)/crossed/$$bench/spec/table.md \
 	        || { tail -n 5 $(BUILD)/crossed-$$bench.log; exit 1; }; \
 	done
-	@{ echo "Written by make crossed from build/crossed/BENCH/spec/table.md (schematic; two mismatch samples"; \
-	  echo "for the comparator offset and the ringamp rows, none for the rest)."; \
+	$(MAKE) crossed-table
+
+# The worst case of each row and every value by corner, as signoff sim wrote them.
+crossed-table:
+	@{ echo "Written by make crossed from build/crossed/BENCH/spec/table.md and values.csv"; \
+	  echo "(schematic; two mismatch samples for the comparator offset and the ringamp rows, none for the rest)."; \
 	  for bench in bias comparator sequencer stage1 ringamp; do \
 	      echo; echo "## $$bench"; echo; cat $(BUILD)/crossed/$$bench/spec/table.md; \
+	      echo; echo '```'; cut -d, -f1-4 $(BUILD)/crossed/$$bench/spec/values.csv; echo '```'; \
 	  done; } > doc/crossed_corners.md
 
 # ---------------------------------------------------------------- CPU per clock cycle

@@ -286,6 +286,10 @@ twice the width with CDZ 10 fF (188 mV), larger or mirrored output NMOS
 (``make sweep-deadzone``, doc/deadzone_sweep.txt) found no injection
 capacitor at which ss_cold locks, so no VOS range holds at every corner.
 
+The committed sweep (doc/deadzone_sweep.txt and .png, two samples a point, the
+two largest steps) was run on this attempt, with INV1 twice as wide, and not
+on the ringamp in use.
+
 The ringamp in use takes every change of this attempt except the INV1 width,
 which stays at the first cut's to keep the power row. In ``ringamp`` with 2
 samples it drifts 0.35 to 0.44 mV at tt, 2.3 to 5.5 mV at ss_cold and 0.34
@@ -331,6 +335,17 @@ whole-converter decks now ramp both supplies from 0 V in 2 ns and start with
 The first record drove the input at twice full scale, because the
 differential amplitude was taken as 2 (VRP - VRN). It is now
 (VRP - VRN) at -0.5 dBFS.
+
+4.3 Large codes one LSB further off at ss_cold
+----------------------------------------------
+
+With the reworked ringamp and the stage-6 dummy, ``adc_steps`` at ss_cold
+gives codes 19 and 236 where 17 and 238 are ideal, at -0.52 V and +0.52 V,
+so step_codes is 2 LSB against 1 LSB (tt and ff_hot give 1 LSB). The first
+cut gave 0 LSB there, with the resistor dummy under which the first-cut
+ringamp's stage 6 would ring. The cause is not isolated yet. The ringamp still
+drifts 2 to 5 mV at ss_cold, and its output pull-down carries 16 to 18 uA
+there. The row is listed in ``signoff/pending``.
 
 5 Benches
 =========
@@ -384,3 +399,47 @@ factor taken from X against OUT came out at 0.07 to 0.15 and negative,
 because INV1's overlap moves X, so beta is estimated from the capacitances
 (0.35). An effective load capacitance was ill-conditioned, so the load is
 compared as charge.
+
+6 Crossed corners
+=================
+
+Each block's shortest bench was run once at the crossings that the
+specification's ranges allow, outside sign-off, by ``make crossed`` on the
+schematic of this revision (ringamp rows and the comparator offset with two
+mismatch samples, the rest with none). The ``stage1`` and ``ringamp`` benches
+drive their phases at the sequencer's tt edges at every corner. The full
+tables are in doc/crossed_corners.md. The table below lists what missed a row;
+every other row was met at every crossed corner, and ``bias`` met its row
+everywhere.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Corner
+     - Rows missed
+   * - ss, 1.08 V, 105 C
+     - sequencer gap 3.02 ns (2.0 ns), early fall 0.6004 ns (0.6 ns);
+       stage1_cm 2.44 mV; ringamp drift 3.1 to 5.7 mV, X error 0.64 to
+       0.80 mV; comparator offset 57 mV (3 sigma of two samples)
+   * - ff, 1.08 V, 105 C
+     - comparator common-mode shift 23.4 mV (20 mV), offset 73 mV (3 sigma
+       of two samples); sequencer gap 2.27 ns; stage1_cm 2.23 mV; ringamp
+       drift 1.05 to 1.82 mV
+   * - ff, 1.32 V, -40 C
+     - sequencer amplify delay 1.20 ns after LATCH (1.5 ns); stage1_stress
+       1.72 V; stage1_cm 2.49 mV
+   * - sf, 1.2 V, 27 C
+     - ringamp drift 0.65 mV and X error 0.54 mV in one of two samples
+   * - fs, 1.2 V, 27 C
+     - ringamp drift 0.62 mV in one of two samples; stage1_cm 2.18 mV
+   * - ss with bcs passives, 1.08 V, -40 C
+     - stage1_error 2.35 mV; stage1_cm 2.52 mV; sequencer gap 2.45 ns;
+       ringamp drift 2.7 to 4.3 mV, X error 0.90 to 1.22 mV
+   * - ff with wcs passives, 1.32 V, 105 C
+     - stage1_stress 1.71 V; ringamp drift 1.1 to 2.7 mV
+
+None of these is mended yet. Each is listed in ``signoff/pending`` under a key
+that starts with ``crossed``. The fast and cold corner is the one at which the
+sequencer's amplify delay falls short, because its delay cells are fastest
+there, and the locked corners do not show it.

@@ -123,12 +123,12 @@ in the failing cases are again hand estimates from the plan.
        other stages, so its ringamps could overshoot the dead-zone and keep
        oscillating while step_codes and record_sndr still pass.
      - serious
-     - A dummy sampling network (``stageload``, the Cf and Cs of one stage
-       behind 1 kohm of rppd) loads stage 6 in ``adc``.
-     - ``ringamp`` runs a copy loaded by the flash and one ``stageload`` as
-       well as stage 1 loaded by stage 2, and prints the larger drift (rows
-       ringamp_lock and ringamp_trip). Not met yet, listed in
-       ``signoff/pending``.
+     - A dummy stage input (``stageload``) loads stage 6 in ``adc``. It was
+       first the Cf and Cs of one stage behind 1 kohm of rppd, and is now a
+       copy of the mdac's input half-circuits (D3).
+     - ``ringamp``, whose stage 2 is loaded by the flash and ``stageload``
+       as stage 6 is, and prints the largest drift (rows ringamp_lock and
+       ringamp_trip). Not met yet, listed in ``signoff/pending``.
    * - S2
      - The ringamp had no port to autozero INV1 during the clear, so F was
        written off trip and a full-scale wake sample clipped by 7 LSB at
@@ -155,9 +155,10 @@ in the failing cases are again hand estimates from the plan.
      - serious
      - Drain-source voltages are scaled by 1.65/1.5 before the maximum is
        taken.
-     - ``stage1`` figure stress_v, taken over a run that starts with the
-       clear after ENABLE and includes a railed output (row stage1_stress).
-       Not met yet (1.69 to 1.80 V), listed in ``signoff/pending``.
+     - ``stage1`` figure stress_v over every MOS of stages 1 and 2, taken
+       over a run that starts with the clear after ENABLE and includes a
+       railed output (row stage1_stress). Met at tt and ss_cold (1.59 V,
+       1.60 V), not at ff_hot (1.71 V), listed in ``signoff/pending``.
 
 3 Findings on the first cut
 ===========================
@@ -220,8 +221,10 @@ results.
      - The residue budget does not close with the measured INV1.
      - serious
      - Not fixed. The residue from the measured A1, k and INV1's drain
-       overlap is 3.6 to 8.3 mV against 1.0 mV on the second attempt. A
-       cascoded INV1 has not been tried.
+       overlap is 3.6 to 8.3 mV against 1.0 mV on the second attempt with
+       INV1 twice as wide. It was not recomputed for the width in use, whose
+       drain overlap is half as large. A cascoded INV1 has not been
+       tried.
      - ``ringamp`` prints a1, k and vos_mv at every corner; row
        stage1_error at every corner and row stage1_error_mismatch (8
        samples at tt).

@@ -50,7 +50,9 @@ The figures below come from `signoff sim signoff/orcet.toml BENCH --corner C` ru
 
 The ringamp rows are from a two-sample run; sign-off runs eight samples at each corner. The other sequencer rows (gap at least 0.4 ns, early fall 0.2 to 0.6 ns, input-switch phase at least 1.5 ns after the other parity's LATCH) are met at every corner. The power-down current, the stage-1 error under 8 mismatch samples and the planted ringamp fault are judged by sign-off and were not run on their own for this table. The stock OpenROAD flow of the sequencer, the model, the stage core's layout and three planted faults are not built yet and are listed as pending.
 
-The stage-1 error, span and float rows are also held on the stage core alone by `signoff/stage_core.toml`, which waits for the layout.
+The crossed corners (slow and hot, fast at low supply, fast and cold, sf, fs, and each process against the other passive corner) were run once outside sign-off by `make crossed` on the schematic. Their tables are in `doc/crossed_corners.md` and the rows they miss are summarised in the design notes, section 6, and listed in `signoff/pending`.
+
+The stage-1 error and span rows are also held on the stage core alone by `signoff/stage_core.toml`, which waits for the layout.
 
 The converter holds 1,978 MOS devices: six stages of 255 (mdac 99 with four bootswitches, two ringamps of 50 with their own refresh boosters, two StrongARMs of 28), the flash 85, the bias 15, the stage-6 dummy input 44 and the mapped sequencer 304. Each of the eight 14-cycle record segments of `adc_record` took about 1,080 s of CPU at tt on a loaded machine.
 
@@ -70,6 +72,7 @@ The other targets are listed below.
 | `make all` | every netlist into `build/netlist`, and the sequencer mapped to kit cells |
 | `make test` | the tests of the measurement code |
 | `make crossed` | each block's shortest bench at the crossed corners (slow and hot, fast at low supply, fast and cold, sf, fs, passives against transistors), outside sign-off; writes `doc/crossed_corners.md` |
+| `make crossed-table` | rewrites `doc/crossed_corners.md` from the last `make crossed` run |
 | `make sweep-deadzone` | the dead-zone sweep of the ringamp over five corners, outside sign-off; writes `doc/deadzone_sweep.txt` and `doc/deadzone_sweep.png` |
 | `make cpu` | a two-cycle whole-converter run at tt that prints CPU seconds per clock cycle |
 
