@@ -291,9 +291,10 @@ two largest steps) was run on this attempt, with INV1 twice as wide, and not
 on the ringamp in use.
 
 The ringamp in use takes every change of this attempt except the INV1 width,
-which stays at the first cut's to keep the power row. In ``ringamp`` with 2
-samples it drifts 0.35 to 0.44 mV at tt, 2.3 to 5.5 mV at ss_cold and 0.34
-to 0.66 mV at ff_hot. The first cut's sizes, run in the same bench with the
+which stays at the first cut's to keep the power row. In ``ringamp`` with 8
+samples (the CI run) it drifts 0.37 to 0.75 mV at tt, 1.87 to 4.59 mV at
+ss_cold and 0.39 to 2.99 mV at ff_hot, and the converter draws 0.862 mW at
+tt. The first cut's sizes, run in the same bench with the
 new stage-6 dummy, oscillate at 34 to 265 mV at every corner.
 
 3.10 Dummy load for stage 6

@@ -19,24 +19,26 @@ The output code is N = 126 + F + Σ d_k·2^(7−k), clipped to 0..255, with d_k 
 
 ## 2 Results
 
-The figures below come from `signoff sim signoff/orcet.toml BENCH --corner C` runs of the schematic (transistors, with estimated wire loads) made while this revision was built, at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C). The stage core is drawn as a schematic only and the real-number model is not built, so no figure is extracted or from the model. Rows marked *pending* are not met and stand in `signoff/pending` with their reason. The `stage1` and `ringamp` benches drive the phases from sources at the mapped sequencer's tt edges at every corner.
+The figures below come from the whole `signoff run signoff/orcet.toml` that `.ci/run` made on a fresh clone of this revision (schematic: transistors with estimated wire loads), at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C). The stage core is drawn as a schematic only and the real-number model is not built, so no figure is extracted or from the model. Rows marked *pending* are not met and stand in `signoff/pending` with their reason. The `stage1` and `ringamp` benches drive the phases from sources at the mapped sequencer's tt edges at every corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
 | stage1_error | ≤ 2.0 mV | 0.81 | 1.66 | 1.38 | stage1 | met |
 | stage1_span_low | ≤ 0.254 V | 0.249 | 0.250 | 0.249 | stage1 | met |
 | stage1_span_high | ≥ 0.846 V | 0.849 | 0.849 | 0.848 | stage1 | met |
-| ringamp_lock (2 samples) | ≤ 0.5 mV | 0.35–0.44 | 2.3–5.5 | 0.34–0.66 | ringamp | pending |
+| ringamp_lock (8 samples) | ≤ 0.5 mV | 0.37–0.75 | 1.87–4.59 | 0.39–2.99 | ringamp | pending |
 | bias_startup | ≤ 50 ns | 17.3 | 19.2 | 15.5 | bias | met |
 | wake_sample | ≤ 1 LSB | 0 | 1 | 0 | adc_steps | met |
 | step_codes | ≤ 1 LSB | 1 | 2 | 1 | adc_steps | pending |
+| pd_current | ≤ 20 µA | | | 13.3 | adc_pd | met |
 | power | ≤ 1.0 mW | 0.862 | | | adc_record | met |
 | record_sndr (64 samples) | ≥ 45 dB | 46.6 | | | adc_record | met |
 | model_agreement, model_sndr | | | | | adc_record, model | pending (no model) |
 | stage1_stress (project) | ≤ 1.65 V | 1.59 | 1.60 | 1.71 | stage1 | pending |
+| stage1_error_mismatch (project, 8 samples) | ≤ 2.0 mV | 0.83–4.63 | | | stage1 | pending |
 | stage1_float (project) | ≤ 10 mV | 7.5 | 6.6 | 6.2 | stage1 | met |
 | stage1_cm (project) | ≤ 2.0 mV | 1.74 | 1.70 | 2.50 | stage1 | pending |
-| ringamp_trip (project, 2 samples) | ≤ 0.5 mV | 0.21–0.36 | 1.05–1.08 | 0.38–0.49 | ringamp | pending |
+| ringamp_trip (project, 8 samples) | ≤ 0.5 mV | 0.20–0.42 | 0.86–1.34 | 0.31–0.50 | ringamp | pending |
 | comparator_decision (project) | ≤ 1.2 ns | 0.54 | 1.09 | 0.42 | comparator | met |
 | comparator_offset (project, 3σ of 8 samples) | ≤ 50 mV | 26.3 | 24.6 | 30.8 | comparator | met |
 | comparator_cm_shift (project) | ≤ 20 mV | 0.84 | 4.90 | 0.14 | comparator | met |
@@ -48,7 +50,7 @@ The figures below come from `signoff sim signoff/orcet.toml BENCH --corner C` ru
 | sequencer_window (project) | ≥ 20 ns | 22.6 | 21.9 | 22.9 | sequencer | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic | met |
 
-The ringamp rows are from a two-sample run; sign-off runs eight samples at each corner. The other sequencer rows (gap at least 0.4 ns, early fall 0.2 to 0.6 ns, input-switch phase at least 1.5 ns after the other parity's LATCH) are met at every corner. The power-down current, the stage-1 error under 8 mismatch samples and the planted ringamp fault are judged by sign-off and were not run on their own for this table. The stock OpenROAD flow of the sequencer, the model, the stage core's layout and three planted faults are not built yet and are listed as pending.
+The other sequencer rows (gap at least 0.4 ns, early fall 0.2 to 0.6 ns, input-switch phase at least 1.5 ns after the other parity's LATCH) are met at every corner. The planted ringamp fault (its dead-zone step lines swapped) is caught: it raises stage1_error at tt from 0.81 mV to 2.22 mV. The stock OpenROAD flow of the sequencer, the model, the stage core's layout and three planted faults are not built yet and are listed as pending.
 
 The crossed corners (slow and hot, fast at low supply, fast and cold, sf, fs, and each process against the other passive corner) were run once outside sign-off by `make crossed` on the schematic. Their tables are in `doc/crossed_corners.md` and the rows they miss are summarised in the design notes, section 6, and listed in `signoff/pending`.
 
