@@ -40,7 +40,7 @@ The figures below come from the whole `signoff run signoff/orcet.toml` that `.ci
 | stage1_cm (project) | ≤ 2.0 mV | 1.74 | 1.70 | 2.50 | stage1 | pending |
 | ringamp_trip (project, 8 samples) | ≤ 0.5 mV | 0.20–0.42 | 0.86–1.34 | 0.31–0.50 | ringamp | pending |
 | comparator_decision (project) | ≤ 1.2 ns | 0.54 | 1.09 | 0.42 | comparator | met |
-| comparator_offset (project, 3σ of 8 samples) | ≤ 50 mV | 26.3 | 24.6 | 30.8 | comparator | met |
+| comparator_offset (project, mean ± 3σ of 8 samples) | ≤ 50 mV | −28.9 to 26.3 | | | comparator | met |
 | comparator_cm_shift (project) | ≤ 20 mV | 0.84 | 4.90 | 0.14 | comparator | met |
 | sequencer_gap_max (project) | ≤ 2.0 ns | 1.95 | 2.45 | 1.76 | sequencer | pending |
 | sequencer_amp_after_latch (project) | ≥ 1.5 ns | 1.75 | 2.12 | 1.62 | sequencer | met |
@@ -56,7 +56,7 @@ The crossed corners (slow and hot, fast at low supply, fast and cold, sf, fs, an
 
 The stage-1 error and span rows are also held on the stage core alone by `signoff/stage_core.toml`, which waits for the layout.
 
-The converter holds 1,978 MOS devices: six stages of 255 (mdac 99 with four bootswitches, two ringamps of 50 with their own refresh boosters, two StrongARMs of 28), the flash 85, the bias 15, the stage-6 dummy input 44 and the mapped sequencer 304. Each of the eight 14-cycle record segments of `adc_record` took about 1,080 s of CPU at tt on a loaded machine.
+The converter holds 1,978 MOS devices: six stages of 255 (mdac 99 with four bootswitches, two ringamps of 50 with their own refresh boosters, two StrongARMs of 28), the flash 85, the bias 15, the stage-6 dummy input 44 and the mapped sequencer 304. In that CI run each of the eight 14-cycle record segments of `adc_record` took about 1,530 s of CPU at tt, and each `adc_steps` run 1,330 to 1,450 s.
 
 ## 3 Use
 
