@@ -56,7 +56,7 @@ The crossed corners (slow and hot, fast at low supply, fast and cold, sf, fs, an
 
 The stage-1 error and span rows are also held on the stage core alone by `signoff/stage_core.toml`, which waits for the layout.
 
-The converter holds 1,978 MOS devices: six stages of 255 (mdac 99 with four bootswitches, two ringamps of 50 with their own refresh boosters, two StrongARMs of 28), the flash 85, the bias 15, the stage-6 dummy input 44 and the mapped sequencer 304. In that CI run each of the eight 14-cycle record segments of `adc_record` took about 1,530 s of CPU at tt, and each `adc_steps` run 1,330 to 1,450 s.
+The converter holds 1,978 MOS devices: six stages of 255 (mdac 99 with four bootswitches, two ringamps of 50 with their own refresh boosters, two StrongARMs of 28), the flash 85, the bias 15, the stage-6 dummy input 44 and the mapped sequencer 304. `.ci/run` on a fresh clone of 1a7ff63 took 1,967 s of wall time and 240 CPU-minutes on 8 cores. In that CI run each of the eight 14-cycle record segments of `adc_record` took about 1,530 s of CPU at tt, and each `adc_steps` run 1,330 to 1,450 s.
 
 ## 3 Use
 
