@@ -99,7 +99,7 @@ module sequencer (
   // ---------------------------------------------------------------- early end
   // dlygate4sd2 slows about 1.9 times from ff_hot to ss_cold, against 1.4
   // to 1.5 for the amplify chain. PHx then falls near the end of the early-fall
-  // window at ss_cold, which holds the gap under 2 ns there.
+  // window at ss_cold, which narrows the gap there (still 2.45 ns, over 2 ns).
   logic late1, late2;
 
   sequencer_delay #(.SPEED(2)) late1_delay (.a(PH1E), .y(late1));
@@ -131,12 +131,11 @@ module sequencer (
   sequencer_delay #(.SPEED(3)) settle_delay  (.a(active_mid), .y(active_late));
 
   // ---------------------------------------------------------------- input switches
-  // PHxS falls from the PHxE gate node, one gate after it as PHxE is, so
-  // that LATCHx can follow soon enough. Its pull-down is half as strong as
-  // PHxE's driver at the same load, and it also drives the LATCHx inverter,
-  // which keeps it the later of the two.
-  // late holds the rise back: PHxE rises before active has fallen at the
-  // end of an amplify phase.
+  // PHxS falls with late, about 0.3 to 0.6 ns after PHxE, so that the
+  // bottom-plate switches are off before the input switch opens; opening
+  // them closer together shifts the stage common mode by 10 to 34 mV.
+  // late also holds the rise back: PHxE rises before active has fallen at
+  // the end of an amplify phase.
   logic block1_n, block2_n;
 
   sequencer_nand3 ph1s_block (.a(late1), .b(active), .c(active_late), .y(block1_n));
