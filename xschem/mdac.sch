@@ -276,7 +276,9 @@ N -140 540 0 540 {}
 C {lab_wire.sym} -60 960 0 0 {name=ln29 lab=GSN}
 
 T {Minimum-length logic from VDDD, NMOS 0.3u and PMOS 0.6u per input,
-doubled in series stacks. The gates drive only DAC and booster gates.} 720 -480 0 0 0.2 0.2 {}
+doubled in series stacks. The gates drive only DAC and booster gates.
+PHA sits at the bottom of each NMOS stack, so the stack node is held
+high, not kicked below VSS, when a decision line falls while PHA is low.} 720 -480 0 0 0.2 0.2 {}
 
 C {lvp.sym} 800 -250 0 0 {name=MPPHS w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -280 0 1 {name=lg1 lab=VDDD}
@@ -366,7 +368,7 @@ C {lab_pin.sym} 2320 -290 0 1 {name=lg38 lab=VDDD}
 C {lab_pin.sym} 2280 -260 0 0 {name=lg39 lab=PHA}
 C {lab_pin.sym} 2320 -260 0 1 {name=lg40 lab=VDDD}
 C {lvn.sym} 2140 -150 0 0 {name=MNDAA w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 -150 0 0 {name=lg41 lab=PHA}
+C {lab_pin.sym} 2120 -70 0 0 {name=lg41 lab=PHA}
 C {lab_pin.sym} 2160 -150 0 1 {name=lg42 lab=VSS}
 C {lvn.sym} 2140 -70 0 0 {name=MNDAB w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2160 -70 0 1 {name=lg43 lab=VSS}
@@ -377,8 +379,8 @@ N 2320 -230 2320 -200 {}
 N 2320 -200 2440 -200 {}
 N 2160 -120 2160 -100 {}
 N 2120 -260 2060 -260 {}
-N 2060 -260 2060 -70 {}
-N 2060 -70 2120 -70 {}
+N 2060 -260 2060 -150 {}
+N 2060 -150 2120 -150 {}
 C {lab_wire.sym} 2380 -200 0 0 {name=lg45 lab=DAB}
 
 C {lvp.sym} 2480 -250 0 0 {name=MPDA w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_pmos spiceprefix=X}
@@ -409,7 +411,7 @@ C {lab_pin.sym} 1040 150 0 0 {name=lg56 lab=CLR}
 C {lab_pin.sym} 1080 150 0 1 {name=lg57 lab=VDDD}
 N 1080 110 1080 120 {}
 C {lvn.sym} 900 250 0 0 {name=MNUAA w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 250 0 0 {name=lg58 lab=PHA}
+C {lab_pin.sym} 880 330 0 0 {name=lg58 lab=PHA}
 C {lab_pin.sym} 920 250 0 1 {name=lg59 lab=VSS}
 C {lvn.sym} 900 330 0 0 {name=MNUAB w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 330 0 1 {name=lg60 lab=VSS}
@@ -424,8 +426,8 @@ N 920 200 1080 200 {}
 N 920 200 920 220 {}
 N 920 280 920 300 {}
 N 880 60 820 60 {}
-N 820 60 820 330 {}
-N 820 330 880 330 {}
+N 820 60 820 250 {}
+N 820 250 880 250 {}
 N 780 200 820 200 {}
 C {lab_pin.sym} 780 200 0 0 {name=lg65 lab=L}
 N 1080 200 1160 200 {}
@@ -452,7 +454,7 @@ C {lab_pin.sym} 1660 110 0 1 {name=lg74 lab=VDDD}
 C {lab_pin.sym} 1620 140 0 0 {name=lg75 lab=PHA}
 C {lab_pin.sym} 1660 140 0 1 {name=lg76 lab=VDDD}
 C {lvn.sym} 1480 250 0 0 {name=MNUBA w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 250 0 0 {name=lg77 lab=PHA}
+C {lab_pin.sym} 1460 330 0 0 {name=lg77 lab=PHA}
 C {lab_pin.sym} 1500 250 0 1 {name=lg78 lab=VSS}
 C {lvn.sym} 1480 330 0 0 {name=MNUBB w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 330 0 1 {name=lg79 lab=VSS}
@@ -463,8 +465,8 @@ N 1660 170 1660 200 {}
 N 1660 200 1720 200 {}
 N 1500 280 1500 300 {}
 N 1460 140 1400 140 {}
-N 1400 140 1400 330 {}
-N 1400 330 1460 330 {}
+N 1400 140 1400 250 {}
+N 1400 250 1460 250 {}
 N 1360 200 1400 200 {}
 C {lab_pin.sym} 1360 200 0 0 {name=lg81 lab=H}
 C {lab_wire.sym} 1690 200 0 0 {name=lg82 lab=UBB}
@@ -512,7 +514,7 @@ C {lab_pin.sym} 2340 150 0 0 {name=lg99 lab=CLR}
 C {lab_pin.sym} 2380 150 0 1 {name=lg100 lab=VDDD}
 N 2380 110 2380 120 {}
 C {lvn.sym} 2200 250 0 0 {name=MNDBA w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2180 250 0 0 {name=lg101 lab=PHA}
+C {lab_pin.sym} 2180 330 0 0 {name=lg101 lab=PHA}
 C {lab_pin.sym} 2220 250 0 1 {name=lg102 lab=VSS}
 C {lvn.sym} 2200 330 0 0 {name=MNDBB w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 330 0 1 {name=lg103 lab=VSS}
@@ -527,8 +529,8 @@ N 2220 200 2380 200 {}
 N 2220 200 2220 220 {}
 N 2220 280 2220 300 {}
 N 2180 60 2120 60 {}
-N 2120 60 2120 330 {}
-N 2120 330 2180 330 {}
+N 2120 60 2120 250 {}
+N 2120 250 2180 250 {}
 N 2380 200 2460 200 {}
 C {lab_wire.sym} 2420 200 0 0 {name=lg108 lab=DBB}
 
