@@ -125,11 +125,61 @@ and the last (``sequencer`` bench).
      - gap 2.19, 2.25, 2.45 ns
      - amplify 1.39, 1.44, 1.62 ns
 
-The last, with a ``dlygate4sd3``, is the one in use. Every sequencer row is
-met at the three corners except the gap at ss_cold (2.45 ns, listed in
-``signoff/pending``), and the cell holds 304 MOS, four over the 300 planned.
-The weak PHxE driver stays: its slow edge delays the fall of PHx much more at
-ss_cold than at ff_hot.
+The last, with a ``dlygate4sd3``, met every sequencer row at the three
+corners except the gap at ss_cold (2.45 ns).
+
+The ratio that matters is that of each delay between ff_hot and ss_cold. A
+``dlygate4sd3`` rises 1.38 times and falls 1.47 times slower at ss_cold,
+while plain gates, ``dlygate4sd1`` and a weak stage into a large gate slow
+2.2 to 2.4 times. Delay of the second kind placed ahead of PHxE moves PHx
+and LATCH together, so PHA must follow it by the same amount at ff_hot,
+through the chain. For 0.4 ns of it at ff_hot, PHx moves about 0.9 ns later
+at ss_cold while the chain grows only 0.57 ns, and the gap closes. PHxE is
+now held back by the NAND3 into an ``inv_16`` and by a NOR2 with tied inputs
+into the ``inv_16`` driver and a spare ``inv_4`` load, the chain has one
+more ``dlygate4sd3`` and late is a ``dlygate4sd1``. The turn and amplify
+inverters are the smallest, and the amplify tap takes the NAND3 input next
+to the output, because plain delay on the PHA path costs twice as much at
+ss_cold as at ff_hot. The second settle cell was dropped to stay under 2,000
+MOS. CLR1 is now cut by started_f, because cut by started_q it ended before
+the later PH2E and PH2S followed it 0.02 ns after PH2E at the start of the
+second clock. The attempts below were run on the scratch edge deck or the
+``sequencer`` bench at ff_hot and ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Change
+     - ss_cold
+     - ff_hot
+   * - ``inv_16`` PHxE driver
+     - gap 2.32 ns
+     - amplify 1.57 ns
+   * - NAND3, ``inv_16``, NOR2 with tied inputs and ``inv_16``, chain one
+       ``dlygate4sd3`` longer
+     - gap 2.12 ns, early fall 0.62 ns
+     - amplify 1.60 ns
+   * - The same with late from a ``dlygate4sd1``
+     - gap 2.18 ns
+     - amplify 1.66 ns
+   * - Second settle cell dropped, spare ``inv_16`` load on the slow node
+     - gap 1.81 ns, early fall 0.62 ns
+     - amplify 1.30 ns
+   * - Spare load an ``inv_4``
+     - gap 1.95 ns, early fall 0.58 ns
+     - amplify 1.55 ns
+
+The last is the one in use. Every sequencer row is met at the three corners,
+with the gap at 1.72 ns (tt), 1.95 ns (ss_cold) and 1.69 ns (ff_hot), and the
+cell holds 322 MOS. PHxS falls 0.35 ns after PHxE at tt (0.38 ns before),
+which is still the spacing that note 1.6 asks for. At the crossed corners the
+gap is 2.68 ns at ss_hot (3.02 ns before), and at ff_cold the amplify delay
+drops to 1.06 ns (1.20 ns before) and PHxS rises 0.43 ns after RA_EN, under
+the 0.5 ns row, because the dropped settle cell shortened that path. The
+``dlygate4sd3`` chain is 1.30 times slower at ff_hot than at ff_cold, while
+the plain gates ahead of LATCH are only 1.10 times slower, so no delay from
+these cells holds both temperature crossings.
 
 1.8 Input-switch pulse in an asynchronous reset
 -----------------------------------------------
@@ -420,16 +470,15 @@ everywhere.
    * - Corner
      - Rows missed
    * - ss, 1.08 V, 105 C
-     - sequencer gap 3.02 ns (2.0 ns), early fall 0.6004 ns (0.6 ns);
-       stage1_cm 2.44 mV; ringamp drift 3.1 to 5.7 mV, X error 0.64 to
+     - sequencer gap 2.68 ns (2.0 ns); stage1_cm 2.44 mV; ringamp drift 3.1 to 5.7 mV, X error 0.64 to
        0.80 mV; comparator offset 57 mV (3 sigma of two samples)
    * - ff, 1.08 V, 105 C
      - comparator common-mode shift 23.4 mV (20 mV), offset 73 mV (3 sigma
        of two samples); sequencer gap 2.27 ns; stage1_cm 2.23 mV; ringamp
        drift 1.05 to 1.82 mV
    * - ff, 1.32 V, -40 C
-     - sequencer amplify delay 1.20 ns after LATCH (1.5 ns); stage1_stress
-       1.72 V; stage1_cm 2.49 mV
+     - sequencer amplify delay 1.06 ns after LATCH (1.5 ns), PHxS 0.43 ns
+       after RA_EN (0.5 ns); stage1_stress 1.72 V; stage1_cm 2.49 mV
    * - sf, 1.2 V, 27 C
      - ringamp drift 0.65 mV and X error 0.54 mV in one of two samples
    * - fs, 1.2 V, 27 C
