@@ -145,7 +145,7 @@ N 720 -250 720 -200 {lab=BP}
 N 720 -200 720 -150 {lab=BP}
 N 720 -150 740 -150 {lab=BP}
 N 700 -200 720 -200 {lab=BP}
-C {lvp.sym} 880 -250 0 0 {name=MP2PD w=0.3u l=0.1667u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_pmos spiceprefix=X}
+C {lvp.sym} 880 -250 0 0 {name=MP2PD w=0.3u l=0.17u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 -280 0 1 {name=l30 lab=VP2}
 C {lab_pin.sym} 900 -250 0 1 {name=l31 lab=VDDA}
 C {lvn.sym} 880 -150 0 0 {name=MN2PD w=0.45u l=1.5u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u model=sg13_lv_nmos spiceprefix=X}
@@ -195,7 +195,7 @@ N 700 200 720 200 {lab=BN}
 C {lvp.sym} 880 150 0 0 {name=MP2ND w=0.45u l=1.5u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 120 0 1 {name=l40 lab=VP2}
 C {lab_pin.sym} 900 150 0 1 {name=l41 lab=VDDA}
-C {lvn.sym} 880 250 0 0 {name=MN2ND w=0.3u l=0.1667u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {lvn.sym} 880 250 0 0 {name=MN2ND w=0.3u l=0.17u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 280 0 1 {name=l42 lab=VN2}
 C {lab_pin.sym} 900 250 0 1 {name=l43 lab=VSS}
 N 900 180 900 200 {lab=CN}
@@ -212,7 +212,7 @@ N 1000 200 1000 50 {lab=CN}
 N 1000 50 1080 50 {lab=CN}
 T {MN2N 1.2u/0.13u, MP2N 0.6u/0.25u: skewed low,
 the mirror of INV2P} 700 440 0 0 0.2 0.2 {}
-T {MN2ND 0.3u/0.1667u sets the output NMOS
+T {MN2ND 0.3u/0.17u sets the output NMOS
 current as a mirror of MP2N's pull-up} 920 300 0 0 0.2 0.2 {}
 
 C {lvn.sym} 750 360 3 0 {name=MAZN w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u model=sg13_lv_nmos spiceprefix=X}
@@ -223,7 +223,7 @@ N 780 340 820 340 {lab=CN}
 N 820 340 820 200 {lab=CN}
 
 T {Output pair} 1080 -260 0 0 0.3 0.3 {}
-C {lvp.sym} 1100 -150 0 0 {name=MPOE w=0.667u l=0.13u ng=1 m=1 ad=0.227p as=0.227p pd=2.01u ps=2.01u model=sg13_lv_pmos spiceprefix=X}
+C {lvp.sym} 1100 -150 0 0 {name=MPOE w=0.67u l=0.13u ng=1 m=1 ad=0.228p as=0.228p pd=2.02u ps=2.02u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -180 0 1 {name=l46 lab=VDDA}
 C {lab_pin.sym} 1120 -150 0 1 {name=l47 lab=VDDA}
 C {lab_pin.sym} 1080 -150 0 0 {name=l48 lab=ENB}
