@@ -14,7 +14,7 @@ STDCELL    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 CROSSED    := ss_hot,ff_hot_low,ff_cold,sf,fs,ss_cold_bcs,ff_hot_wcs
 
-.PHONY: all netlists logic test signoff crossed crossed-table cpu sweep-deadzone clean
+.PHONY: all netlists logic test signoff crossed crossed-table cpu sweep-deadzone ringamp-gain clean
 all: netlists logic
 
 # ---------------------------------------------------------------- netlists
@@ -47,6 +47,20 @@ test:
 # and writes doc/deadzone_sweep.txt and doc/deadzone_sweep.png.
 sweep-deadzone: netlists
 	$(PYTHON) benches/deadzone.py --jobs 4
+
+# INV1 gain and output current of the lone schematic ringamp at every corner.
+ringamp-gain: all
+	signoff sim benches/outside.toml ringamp_gain --corner tt,ss_cold,ff_hot,$(CROSSED) \
+	    --samples 0 -j 4 --out $(BUILD)/ringamp-gain > $(BUILD)/ringamp-gain.log 2>&1; \
+	    test $$(grep -c '^ringamp_gain .*iout_p_ua=' $(BUILD)/ringamp-gain.log) -eq 10 \
+	        || { tail -n 5 $(BUILD)/ringamp-gain.log; exit 1; }
+	@{ echo "Written by make ringamp-gain from the figures in build/ringamp-gain.log"; \
+	  echo "(schematic ringamp on its own, nominal, no mismatch)."; echo; echo '```'; \
+	  printf '%-12s %7s %7s %10s %10s\n' corner a1 trip_v iout_n_ua iout_p_ua; \
+	  grep '^ringamp_gain .*iout_p_ua=' $(BUILD)/ringamp-gain.log | tr -d ':,' | awk '{ \
+	      for (i = 3; i <= NF; i++) { split($$i, kv, "="); v[kv[1]] = kv[2] } \
+	      printf "%-12s %7.1f %7.3f %10.1f %10.1f\n", $$2, v["a1"], v["trip_v"], v["iout_n_ua"], v["iout_p_ua"] }'; \
+	  echo '```'; } > doc/ringamp_gain.md
 
 # ---------------------------------------------------------------- sign-off
 # Every configuration runs whole and side by side. The target fails unless

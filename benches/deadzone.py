@@ -132,8 +132,7 @@ def table(results, samples):
     lines = [f"Dead-zone sweep, schematic, {samples} mismatch samples a point, two largest steps.",
              "Drift and X error are the worst over stage 1 and stage 2 and the samples.",
              "",
-             f"{'corner':8} {'cinj_um':>7} {'vos_mv':>7} {'iout_n_ua':>9} {'iout_p_ua':>9} "
-             f"{'drift_mv':>9} {'x_error_mv':>10} {'locks':>5}"]
+             f"{'corner':8} {'cinj_um':>7} {'vos_mv':>7} {'drift_mv':>9} {'x_error_mv':>10} {'locks':>5}"]
     for corner in CORNERS:
         for side in SIDES:
             rows = [figures for (c, s, _), figures in results if c == corner and s == side]
@@ -145,8 +144,8 @@ def table(results, samples):
                 return sum(values) / len(values) if values else float("nan")
             drift, error = worst("drift_mv"), worst("x_error_mv")
             locks = "yes" if drift <= LIMIT_MV and error <= LIMIT_MV else "no"
-            lines.append(f"{corner:8} {side:7.2f} {mean('vos_mv'):7.1f} {mean('iout_n_ua'):9.1f} "
-                         f"{mean('iout_p_ua'):9.1f} {drift:9.3f} {error:10.3f} {locks:>5}")
+            lines.append(f"{corner:8} {side:7.2f} {mean('vos_mv'):7.1f} "
+                         f"{drift:9.3f} {error:10.3f} {locks:>5}")
     return "\n".join(lines) + "\n"
 
 

@@ -1,6 +1,6 @@
 * Orcet ringamp lock testbench
 *------------------------------------------------------------------------------
-* ringamp.sp  Ringamp lock, trip error, INV1 gain and stage load
+* ringamp.sp  Ringamp lock, trip error, dead-zone step and stage load
 *------------------------------------------------------------------------------
 
 .include spice/stage.spice
@@ -89,25 +89,10 @@ vq2n o2n i3n 0
 xflash i3p i3n vrp vrn latch1 en f2 f1 f0 ref_hi6 ref_lo6 vdda 0 flash
 xload  i3p i3n ph1s ph1e ra_fen vdda vddd 0 stageload
 
-*--------------------------------------------------- spare for INV1 gain
-* Output pair and refresh off, INV1 on, X ramped slowly through the trip
-* point (1 mV/ns) on its own supply.
-vdda_a1 vdda_a1 0 pwl(0 0 1n {vdd})
-vx_a1   x_a1    0 pwl(0 0 1n 0.4 10n 0.4 260n 0.65)
-xa1     x_a1 out_a1 0 0 0 vdda_a1 0 0 vdda_a1 0 ringamp
-
-*------------------------------------------------- spare for output current
-* Autozeroed at 0.5 V in the refresh that ends at 75.7 ns, then X is pushed
-* 100 mV either side while RA_EN1 is high, so each output device drives its
-* full current into mid-rail.
-vx_io   x_io   0 pwl(0 0 1n 0.5 76n 0.5 76.1n 0.6 88n 0.6 88.1n 0.4)
-xio     x_io   out_io dzp1 dzn1 ph1e ra_fen ra_en1 0 vdda 0 ringamp
-vout_io out_io 0 pwl(0 0 1n {vdd/2})
-
 .options method=gear reltol=1e-4 rshunt=1e12
 .save v(o1p) v(o1n) v(o2p) v(o2n) v(xs1.xcore.xp) v(xs1.xcore.xn) v(xs2.xcore.xp) v(xs2.xcore.xn)
 .save v(xs1.xcore.xrap.va) v(xs1.xcore.xrap.bp) v(xs2.xcore.xrap.va) v(xs2.xcore.xrap.bp)
-.save i(vq1p) i(vq2p) v(xa1.va) v(x_a1) i(vout_io)
+.save i(vq1p) i(vq2p)
 .save v(xs1.xcore.xrap.bn) v(xs2.xcore.xrap.bn)
 
 .control
@@ -115,23 +100,6 @@ set num_threads=1
 
 *------------------------------------------------------------ transient
 tran 100p 273n 0 1n uic
-
-*------------------------------------------------------------ INV1 gain
-* The gain is the slope of VA over 1 mV either side of where VA equals X.
-let tcross = 0
-meas tran tcross when v(xa1.va)=v(x_a1) td=20n
-let tlow = tcross - 1n
-let thigh = tcross + 1n
-let valow = 0
-let vahigh = 9
-let xlow = 0
-let xhigh = 1
-meas tran valow find v(xa1.va) at=$&tlow
-meas tran vahigh find v(xa1.va) at=$&thigh
-meas tran xlow find v(x_a1) at=$&tlow
-meas tran xhigh find v(x_a1) at=$&thigh
-let a1 = (valow - vahigh) / (xhigh - xlow)
-let xtrip = (xlow + xhigh) / 2
 
 *------------------------------------------------------------ lock and trip
 * Stage 1 amplifies from 77.8 ns, stage 2 from 102.8 ns, every 50 ns. Drift is
@@ -210,7 +178,7 @@ while window < 4
 end
 let load_ratio = qdummy / qstage
 
-*------------------------------------------------------------ dead-zone and output current
+*------------------------------------------------------------ dead-zone step
 * VOS is the step that the dead-zone lines leave on BP and BN, from just
 * before the refresh ends to just before amplification starts.
 foreach stage 1 2
@@ -226,17 +194,9 @@ foreach stage 1 2
   meas tran bnb find v(xs{$stage}.xcore.xrap.bn) at=$&after
   let vos{$stage} = (bnb - bna + bpa - bpb) / 2 * 1000
 end
-let sink = 0
-let source = 0
-meas tran sink avg i(vout_io) from=80n to=87n
-meas tran source avg i(vout_io) from=91n to=99n
-let iout_n_ua = -sink * 1e6
-let iout_p_ua = source * 1e6
 
 echo "drift_mv = $&drift_mv"
 echo "x_error_mv = $&x_error_mv"
-echo "a1 = $&a1"
-echo "trip_v = $&xtrip"
 echo "k = $&k1"
 echo "k6 = $&k2"
 echo "q_stage_fc = $&qstage"
@@ -244,7 +204,5 @@ echo "q_dummy_fc = $&qdummy"
 echo "load_ratio = $&load_ratio"
 echo "vos_mv = $&vos1"
 echo "vos6_mv = $&vos2"
-echo "iout_n_ua = $&iout_n_ua"
-echo "iout_p_ua = $&iout_p_ua"
 .endc
 .end
