@@ -14,7 +14,7 @@ STDCELL    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 CROSSED    := ss_hot,ff_hot_low,ff_cold,sf,fs,ss_cold_bcs,ff_hot_wcs
 
-.PHONY: all netlists logic test signoff crossed crossed-table cpu sweep-deadzone clean
+.PHONY: all netlists logic layout test signoff crossed crossed-table cpu sweep-deadzone clean
 all: netlists logic
 
 # ---------------------------------------------------------------- netlists
@@ -37,6 +37,21 @@ $(NETDIR)/sequencer.spice: rtl/sequencer.sv rtl/sequencer_cells.sv flow/sequence
 	$(PYTHON) flow/sequencer_spice.py $(BUILD)/sequencer/sequencer.json \
 	    $(STDCELL)/spice/sg13g2_stdcell.spice > $@.tmp
 	mv $@.tmp $@
+
+# ---------------------------------------------------------------- layout
+# Each script reads the .mag files that the scripts before it wrote.
+LAYOUTS    := bootswitch raboost ringamp mdac stage_core
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	@mkdir -p $(BUILD)/layout
+	@for cell in $(LAYOUTS); do \
+	    test -f layout/$$cell.tcl || continue; \
+	    echo "magic layout/$$cell.tcl"; \
+	    (cd $(BUILD)/layout && TMPDIR=/tmp magic -dnull -noconsole -rcfile $(MAGICRC) \
+	        ../../layout/$$cell.tcl </dev/null > $$cell.log 2>&1) \
+	        || { tail -n 20 $(BUILD)/layout/$$cell.log; exit 1; }; \
+	done
 
 # ---------------------------------------------------------------- tests
 test:
