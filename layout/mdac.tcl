@@ -1,7 +1,7 @@
 # -----------------------------------------------------------------------------
 # mdac.tcl  Flip-around MDAC with its capacitor array
 # -----------------------------------------------------------------------------
-# Units are um. P half left of the axis, N half right.
+# Units are um, with the P half left of the axis.
 
 # ---------------------------------------------------------------- bootstrapped switch cell
 # Its ports are read from build/layout/bootswitch.mag, which its own script
@@ -28,15 +28,15 @@ set axis   [expr {max(51.0, ceil(13.8 + 2 * $boot_w))}]
 set width  [expr {2 * $axis}]
 set pitch  9.0
 
-set y_row_low   6.5
-set y_row_unit 14.5
-set y_row_high 22.5
+set y_row_low   9.0
+set y_row_unit 17.0
+set y_row_high 25.0
 
 set sw_tracks 13
 set lg_tracks 17
 set track     0.7
 
-set sw_base  29.8
+set sw_base  32.3
 set sw_top   [expr {$sw_base + $track * ($sw_tracks - 1)}]
 set y_sw     [expr {$sw_top + 2.3}]
 set y_tap    [expr {$y_sw + 1.95}]
@@ -292,7 +292,8 @@ foreach {net x} [list FP [expr {[dict get $unit_x CSAP] - 3.95}] \
 }
 
 # ---------------------------------------------------------------- switches
-# name type w x drain gate source, P half; the N half is its mirror image
+# P half as name, type, w, offset from the axis, drain, gate and source.
+# The N half is drawn as its mirror image.
 set switches {
     MSAP n 1.0 -34.0 TAP  GSP INP
     MUAP p 1.0 -31.0 TAP  UAB VRP
@@ -327,7 +328,7 @@ foreach x {-31.0 -7.0} {
 }
 
 # ---------------------------------------------------------------- logic
-# name w drain gate source, PMOS row over NMOS row
+# PMOS row over the NMOS row, as name, w, drain, gate and source
 set p_row {
     MPPHS   0.6 PHSB  PHS   VDDD
     MPPHSE  0.6 PHSEB PHSE  VDDD
@@ -395,6 +396,7 @@ rect ntapc [expr {$x0 - 0.8}] [expr {$vddd_lo + 0.8}] [expr {$x0 + 20 * $column 
 
 # ---------------------------------------------------------------- rails
 hwire metal1 0 $width 1.0 2.0
+hwire metal1 0 $width 3.5 2.0
 hwire metal1 0 $width [expr {($vdda_lo + $vdda_hi) / 2.0}] 2.0
 hwire metal1 0 $width [expr {($vss_lo + $vss_hi) / 2.0}] 2.0
 hwire metal1 0 $width [expr {($vddd_lo + $vddd_hi) / 2.0}] 2.0
@@ -415,6 +417,13 @@ lappend cuts $width
 foreach {a b} $cuts {
     rect ptap [expr {$a + 1.0}] [expr {$y_tap - 0.25}] [expr {$b - 1.0}] [expr {$y_tap + 0.25}]
     rect ptapc [expr {$a + 1.15}] [expr {$y_tap - 0.15}] [expr {$b - 1.15}] [expr {$y_tap + 0.15}]
+}
+
+# VDDA up both sides on metal4 to the rail under the bootstrapped cells
+foreach x [list 2.2 [expr {$width - 2.2}]] {
+    vwire metal4 $x 3.5 [expr {($vdda_lo + $vdda_hi) / 2.0}] 0.3
+    via $x 3.5 1 4
+    via $x [expr {($vdda_lo + $vdda_hi) / 2.0}] 1 4
 }
 
 # VSS up both sides on metal4
@@ -558,7 +567,7 @@ foreach {net x} $inputs {
     port_label $net metal4 [expr {$x - 0.15}] [expr {$height - 0.4}] [expr {$x + 0.15}] $height n
 }
 port_label VSS  metal1 0 0 $width 2.0 s
-port_label VDDA metal1 0 $vdda_lo 0.4 $vdda_hi w
+port_label VDDA metal1 0 2.5 $width 4.5 s
 port_label VDDD metal1 0 $vddd_lo $width $vddd_hi n
 
 box 0 0 $width $height
