@@ -48,6 +48,7 @@ layout:
 	@for cell in $(LAYOUTS); do \
 	    test -f layout/$$cell.tcl || continue; \
 	    echo "magic layout/$$cell.tcl"; \
+	    rm -f $(BUILD)/layout/$$cell.mag; \
 	    (cd $(BUILD)/layout && TMPDIR=/tmp magic -dnull -noconsole -rcfile $(MAGICRC) \
 	        ../../layout/$$cell.tcl </dev/null > $$cell.log 2>&1) \
 	        || { tail -n 20 $(BUILD)/layout/$$cell.log; exit 1; }; \
