@@ -1,0 +1,391 @@
+# -----------------------------------------------------------------------------
+# ringamp.tcl  Ring amplifier layout for one stage half
+# -----------------------------------------------------------------------------
+load ringamp -silent
+box 0 0 0 0
+
+# ---------------------------------------------------------------- drawing helpers
+proc grid {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [grid [expr {min($x1, $x2)}]]
+    set xb [grid [expr {max($x1, $x2)}]]
+    set ya [grid [expr {min($y1, $y2)}]]
+    set yb [grid [expr {max($y1, $y2)}]]
+    box ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+# Via cuts are drawn 0.2 um square, with 0.3 um pads on both metals.
+proc via {cut lower upper x y} {
+    rect $lower [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect $upper [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect $cut   [expr {$x - 0.1}]  [expr {$y - 0.1}]  [expr {$x + 0.1}]  [expr {$y + 0.1}]
+}
+
+proc vwire {layer x y1 y2 {width 0.2}} {
+    rect $layer [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
+}
+
+proc hwire {layer y x1 x2 {width 0.2}} {
+    rect $layer $x1 [expr {$y - $width / 2}] $x2 [expr {$y + $width / 2}]
+}
+
+# ---------------------------------------------------------------- devices
+# A device is placed by its ring centre. Its drain is on the left and its source
+# on the right. A terminal on the bulk net is strapped to the ring on metal1
+# and gets no via.
+set pins {}
+set devices {}
+
+# The ring's top (or bottom) centre line is put on align_y.
+proc device {name type w l cx align_y align gate_side drain gate source sd_ch g_ch} {
+    global pins devices
+    if {$type eq "pmos"} { set bulk VDDA } else { set bulk VSS }
+    set viadrn [expr {$drain eq $bulk ? 0 : 100}]
+    set viasrc [expr {$source eq $bulk ? 0 : 100}]
+    set topc [expr {$gate_side ne "down"}]
+    set botc [expr {$gate_side eq "down"}]
+
+    box 0 0 0 0
+    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf 1 m 1 guard 1 \
+        topc $topc botc $botc viadrn $viadrn viasrc $viasrc viagate 100
+    select cell $name
+    set def [instance list celldef]
+    load $def
+    set fixed [property FIXED_BBOX]
+    load ringamp
+    set rx [lindex $fixed 2]
+    set ry [lindex $fixed 3]
+    if {$align eq "top"} { set cy [expr {$align_y - $ry}] } else { set cy [expr {$align_y + $ry}] }
+    select cell $name
+    set bb [box values]
+    set ox [expr {([lindex $bb 0] + [lindex $bb 2]) / 2}]
+    set oy [expr {([lindex $bb 1] + [lindex $bb 3]) / 2}]
+    move to [grid [expr {[lindex $bb 0] + $cx - $ox}]]um [grid [expr {[lindex $bb 1] + $cy - $oy}]]um
+    select clear
+
+    # With one gate contact the channel sits 0.095 um away from it.
+    set dx [expr {$rx - 0.51}]
+    set gy [expr {$ry - 0.37}]
+    set sy [expr {$cy - 0.095}]
+    if {$gate_side eq "down"} { set gy [expr {-$gy}]; set sy [expr {$cy + 0.095}] }
+
+    foreach {net side} [list $drain -1 $source 1] {
+        set x [expr {$cx + $side * $dx}]
+        if {$net eq $bulk} {
+            rect metal1 $x [expr {$sy - 0.15}] [expr {$cx + $side * $rx}] [expr {$sy + 0.15}]
+        } else {
+            lappend pins [list $net $x $sy $sd_ch]
+        }
+    }
+    lappend pins [list $gate $cx [expr {$cy + $gy}] $g_ch]
+    lappend devices [list $name $cx $cy $rx $ry]
+    return [list $rx $ry $cy]
+}
+
+proc ring_half {type w l} {
+    # ring centre-line half sizes, from the generator's own geometry
+    if {$w <= 0.15} { set ey 0.675 } else { set ey [expr {$w / 2 + 0.59}] }
+    set ex [expr {$l / 2 + 0.70}]
+    if {$w <= 0.15} { set ex [expr {$l / 2 + 0.73}] }
+    return [list $ex $ey]
+}
+
+# ---------------------------------------------------------------- channels
+# Every net in a channel owns one metal3 track, in the order listed.
+set pitch 0.5
+array set tracks {
+    ch0 {FENB X RA_FEN ENB AZB BP CP BN CN PHSE CLR RA_EN}
+    ch1 {net1 net2 VA FENB VP2 CP CN net7 OUT net9 AZB AZ ENB net3 net4 VN2 net8}
+    ch2 {RA_FEN X VA BP CP BN CN RA_EN AZ PHSE CLR AZB DZH DZP DZN}
+    ch3 {G AZB PHSE CLR DZP DZN net5 net6 VDDA}
+}
+
+proc channel_height {ch} {
+    global tracks pitch
+    return [expr {[llength $tracks($ch)] * $pitch + 0.6}]
+}
+
+# ---------------------------------------------------------------- rows and columns
+# Inverter pairs share a column: the pmos above, the nmos offset to the right
+# so their drain and source stubs never meet in the channel between them.
+set columns {
+    {MP1E  4     0.13   net1  FENB   VDDA   MN1E  2     0.13   net4  RA_FEN VSS  {FENB}}
+    {MP1B  3.6   0.5    net2  X      net1   MN1B  1.8   0.5    net3  X      net4 {X}}
+    {MP1A  3.6   0.5    VA    X      net2   MN1A  1.8   0.5    VA    X      net3 {VA}}
+    {MPFI  0.6   0.13   FENB  RA_FEN VDDA   MNFI  0.3   0.13   FENB  RA_FEN VSS  {RA_FEN}}
+    {MP2E1 4     0.13   VP2   ENB    VDDA   MN2E1 2     0.13   VN2   RA_EN  VSS  {}}
+    {MP2E2 4     0.13   VP2   AZB    VDDA   MN2E2 2     0.13   VN2   AZ     VSS  {BP}}
+    {MP2P  1.2   0.13   CP    BP     VP2    MN2P  0.6   0.25   CP    BP     VN2  {CP}}
+    {MP2PD 0.3   0.165  CP    CP     VP2    MN2PD 0.45  1.5    CP    CP     VN2  {BN}}
+    {MP2N  0.6   0.25   CN    BN     VP2    MN2N  1.2   0.13   CN    BN     VN2  {CN}}
+    {MP2ND 0.45  1.5    CN    CN     VP2    MN2ND 0.3   0.165  CN    CN     VN2  {}}
+    {MPOE  0.665 0.13   net7  ENB    VDDA   MNOE  0.5   0.13   net8  RA_EN  VSS  {}}
+    {MCP   2     0.13   OUT   CP     net7   MCN   1.5   0.13   OUT   CN     net8 {PHSE}}
+    {MPZ1  0.6   0.13   net9  PHSE   VDDA   MNZ1  0.3   0.13   AZB   PHSE   VSS  {CLR}}
+    {MPZ2  0.6   0.13   AZB   CLR    net9   MNZ2  0.3   0.13   AZB   CLR    VSS  {AZB}}
+    {MPZI  0.6   0.13   AZ    AZB    VDDA   MNZI  0.3   0.13   AZ    AZB    VSS  {RA_EN AZ}}
+    {MPEI  0.6   0.13   ENB   RA_EN  VDDA   MNEI  0.3   0.13   ENB    RA_EN VSS  {ENB}}
+}
+
+# Links between channels, each in the gap to the right of its column:
+# net, then the channels it joins.
+array set link_channels {
+    FENB   {ch0 ch1}
+    X      {ch0 ch2}
+    VA     {ch1 ch2}
+    RA_FEN {ch0 ch2}
+    BP     {ch0 ch2}
+    CP     {ch0 ch1 ch2}
+    BN     {ch0 ch2}
+    CN     {ch0 ch1 ch2}
+    PHSE   {ch0 ch2}
+    CLR    {ch0 ch2}
+    AZB    {ch0 ch1 ch2}
+    RA_EN  {ch0 ch2}
+    AZ     {ch1 ch2}
+    ENB    {ch0 ch1}
+}
+
+# ---------------------------------------------------------------- floorplan
+set links {}
+proc link_at {net x} {
+    global links
+    lappend links [list $net $x]
+}
+
+set rail      0.8
+set n3_ring   0.4
+set ch3_low   2.2
+set ch3_high  [expr {$ch3_low + [channel_height ch3]}]
+set n2_ring   [expr {$ch3_high + 1.8}]
+set ch2_low   [expr {$n2_ring + 0.6}]
+set ch2_high  [expr {$ch2_low + [channel_height ch2]}]
+set n1_ring   [expr {$ch2_high + 0.3 + 0.15 + 2 * 1.59}]
+set ch1_low   [expr {$n1_ring + 0.45}]
+set ch1_high  [expr {$ch1_low + [channel_height ch1]}]
+set p_ring    [expr {$ch1_high + 0.45 + 2 * 2.59}]
+set ch0_low   [expr {$p_ring + 0.45}]
+set ch0_high  [expr {$ch0_low + [channel_height ch0]}]
+set top       [expr {$ch0_high + $rail}]
+
+proc track_y {ch net} {
+    global tracks pitch ch0_low ch1_low ch2_low ch3_low
+    set index [lsearch -exact $tracks($ch) $net]
+    if {$index < 0} { error "no track for $net in $ch" }
+    set low [set ${ch}_low]
+    return [expr {$low + 0.5 + $index * $pitch}]
+}
+
+proc half {w l} {
+    if {$w <= 0.15} { return [list [expr {$l / 2 + 0.73}] 0.675] }
+    return [list [expr {$l / 2 + 0.70}] [expr {$w / 2 + 0.59}]]
+}
+
+# ---------------------------------------------------------------- inverter columns
+set cursor 1.0
+set p_low  $p_ring
+set left_edge 0.0
+foreach column $columns {
+    lassign $column pname pw pl pd pg ps nname nw nl nd ng ns after
+    lassign [half $pw $pl] prx pry
+    lassign [half $nw $nl] nrx nry
+    set pdx [expr {$prx - 0.51}]
+    set ndx [expr {$nrx - 0.51}]
+    set shift [expr {$pdx + $ndx + 0.6}]
+    set cxp [expr {$cursor + 0.15 + max($prx, $nrx - $shift)}]
+    set cxn [expr {$cxp + $shift}]
+
+    lassign [device $pname pmos $pw $pl $cxp $p_ring top up $pd $pg $ps ch1 ch0] prx pry
+    lassign [device $nname nmos $nw $nl $cxn $n1_ring top down $nd $ng $ns ch1 ch2] nrx nry
+    set p_low [expr {min($p_low, $p_ring - 2 * $pry)}]
+    set colx($pname) $cxp
+    set colx($nname) $cxn
+
+    # ring ties
+    rect metal1 [expr {$cxp - $prx - 0.15}] $p_ring [expr {$cxp - $prx + 0.15}] $ch0_high
+    rect metal1 [expr {$cxn - $nrx - 0.15}] [expr {$n1_ring - 2 * $nry}] \
+        [expr {$cxn - $nrx + 0.15}] $n2_ring
+
+    set right [expr {max($cxp + $prx, $cxn + $nrx) + 0.15}]
+    set x [expr {$right + 0.5}]
+    foreach net $after {
+        link_at $net $x
+        set x [expr {$x + 0.6}]
+    }
+    set cursor [expr {$x + 0.2}]
+}
+set row_right $cursor
+
+# one well over the pmos row
+rect nwell [expr {1.0 - 0.46}] [expr {$p_low - 0.6}] [expr {$row_right + 0.3}] [expr {$p_ring + 0.6}]
+
+# ---------------------------------------------------------------- switch and dead-zone row
+# Drain and source face up into ch2, the gate faces down into ch3.
+foreach {name w cx drain gate source} {
+    MAZ1  0.15  11.1  VA   G     X
+    MAZP  0.15  32.0  CP   G     BP
+    MAZN  0.15  43.0  BN   G     CN
+    MDHP  0.3   50.6  DZH  PHSE  DZP
+    MDH0  0.15  54.9  DZH  AZB   VSS
+    MDHN  0.3   59.4  DZH  CLR   DZN
+} {
+    device $name nmos $w 0.13 $cx $n2_ring top down $drain $gate $source ch2 ch3
+}
+link_at DZP 47.5
+link_at DZN 63.5
+foreach net {PHSE CLR AZB} { lappend link_channels($net) ch3 }
+set link_channels(DZP) {ch2 ch3}
+set link_channels(DZN) {ch2 ch3}
+
+# The dead-zone resistors stand on the rail with all three terminals up, so
+# their length can change without moving anything else.
+foreach {name cx drain source} {
+    MRDP  7.0   DZP   net5
+    MRDN  20.0  net6  DZN
+} {
+    device $name nmos 0.15 10 $cx $n3_ring bottom up $drain VDDA $source ch3 ch3
+}
+
+# ---------------------------------------------------------------- rails
+set right_edge [expr {$row_right + 1.0}]
+rect metal1 0 0 $right_edge $rail
+rect metal1 0 $ch0_high $right_edge $top
+rect metal1 0 [expr {$n2_ring - 0.08}] $right_edge [expr {$n2_ring + 0.4}]
+foreach x [list 0.3 [expr {$right_edge - 0.3}]] {
+    rect metal1 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] [expr {$n2_ring + 0.4}]
+}
+
+# VDDA down the left edge to the resistor gates
+set vdda_x 1.0
+via via1 metal1 metal2 $vdda_x [expr {$ch0_high + 0.4}]
+vwire metal2 $vdda_x [track_y ch3 VDDA] [expr {$ch0_high + 0.4}]
+lappend pins [list VDDA $vdda_x [track_y ch3 VDDA] ch3]
+
+# ---------------------------------------------------------------- links between channels
+foreach entry $links {
+    lassign $entry net x
+    set ys {}
+    foreach ch $link_channels($net) {
+        lappend ys [track_y $ch $net]
+        lappend pins [list $net $x [track_y $ch $net] $ch]
+    }
+    vwire metal2 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+}
+
+# ---------------------------------------------------------------- capacitors
+# Plates in a row on the rail, each pair side by side in the same orientation.
+# The top plate leaves upward on TopMetal1 to an island of Metal5, and both
+# plates drop on Metal4 to their tracks.
+proc mim {name w cx cy top_net bottom_net} {
+    global pins rail
+    box 0 0 0 0
+    magic::gencell sg13g2::cap_cmim $name w $w l $w wmin 1.14 lmin 1.14
+    select cell $name
+    set bb [box values]
+    set ox [expr {([lindex $bb 0] + [lindex $bb 2]) / 2}]
+    set oy [expr {([lindex $bb 1] + [lindex $bb 3]) / 2}]
+    move to [grid [expr {[lindex $bb 0] + $cx - $ox}]]um [grid [expr {[lindex $bb 1] + $cy - $oy}]]um
+    select clear
+    set plate [expr {$w / 2 + 0.6}]
+
+    set island [expr {$cy + $plate + 1.0}]
+    rect metal6 [expr {$cx - 0.82}] $cy [expr {$cx + 0.82}] [expr {$island + 0.82}]
+    rect metal5 [expr {$cx - 0.6}] [expr {$island - 0.6}] [expr {$cx + 0.6}] [expr {$island + 0.6}]
+    rect via5 [expr {$cx - 0.31}] [expr {$island - 0.31}] [expr {$cx + 0.31}] [expr {$island + 0.31}]
+    via via4 metal4 metal5 $cx $island
+    drop $top_net $cx $island
+
+    set xb [expr {$cx + 0.7}]
+    set yb [expr {$cy - $plate + 0.3}]
+    via via4 metal4 metal5 $xb $yb
+    drop $bottom_net $xb $yb
+}
+
+proc drop {net x y} {
+    global pins
+    if {$net eq "VSS"} {
+        vwire metal4 $x 0.4 $y
+        via via3 metal3 metal4 $x 0.4
+        via via2 metal2 metal3 $x 0.4
+        via via1 metal1 metal2 $x 0.4
+        return
+    }
+    if {$net in {net5 net6}} { set ch ch3 } else { set ch ch2 }
+    set ty [track_y $ch $net]
+    vwire metal4 $x $y $ty
+    via via3 metal3 metal4 $x $ty
+    lappend pins [list $net $x $ty $ch-m4]
+}
+
+set cap_y [expr {$rail + 0.3 + 1.515}]
+set cap_x 28.0
+foreach {name w top_net bottom_net} {
+    CDZP   1.83   BP    VA
+    CDZN   1.83   BN    VA
+    CINJP  1.15   net5  BP
+    CINJN  1.15   net6  BN
+    CDDP   1.826  net5  VSS
+    CDDN   1.826  net6  VSS
+} {
+    mim $name $w $cap_x $cap_y $top_net $bottom_net
+    set cap_x [expr {$cap_x + 4.0}]
+}
+
+# ---------------------------------------------------------------- ports on the edges
+set ports {
+    X       ch2  left
+    RA_FEN  ch2  left
+    OUT     ch1  right
+    PHSE    ch2  right
+    CLR     ch2  right
+    RA_EN   ch2  right
+    DZP     ch3  right
+    DZN     ch3  right
+}
+set edge_pins {}
+foreach {net ch side} $ports {
+    if {$side eq "left"} { set x 0.15 } else { set x [expr {$right_edge - 0.15}] }
+    lappend edge_pins [list $net $x [track_y $ch $net] $ch]
+}
+
+# ---------------------------------------------------------------- channel wiring
+# Each pin drops a metal2 stub onto its own net's track.
+foreach pin $pins {
+    lassign $pin net x y ch
+    if {[string match *-m4 $ch]} {
+        lappend span([string range $ch 0 2],$net) $x
+        continue
+    }
+    set ty [track_y $ch $net]
+    if {abs($ty - $y) > 0.01} { vwire metal2 $x $y $ty }
+    via via2 metal2 metal3 $x $ty
+    lappend span($ch,$net) $x
+}
+foreach pin $edge_pins {
+    lassign $pin net x y ch
+    lappend span($ch,$net) $x
+}
+foreach key [lsort [array names span]] {
+    lassign [split $key ,] ch net
+    set xs $span($key)
+    hwire metal3 [track_y $ch $net] [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+    if {[llength $xs] < 2} { puts "WARNING single pin $ch $net" }
+}
+
+# ---------------------------------------------------------------- labels
+foreach pin $edge_pins {
+    lassign $pin net x y ch
+    box [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
+    label $net c metal3
+    port make
+}
+box 0.1um 0.2um 0.5um 0.6um
+label VSS c metal1
+port make
+box 0.1um [grid [expr {$top - 0.6}]]um 0.5um [grid [expr {$top - 0.2}]]um
+label VDDA c metal1
+port make
+puts "SIZE $right_edge x $top"
