@@ -2,6 +2,12 @@
 # ringamp.tcl  Ring amplifier layout for one stage half
 # -----------------------------------------------------------------------------
 load ringamp -silent
+
+# A ringamp.mag left by an earlier run is loaded with its contents, which
+# are cleared before drawing.
+select top cell
+select area
+delete
 box 0 0 0 0
 
 # ---------------------------------------------------------------- drawing helpers
@@ -12,6 +18,7 @@ proc rect {layer x1 y1 x2 y2} {
     set xb [grid [expr {max($x1, $x2)}]]
     set ya [grid [expr {min($y1, $y2)}]]
     set yb [grid [expr {max($y1, $y2)}]]
+    if {$xa == $xb || $ya == $yb} { return }
     box ${xa}um ${ya}um ${xb}um ${yb}um
     paint $layer
 }
@@ -23,6 +30,24 @@ proc via {cut lower upper x y} {
     rect $cut   [expr {$x - 0.1}]  [expr {$y - 0.1}]  [expr {$x + 0.1}]  [expr {$y + 0.1}]
 }
 
+# A via onto a track has pads only as wide as the wires, so that pads on
+# neighbouring tracks keep their spacing.
+proc track_via {cut vertical horizontal x y} {
+    rect $vertical   [expr {$x - 0.1}]  [expr {$y - 0.15}] [expr {$x + 0.1}]  [expr {$y + 0.15}]
+    rect $horizontal [expr {$x - 0.15}] [expr {$y - 0.1}]  [expr {$x + 0.15}] [expr {$y + 0.1}]
+    rect $cut        [expr {$x - 0.1}]  [expr {$y - 0.1}]  [expr {$x + 0.1}]  [expr {$y + 0.1}]
+}
+
+# Stacked vias from metal1 up to metal4, with pads large enough for the
+# Metal2 and Metal3 area rule.
+proc stack {x y} {
+    foreach {cut lower upper} {via1 metal1 metal2 via2 metal2 metal3 via3 metal3 metal4} {
+        rect $lower [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect $upper [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect $cut   [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+
 proc vwire {layer x y1 y2 {width 0.2}} {
     rect $layer [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
 }
@@ -32,54 +57,100 @@ proc hwire {layer y x1 x2 {width 0.2}} {
 }
 
 # ---------------------------------------------------------------- devices
-# A device is placed by its ring centre. Its drain is on the left and its source
-# on the right. A terminal on the bulk net is strapped to the ring on metal1
-# and gets no via.
+# Devices are drawn without their guard ring, because the ring that the
+# generator puts on the side away from a single gate contact comes within
+# 0.3 um of the gate (pSD.i, pSD.j). The ring's outline still sets the
+# placement, and a tap column is drawn on each side where the ring stood.
 set pins {}
 set devices {}
+
+proc tap {type x y1 y2} {
+    if {$type eq "pmos"} { set diff nsubdiff } else { set diff psubdiff }
+    rect $diff [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+    rect ${diff}cont [expr {$x - 0.08}] [expr {$y1 + 0.07}] [expr {$x + 0.08}] [expr {$y2 - 0.07}]
+    rect metal1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+}
+
+# Bounding box of one layer inside a generated cell, in the cell's own um.
+proc layer_box {def layer} {
+    load $def
+    select top cell
+    set whole [box values]
+    select clear
+    if {$layer eq "*"} { return $whole }
+    box {*}$whole
+    select area $layer
+    set area [select bbox]
+    select clear
+    return $area
+}
 
 # The ring's top (or bottom) centre line is put on align_y.
 proc device {name type w l cx align_y align gate_side drain gate source sd_ch g_ch} {
     global pins devices
     if {$type eq "pmos"} { set bulk VDDA } else { set bulk VSS }
-    set viadrn [expr {$drain eq $bulk ? 0 : 100}]
-    set viasrc [expr {$source eq $bulk ? 0 : 100}]
     set topc [expr {$gate_side ne "down"}]
     set botc [expr {$gate_side eq "down"}]
 
+    # ring outline, from a throwaway ringed copy
     box 0 0 0 0
-    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf 1 m 1 guard 1 \
-        topc $topc botc $botc viadrn $viadrn viasrc $viasrc viagate 100
-    select cell $name
-    set def [instance list celldef]
-    load $def
+    magic::gencell sg13g2::sg13_lv_$type ${name}_probe w $w l $l nf 1 m 1 guard 1 \
+        topc $topc botc $botc viadrn 0 viasrc 0 viagate 0
+    select cell ${name}_probe
+    set probe [instance list celldef]
+    delete
+    load $probe
     set fixed [property FIXED_BBOX]
     load ringamp
     set rx [lindex $fixed 2]
     set ry [lindex $fixed 3]
     if {$align eq "top"} { set cy [expr {$align_y - $ry}] } else { set cy [expr {$align_y + $ry}] }
+
+    box 0 0 0 0
+    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf 1 m 1 guard 0 \
+        topc $topc botc $botc viadrn 0 viasrc 0 viagate 0
     select cell $name
-    set bb [box values]
-    set ox [expr {([lindex $bb 0] + [lindex $bb 2]) / 2}]
-    set oy [expr {([lindex $bb 1] + [lindex $bb 3]) / 2}]
-    move to [grid [expr {[lindex $bb 0] + $cx - $ox}]]um [grid [expr {[lindex $bb 1] + $cy - $oy}]]um
+    set def [instance list celldef]
+    set cell [layer_box $def "*"]
+    set poly_contact [layer_box $def polycont]
+    set diff_contact [layer_box $def [string index $type 0]diffc]
+    load ringamp
+    select cell $name
+    move to [grid [expr {$cx + [lindex $cell 0]}]]um [grid [expr {$cy + [lindex $cell 1]}]]um
     select clear
 
-    # With one gate contact the channel sits 0.095 um away from it.
-    set dx [expr {$rx - 0.51}]
-    set gy [expr {$ry - 0.37}]
-    set sy [expr {$cy - 0.095}]
-    if {$gate_side eq "down"} { set gy [expr {-$gy}]; set sy [expr {$cy + 0.095}] }
+    # terminal centres
+    lassign $poly_contact px1 py1 px2 py2
+    lassign $diff_contact dx1 dy1 dx2 dy2
+    set gy [expr {$cy + ($py1 + $py2) / 2}]
+    set dy [expr {$cy + ($dy1 + $dy2) / 2}]
+    set dx [expr {$dx2 - 0.08}]
+    set up [expr {$gy > $dy ? 1 : -1}]
+
+    # Gate pad grows away from the channel, and the drain and source vias
+    # step away from it when the device is too narrow to hold both.
+    set inner [expr {$gy - $up * 0.08}]
+    set gate_y [expr {$inner + $up * 0.16}]
+    rect metal1 [expr {$cx - 0.15}] $inner [expr {$cx + 0.15}] [expr {$inner + $up * 0.32}]
+    via via1 metal1 metal2 $cx $gate_y
+    set sd_y $dy
+    if {$up * ($inner - $sd_y) < 0.36} { set sd_y [expr {$inner - $up * 0.36}] }
+
+    tap $type [expr {$cx - $rx}] [expr {$cy - $ry - 0.15}] [expr {$cy + $ry + 0.15}]
+    tap $type [expr {$cx + $rx}] [expr {$cy - $ry - 0.15}] [expr {$cy + $ry + 0.15}]
 
     foreach {net side} [list $drain -1 $source 1] {
         set x [expr {$cx + $side * $dx}]
+        rect metal1 [expr {$x - 0.13}] $sd_y [expr {$x + 0.13}] $dy
         if {$net eq $bulk} {
-            rect metal1 $x [expr {$sy - 0.15}] [expr {$cx + $side * $rx}] [expr {$sy + 0.15}]
+            rect metal1 [expr {$x - $side * 0.15}] [expr {$sd_y - 0.15}] \
+                [expr {$cx + $side * $rx}] [expr {$sd_y + 0.15}]
         } else {
-            lappend pins [list $net $x $sy $sd_ch]
+            via via1 metal1 metal2 $x $sd_y
+            lappend pins [list $net $x $sd_y $sd_ch]
         }
     }
-    lappend pins [list $gate $cx [expr {$cy + $gy}] $g_ch]
+    lappend pins [list $gate $cx $gate_y $g_ch]
     lappend devices [list $name $cx $cy $rx $ry]
     return [list $rx $ry $cy]
 }
@@ -118,10 +189,10 @@ set columns {
     {MP2E1 4     0.13   VP2   ENB    VDDA   MN2E1 2     0.13   VN2   RA_EN  VSS  {}}
     {MP2E2 4     0.13   VP2   AZB    VDDA   MN2E2 2     0.13   VN2   AZ     VSS  {BP}}
     {MP2P  1.2   0.13   CP    BP     VP2    MN2P  0.6   0.25   CP    BP     VN2  {CP}}
-    {MP2PD 0.3   0.165  CP    CP     VP2    MN2PD 0.45  1.5    CP    CP     VN2  {BN}}
+    {MP2PD 0.3   0.17   CP    CP     VP2    MN2PD 0.45  1.5    CP    CP     VN2  {BN}}
     {MP2N  0.6   0.25   CN    BN     VP2    MN2N  1.2   0.13   CN    BN     VN2  {CN}}
-    {MP2ND 0.45  1.5    CN    CN     VP2    MN2ND 0.3   0.165  CN    CN     VN2  {}}
-    {MPOE  0.665 0.13   net7  ENB    VDDA   MNOE  0.5   0.13   net8  RA_EN  VSS  {}}
+    {MP2ND 0.45  1.5    CN    CN     VP2    MN2ND 0.3   0.17   CN    CN     VN2  {}}
+    {MPOE  0.67  0.13   net7  ENB    VDDA   MNOE  0.5   0.13   net8  RA_EN  VSS  {}}
     {MCP   2     0.13   OUT   CP     net7   MCN   1.5   0.13   OUT   CN     net8 {PHSE}}
     {MPZ1  0.6   0.13   net9  PHSE   VDDA   MNZ1  0.3   0.13   AZB   PHSE   VSS  {CLR}}
     {MPZ2  0.6   0.13   AZB   CLR    net9   MNZ2  0.3   0.13   AZB   CLR    VSS  {AZB}}
@@ -156,7 +227,7 @@ proc link_at {net x} {
 }
 
 set rail      0.8
-set n3_ring   0.4
+set n3_ring   0.8
 set ch3_low   2.2
 set ch3_high  [expr {$ch3_low + [channel_height ch3]}]
 set n2_ring   [expr {$ch3_high + 1.8}]
@@ -203,10 +274,13 @@ foreach column $columns {
     set colx($pname) $cxp
     set colx($nname) $cxn
 
-    # ring ties
-    rect metal1 [expr {$cxp - $prx - 0.15}] $p_ring [expr {$cxp - $prx + 0.15}] $ch0_high
-    rect metal1 [expr {$cxn - $nrx - 0.15}] [expr {$n1_ring - 2 * $nry}] \
-        [expr {$cxn - $nrx + 0.15}] $n2_ring
+    # tap ties
+    foreach side {-1 1} {
+        set xp [expr {$cxp + $side * $prx}]
+        set xn [expr {$cxn + $side * $nrx}]
+        rect metal1 [expr {$xp - 0.15}] $p_ring [expr {$xp + 0.15}] $ch0_high
+        rect metal1 [expr {$xn - 0.15}] [expr {$n1_ring - 2 * $nry}] [expr {$xn + 0.15}] $n2_ring
+    }
 
     set right [expr {max($cxp + $prx, $cxn + $nrx) + 0.15}]
     set x [expr {$right + 0.5}]
@@ -283,11 +357,18 @@ proc mim {name w cx cy top_net bottom_net} {
     box 0 0 0 0
     magic::gencell sg13g2::cap_cmim $name w $w l $w wmin 1.14 lmin 1.14
     select cell $name
-    set bb [box values]
-    set ox [expr {([lindex $bb 0] + [lindex $bb 2]) / 2}]
-    set oy [expr {([lindex $bb 1] + [lindex $bb 3]) / 2}]
-    move to [grid [expr {[lindex $bb 0] + $cx - $ox}]]um [grid [expr {[lindex $bb 1] + $cy - $oy}]]um
+    set cell [layer_box [instance list celldef] "*"]
+    load ringamp
+    select cell $name
+    move to [grid [expr {$cx + [lindex $cell 0]}]]um [grid [expr {$cy + [lindex $cell 1]}]]um
     select clear
+
+    # Below about 1.5 um the generator's contact area is too small for a
+    # Vmim cut (MIM.h), so the contact is widened to the whole plate here.
+    if {$w < 1.5} {
+        set half [expr {$w / 2}]
+        rect mimcc [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]
+    }
     set plate [expr {$w / 2 + 0.6}]
 
     set island [expr {$cy + $plate + 1.0}]
@@ -307,15 +388,13 @@ proc drop {net x y} {
     global pins
     if {$net eq "VSS"} {
         vwire metal4 $x 0.4 $y
-        via via3 metal3 metal4 $x 0.4
-        via via2 metal2 metal3 $x 0.4
-        via via1 metal1 metal2 $x 0.4
+        stack $x 0.4
         return
     }
     if {$net in {net5 net6}} { set ch ch3 } else { set ch ch2 }
     set ty [track_y $ch $net]
     vwire metal4 $x $y $ty
-    via via3 metal3 metal4 $x $ty
+    track_via via3 metal4 metal3 $x $ty
     lappend pins [list $net $x $ty $ch-m4]
 }
 
@@ -360,7 +439,7 @@ foreach pin $pins {
     }
     set ty [track_y $ch $net]
     if {abs($ty - $y) > 0.01} { vwire metal2 $x $y $ty }
-    via via2 metal2 metal3 $x $ty
+    track_via via2 metal2 metal3 $x $ty
     lappend span($ch,$net) $x
 }
 foreach pin $edge_pins {
@@ -389,3 +468,5 @@ box 0.1um [grid [expr {$top - 0.6}]]um 0.5um [grid [expr {$top - 0.2}]]um
 label VDDA c metal1
 port make
 puts "SIZE $right_edge x $top"
+writeall force
+quit -noprompt
