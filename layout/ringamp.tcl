@@ -63,6 +63,7 @@ proc hwire {layer y x1 x2 {width 0.2}} {
 # placement, and a tap column is drawn on each side where the ring stood.
 set pins {}
 set devices {}
+set drawn_cells {}
 
 proc tap {type x y1 y2} {
     if {$type eq "pmos"} { set diff nsubdiff } else { set diff psubdiff }
@@ -87,7 +88,7 @@ proc layer_box {def layer} {
 
 # The ring's top (or bottom) centre line is put on align_y.
 proc device {name type w l cx align_y align gate_side drain gate source sd_ch g_ch} {
-    global pins devices
+    global pins devices drawn_cells
     if {$type eq "pmos"} { set bulk VDDA } else { set bulk VSS }
     set topc [expr {$gate_side ne "down"}]
     set botc [expr {$gate_side eq "down"}]
@@ -111,6 +112,7 @@ proc device {name type w l cx align_y align gate_side drain gate source sd_ch g_
         topc $topc botc $botc viadrn 0 viasrc 0 viagate 0
     select cell $name
     set def [instance list celldef]
+    lappend drawn_cells $def
     set cell [layer_box $def "*"]
     set poly_contact [layer_box $def polycont]
     set diff_contact [layer_box $def [string index $type 0]diffc]
@@ -353,11 +355,13 @@ foreach entry $links {
 # The top plate leaves upward on TopMetal1 to an island of Metal5, and both
 # plates drop on Metal4 to their tracks.
 proc mim {name w cx cy top_net bottom_net} {
-    global pins rail
+    global pins rail drawn_cells
     box 0 0 0 0
     magic::gencell sg13g2::cap_cmim $name w $w l $w wmin 1.14 lmin 1.14
     select cell $name
-    set cell [layer_box [instance list celldef] "*"]
+    set def [instance list celldef]
+    lappend drawn_cells $def
+    set cell [layer_box $def "*"]
     load ringamp
     select cell $name
     move to [grid [expr {$cx + [lindex $cell 0]}]]um [grid [expr {$cy + [lindex $cell 1]}]]um
@@ -411,6 +415,41 @@ foreach {name w top_net bottom_net} {
     mim $name $w $cap_x $cap_y $top_net $bottom_net
     set cap_x [expr {$cap_x + 4.0}]
 }
+
+# ---------------------------------------------------------------- refresh booster
+# XBOOT hangs upside down below the bottom rail, so that the two VSS rails
+# overlap. Its pins leave its right edge on metal2 and climb to their tracks
+# in ch3 and ch2, each higher pin turning up first.
+set boost_width  17.9
+set boost_height 8.5
+set boost_x      9.0
+set boost_top    0.48
+box 0 0 0 0
+getcell raboost
+identify XBOOT
+select cell XBOOT
+upsidedown
+move to ${boost_x}um [grid [expr {$boost_top - $boost_height}]]um
+select clear
+
+# pin heights on the booster's right edge, as raboost.tcl draws them
+set boost_right [expr {$boost_x + $boost_width}]
+foreach {pin net x ch} {
+    S    DZH  27.3  ch2
+    G    G    27.8  ch3
+    CK   AZ   28.3  ch2
+    CKB  AZB  28.8  ch3
+} {
+    set y [expr {$boost_top - [dict get {S 1.36 G 4.9 CK 5.36 CKB 5.82} $pin]}]
+    hwire metal2 $y [expr {$boost_right - 0.3}] [expr {$x + 0.1}] 0.24
+    lappend pins [list $net $x $y $ch]
+}
+
+# VDDA reaches the booster's rail from the left edge
+set boost_vdda [expr {$boost_top - $boost_height + 0.26}]
+rect metal1 0.6 [expr {$boost_vdda - 0.26}] [expr {$boost_x + 1.0}] [expr {$boost_vdda + 0.26}]
+via via1 metal1 metal2 $vdda_x $boost_vdda
+lappend pins [list VDDA $vdda_x $boost_vdda ch3]
 
 # ---------------------------------------------------------------- ports on the edges
 set ports {
@@ -468,5 +507,7 @@ box 0.1um [grid [expr {$top - 0.6}]]um 0.5um [grid [expr {$top - 0.2}]]um
 label VDDA c metal1
 port make
 puts "SIZE $right_edge x $top"
-writeall force
+# Only this script's own cells are written. Writing XBOOT's cells back from
+# here would store them at a different scale.
+writeall force ringamp {*}[lsort -unique $drawn_cells]
 quit -noprompt
