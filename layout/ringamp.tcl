@@ -169,9 +169,9 @@ proc ring_half {type w l} {
 # Every net in a channel owns one metal3 track, in the order listed.
 set pitch 0.5
 array set tracks {
-    ch0 {FENB X RA_FEN ENB AZB BP CP BN CN PHSE CLR RA_EN}
-    ch1 {net1 net2 VA FENB VP2 CP CN net7 OUT net9 AZB AZ ENB net3 net4 VN2 net8}
-    ch2 {RA_FEN X VA BP CP BN CN RA_EN AZ PHSE CLR AZB DZH DZP DZN}
+    ch0 {FENB shield0a X shield0b RA_FEN ENB AZB shield0c BP CP BN CN shield0d PHSE CLR RA_EN}
+    ch1 {net1 net2 VA shield1a FENB VP2 CP CN net7 OUT net9 AZB AZ ENB net3 net4 VN2 net8}
+    ch2 {RA_FEN shield2a X VA BP CP BN CN shield2b RA_EN AZ PHSE CLR AZB DZH DZP DZN}
     ch3 {G AZB PHSE CLR DZP DZN net5 net6 VDDA}
 }
 
@@ -283,6 +283,8 @@ foreach column $columns {
         rect metal1 [expr {$xp - 0.15}] $p_ring [expr {$xp + 0.15}] $ch0_high
         rect metal1 [expr {$xn - 0.15}] [expr {$n1_ring - 2 * $nry}] [expr {$xn + 0.15}] $n2_ring
     }
+    lappend supply_ties(VDDA) [expr {$cxp + $prx}]
+    lappend supply_ties(VSS) [expr {$cxn + $nrx}]
 
     set right [expr {max($cxp + $prx, $cxn + $nrx) + 0.15}]
     set x [expr {$right + 0.5}]
@@ -491,6 +493,40 @@ foreach key [lsort [array names span]] {
     hwire metal3 [track_y $ch $net] [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
     if {[llength $xs] < 2} { puts "WARNING single pin $ch $net" }
+}
+
+# ---------------------------------------------------------------- shields
+# X, VA and the INV2 inputs get a supply track between them and the phase
+# lines, as long as the nets it separates. Each shield drops onto the
+# nearest right-hand tap tie of the pmos row (VDDA) or the nmos row (VSS).
+set shields {
+    shield0a  ch0  {FENB X}    VDDA
+    shield0b  ch0  {X RA_FEN}  VDDA
+    shield0c  ch0  {AZB BP}    VDDA
+    shield0d  ch0  {CN PHSE}   VDDA
+    shield1a  ch1  {VA FENB}   VSS
+    shield2a  ch2  {RA_FEN X}  VSS
+    shield2b  ch2  {CN RA_EN}  VSS
+}
+foreach {name ch nets supply} $shields {
+    set xs {}
+    foreach net $nets { lappend xs {*}$span($ch,$net) }
+    set low  [expr {max(0.6, [tcl::mathfunc::min {*}$xs])}]
+    set high [expr {min($right_edge - 0.6, [tcl::mathfunc::max {*}$xs])}]
+    set middle [expr {($low + $high) / 2}]
+    set tie [lindex [lsort -real -command {apply {{a b} {
+        upvar 1 middle m
+        expr {abs($a - $m) < abs($b - $m) ? -1 : 1}
+    }}} $supply_ties($supply)] 0]
+    set y [track_y $ch $name]
+
+    if {$ch eq "ch1"} {
+        rect metal1 [expr {$tie - 0.15}] $n1_ring [expr {$tie + 0.15}] [expr {$y + 0.2}]
+    }
+    rect metal2 [expr {$tie - 0.2}] [expr {$y - 0.2}] [expr {$tie + 0.2}] [expr {$y + 0.2}]
+    rect via1 [expr {$tie - 0.1}] [expr {$y - 0.1}] [expr {$tie + 0.1}] [expr {$y + 0.1}]
+    track_via via2 metal2 metal3 $tie $y
+    hwire metal3 $y [expr {min($low, $tie) - 0.15}] [expr {max($high, $tie) + 0.15}]
 }
 
 # ---------------------------------------------------------------- labels
