@@ -62,7 +62,6 @@ proc hwire {layer y x1 x2 {width 0.2}} {
 # 0.3 um of the gate (pSD.i, pSD.j). The ring's outline still sets the
 # placement, and a tap column is drawn on each side where the ring stood.
 set pins {}
-set devices {}
 set drawn_cells {}
 
 proc tap {type x y1 y2} {
@@ -88,7 +87,7 @@ proc layer_box {def layer} {
 
 # The ring's top (or bottom) centre line is put on align_y.
 proc device {name type w l cx align_y align gate_side drain gate source sd_ch g_ch} {
-    global pins devices drawn_cells
+    global pins drawn_cells
     if {$type eq "pmos"} { set bulk VDDA } else { set bulk VSS }
     set topc [expr {$gate_side ne "down"}]
     set botc [expr {$gate_side eq "down"}]
@@ -153,16 +152,7 @@ proc device {name type w l cx align_y align gate_side drain gate source sd_ch g_
         }
     }
     lappend pins [list $gate $cx $gate_y $g_ch]
-    lappend devices [list $name $cx $cy $rx $ry]
     return [list $rx $ry $cy]
-}
-
-proc ring_half {type w l} {
-    # ring centre-line half sizes, from the generator's own geometry
-    if {$w <= 0.15} { set ey 0.675 } else { set ey [expr {$w / 2 + 0.59}] }
-    set ex [expr {$l / 2 + 0.70}]
-    if {$w <= 0.15} { set ex [expr {$l / 2 + 0.73}] }
-    return [list $ex $ey]
 }
 
 # ---------------------------------------------------------------- channels
@@ -228,6 +218,8 @@ proc link_at {net x} {
     lappend links [list $net $x]
 }
 
+# The resistors' ring outline sits above the bottom rail, so that their
+# drain and source pads, which step down from the long gate contact, clear it.
 set rail      0.8
 set n3_ring   0.8
 set ch3_low   2.2
@@ -259,7 +251,6 @@ proc half {w l} {
 # ---------------------------------------------------------------- inverter columns
 set cursor 1.0
 set p_low  $p_ring
-set left_edge 0.0
 foreach column $columns {
     lassign $column pname pw pl pd pg ps nname nw nl nd ng ns after
     lassign [half $pw $pl] prx pry
@@ -273,8 +264,6 @@ foreach column $columns {
     lassign [device $pname pmos $pw $pl $cxp $p_ring top up $pd $pg $ps ch1 ch0] prx pry
     lassign [device $nname nmos $nw $nl $cxn $n1_ring top down $nd $ng $ns ch1 ch2] nrx nry
     set p_low [expr {min($p_low, $p_ring - 2 * $pry)}]
-    set colx($pname) $cxp
-    set colx($nname) $cxn
 
     # tap ties
     foreach side {-1 1} {
@@ -425,7 +414,7 @@ foreach {name w top_net bottom_net} {
 set boost_width  17.9
 set boost_height 8.5
 set boost_x      9.0
-set boost_top    0.48
+set boost_top    0.48  ;# top of its VSS rail once flipped
 box 0 0 0 0
 getcell raboost
 identify XBOOT
@@ -514,10 +503,10 @@ foreach {name ch nets supply} $shields {
     set low  [expr {max(0.6, [tcl::mathfunc::min {*}$xs])}]
     set high [expr {min($right_edge - 0.6, [tcl::mathfunc::max {*}$xs])}]
     set middle [expr {($low + $high) / 2}]
-    set tie [lindex [lsort -real -command {apply {{a b} {
-        upvar 1 middle m
-        expr {abs($a - $m) < abs($b - $m) ? -1 : 1}
-    }}} $supply_ties($supply)] 0]
+    set tie {}
+    foreach candidate $supply_ties($supply) {
+        if {$tie eq "" || abs($candidate - $middle) < abs($tie - $middle)} { set tie $candidate }
+    }
     set y [track_y $ch $name]
 
     if {$ch eq "ch1"} {
