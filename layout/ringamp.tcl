@@ -411,10 +411,22 @@ foreach {name w top_net bottom_net} {
 # XBOOT hangs upside down below the bottom rail, so that the two VSS rails
 # overlap. Its pins leave its right edge on metal2 and climb to their tracks
 # in ch3 and ch2, each higher pin turning up first.
-set boost_width  17.9
-set boost_height 8.5
 set boost_x      9.0
 set boost_top    0.48  ;# top of its VSS rail once flipped
+
+# booster size and pin heights, read from its own cell
+load raboost
+select top cell
+lassign [box values] x1 boost_bottom x2 y2
+set boost_width  [expr {$x2 - $x1}]
+set boost_height [expr {$y2 - $boost_bottom}]
+foreach pin {S G CK CKB VDDA} {
+    findlabel $pin
+    lassign [box values] x1 y1 x2 y2
+    set boost_pin($pin) [expr {($y1 + $y2) / 2 - $boost_bottom}]
+}
+load ringamp
+
 box 0 0 0 0
 getcell raboost
 identify XBOOT
@@ -423,7 +435,6 @@ upsidedown
 move to ${boost_x}um [grid [expr {$boost_top - $boost_height}]]um
 select clear
 
-# pin heights on the booster's right edge, as raboost.tcl draws them
 set boost_right [expr {$boost_x + $boost_width}]
 foreach {pin net x ch} {
     S    DZH  27.3  ch2
@@ -431,14 +442,14 @@ foreach {pin net x ch} {
     CK   AZ   28.3  ch2
     CKB  AZB  28.8  ch3
 } {
-    set y [expr {$boost_top - [dict get {S 1.36 G 4.9 CK 5.36 CKB 5.82} $pin]}]
+    set y [expr {$boost_top - $boost_pin($pin)}]
     hwire metal2 $y [expr {$boost_right - 0.3}] [expr {$x + 0.1}] 0.24
     lappend pins [list $net $x $y $ch]
 }
 
 # VDDA reaches the booster's rail from the left edge
-set boost_vdda [expr {$boost_top - $boost_height + 0.26}]
-rect metal1 0.6 [expr {$boost_vdda - 0.26}] [expr {$boost_x + 1.0}] [expr {$boost_vdda + 0.26}]
+set boost_vdda [expr {$boost_top - $boost_pin(VDDA)}]
+rect metal1 0.6 [expr {$boost_vdda - 0.2}] [expr {$boost_x + 1.0}] [expr {$boost_vdda + 0.2}]
 via via1 metal1 metal2 $vdda_x $boost_vdda
 lappend pins [list VDDA $vdda_x $boost_vdda ch3]
 
