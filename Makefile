@@ -15,7 +15,7 @@ STDCELL    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CROSSED    := ss_hot,ff_hot_low,ff_cold,sf,fs,ss_cold_bcs,ff_hot_wcs
 
 .PHONY: all netlists logic layout test signoff crossed crossed-table cpu sweep-deadzone ringamp-gain clean
-all: netlists logic
+all: netlists logic layout
 
 # ---------------------------------------------------------------- netlists
 netlists: $(NETLISTS)

@@ -50,7 +50,6 @@ T {MUxx 1u to VRP, MDxx 0.5u to VRN:
 plain DAC switches, the PMOS twice
 as wide for a similar on-resistance
 into one 50 fF unit} 400 -790 0 0 0.2 0.2 {}
-T {CWxx: wire estimates} 440 -620 0 0 0.2 0.2 {}
 
 C {bootswitch.sym} -320 -1100 0 1 {name=XBSP}
 C {lab_pin.sym} -200 -1150 0 1 {name=lp1 lab=PHS}
@@ -80,8 +79,6 @@ N 30 -1000 80 -1000 {}
 N 80 -1000 120 -1000 {}
 N 120 -1000 200 -1000 {}
 N 120 -1000 120 -1080 {}
-C {capa.sym} 80 -970 0 0 {name=CWOP m=1 value=4f}
-C {lab_pin.sym} 80 -940 0 0 {name=lp8 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 260 -1000 3 0 {name=CFP1 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 260 -940 3 0 {name=CFP2 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 N 200 -1000 230 -1000 {}
@@ -93,8 +90,6 @@ N 340 -1000 340 -940 {}
 N 340 -1000 440 -1000 {}
 N 440 -1000 500 -1000 {}
 N 500 -1000 600 -1000 {}
-C {capa.sym} 500 -970 0 0 {name=CWXP m=1 value=2f}
-C {lab_pin.sym} 500 -940 0 0 {name=lp9 lab=VSS}
 
 C {lvn.sym} 460 -870 2 0 {name=MFXP w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 -870 0 1 {name=lp10 lab=GFX}
@@ -147,8 +142,6 @@ N 340 -580 340 -500 {}
 N 340 -500 340 -30 {}
 N 340 -500 420 -500 {}
 C {lab_wire.sym} 340 -700 0 1 {name=lp28 lab=FP}
-C {capa.sym} 420 -470 0 0 {name=CWFP m=1 value=2f}
-C {lab_pin.sym} 420 -440 0 0 {name=lp29 lab=VSS}
 
 C {lvn.sym} 320 0 0 0 {name=MFJ w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 0 0 1 {name=lm1 lab=VSS}
@@ -181,8 +174,6 @@ N 340 500 340 580 {}
 N 340 580 340 800 {}
 N 340 500 420 500 {}
 C {lab_wire.sym} 340 700 0 1 {name=ln1 lab=FN}
-C {capa.sym} 420 530 0 0 {name=CWFN m=1 value=2f}
-C {lab_pin.sym} 420 560 0 0 {name=ln2 lab=VSS}
 
 C {lvn.sym} 0 560 1 0 {name=MSBN w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
 N 0 580 0 620 {}
@@ -239,8 +230,6 @@ N 30 1000 80 1000 {}
 N 80 1000 120 1000 {}
 N 120 1000 200 1000 {}
 N 120 1000 120 1080 {}
-C {capa.sym} 80 1030 0 0 {name=CWON m=1 value=4f}
-C {lab_pin.sym} 80 1060 0 0 {name=ln22 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 260 1000 3 0 {name=CFN1 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 260 940 3 0 {name=CFN2 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 N 200 1000 230 1000 {}
@@ -252,8 +241,6 @@ N 340 940 340 1000 {}
 N 340 1000 440 1000 {}
 N 440 1000 500 1000 {}
 N 500 1000 600 1000 {}
-C {capa.sym} 500 1030 0 0 {name=CWXN m=1 value=2f}
-C {lab_pin.sym} 500 1060 0 0 {name=ln23 lab=VSS}
 
 C {bootswitch.sym} -320 1100 2 0 {name=XBSN}
 C {lab_pin.sym} -200 1150 0 1 {name=ln24 lab=PHS}

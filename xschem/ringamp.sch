@@ -55,9 +55,6 @@ wide so that they drop little} 150 230 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -50 0 0 {name=p1 lab=X}
 N -200 -50 -60 -50 {lab=X}
 N -60 -50 60 -50 {lab=X}
-C {capa.sym} -60 -20 0 0 {name=CWX value=2f m=1}
-C {lab_pin.sym} -60 10 0 0 {name=l11 lab=VSS}
-T {CWX: wire estimate} -150 30 0 0 0.2 0.2 {}
 
 C {lvp.sym} -100 -400 0 0 {name=MPFI w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -430 0 1 {name=l12 lab=VDDA}
@@ -86,9 +83,6 @@ N 280 130 280 260 {lab=X}
 N 60 260 280 260 {lab=X}
 T {MAZ1: minimum, its charge lands on X} 300 130 0 0 0.2 0.2 {}
 N 280 -50 340 -50 {lab=VA}
-C {capa.sym} 340 -20 0 0 {name=CWVA value=1f m=1}
-C {lab_pin.sym} 340 10 0 0 {name=l19 lab=VSS}
-T {CWVA: wire estimate} 300 30 0 0 0.2 0.2 {}
 N 340 -50 420 -50 {lab=VA}
 N 420 -50 420 -200 {lab=VA}
 N 420 -50 420 200 {lab=VA}
@@ -242,9 +236,6 @@ N 1120 80 1120 120 {lab=SN}
 N 1120 0 1200 0 {lab=OUT}
 N 1200 0 1260 0 {lab=OUT}
 C {opin.sym} 1260 0 0 0 {name=p2 lab=OUT}
-C {capa.sym} 1200 30 0 0 {name=CWOUT value=3f m=1}
-C {lab_pin.sym} 1200 60 0 0 {name=l54 lab=VSS}
-T {CWOUT: wire estimate} 1180 80 0 0 0.2 0.2 {}
 T {MCP 2u, MCN 1.5u: a 0.6 V step in about 8 ns
 at ss_cold, no more current, so the ring locks.
 MPOE/MNOE: own enables, the pair stays off in refresh} 1160 -200 0 0 0.2 0.2 {}
