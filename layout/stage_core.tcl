@@ -47,11 +47,11 @@ select top cell
 snap internal
 
 # ---------------------------------------------------------------- floorplan
-# outer channel: OUT, five control lines, two supply straps
-# inner gap: OUT, RA_FEN, the input and the two references
+# outer channel: five control lines, OUT if it leaves there, two supply straps
+# inner gap: OUT, RA_FEN, a ground shield, the input and the two references
 set pitch   0.8
 set outer   8.0
-set gap     6.0
+set gap     8.0
 set ra_x    $outer
 set md_x    [expr {$ra_x + $ra_w + $gap}]
 set width   [expr {2 * $md_x + $md_w}]
@@ -142,8 +142,9 @@ rect metal1 0 2.5 $width 4.5
 # ---------------------------------------------------------------- one half
 # x of the outer-channel columns, counted inward from the cell edge
 proc outer_x {k} { global pitch; expr {1.2 + $k * $pitch} }
-# x of the inner-gap columns, counted from the ringamp's inner edge
-proc inner_x {k} { global ra_x ra_w pitch; expr {$ra_x + $ra_w + 1.0 + $k * $pitch} }
+# x of the inner-gap columns, counted from the ringamp's inner edge, 1 um
+# apart to keep the input's coupling low
+proc inner_x {k} { global ra_x ra_w; expr {$ra_x + $ra_w + 1.0 + $k * 1.0} }
 
 proc half {s x_port out_port in_port} {
     global side ra_x ra_w ra_y top_ra out_y md_x height
@@ -151,24 +152,32 @@ proc half {s x_port out_port in_port} {
     set edge_out $ra_x
     set edge_in [expr {$ra_x + $ra_w}]
 
-    # X straight across the gap, with grounded metal4 above it
+    # X straight across the gap
     set y [expr {$ra_y + [ry X]}]
     hwire metal3 [expr {$edge_in - 0.3}] [expr {$md_x + 0.3}] $y 0.2
-    rect metal4 [expr {$edge_in + 0.2}] [expr {$y - 0.4}] [expr {$md_x - 0.2}] [expr {$y + 0.4}]
 
-    # OUT: outer edge, up the innermost outer column, over the ringamp, down
-    # the first inner column into the MDAC
+    # OUT down or up the first inner column into the MDAC. An OUT port on the
+    # ringamp's outer edge goes up the innermost outer column and over the
+    # ringamp first.
     set y [expr {$ra_y + [ry OUT]}]
-    set xo [outer_x 6]
-    hwire metal3 $xo [expr {$edge_out + 0.3}] $y 0.2
-    via $xo $y 3 4
-    vwire metal4 $xo $y $out_y
-    hwire metal4 $xo [inner_x 0] $out_y 0.3
     set ym [my $out_port]
-    vwire metal4 [inner_x 0] $ym $out_y
+    if {[rx OUT] < $ra_w / 2.0} {
+        hwire metal3 [expr {$edge_in - 0.3}] [inner_x 0] $y 0.2
+        via [inner_x 0] $y 3 4
+        vwire metal4 [inner_x 0] $y $ym
+        set xo [inner_x 0]
+    } else {
+        set xo [outer_x 6]
+        hwire metal3 $xo [expr {$edge_out + 0.3}] $y 0.2
+        via $xo $y 3 4
+        vwire metal4 $xo $y $out_y
+        hwire metal4 $xo [inner_x 0] $out_y 0.3
+        vwire metal4 [inner_x 0] $ym $out_y
+    }
     via [inner_x 0] $ym 3 4
     hwire metal3 [inner_x 0] [expr {$md_x + 0.3}] $ym 0.2
-    pin $out_port metal4 [expr {$xo - 0.15}] [expr {$y + 0.3}] [expr {$xo + 0.15}] [expr {$y + 0.6}] c
+    pin $out_port metal4 [expr {[inner_x 0] - 0.15}] [expr {$ym - 0.15}] \
+        [expr {[inner_x 0] + 0.15}] [expr {$ym + 0.15}] c
 
     # control lines from the outer edge up to their buses; ports 0.5 um
     # apart get their vias nudged apart so a pad clears the next stub
@@ -189,13 +198,18 @@ proc half {s x_port out_port in_port} {
     vwire metal4 [inner_x 1] $y [bus_y RA_FEN]
     via [inner_x 1] [bus_y RA_FEN] 4 5
 
-    # input from the top edge down the third inner column
+    # grounded column between RA_FEN and the input, from the bottom rail up
+    # past the input's entry
+    via [inner_x 2] 1.0 1 4
+    vwire metal4 [inner_x 2] 1.0 $height
+
+    # input from the top edge down the fourth inner column
     set ym [my $in_port]
-    hwire metal3 [inner_x 2] [expr {$md_x + 0.3}] $ym 0.2
-    via [inner_x 2] $ym 3 4
-    vwire metal4 [inner_x 2] $ym $height
-    pin $in_port metal4 [expr {[inner_x 2] - 0.15}] [expr {$height - 0.4}] \
-        [expr {[inner_x 2] + 0.15}] $height n
+    hwire metal3 [inner_x 3] [expr {$md_x + 0.3}] $ym 0.2
+    via [inner_x 3] $ym 3 4
+    vwire metal4 [inner_x 3] $ym $height
+    pin $in_port metal4 [expr {[inner_x 3] - 0.15}] [expr {$height - 0.4}] \
+        [expr {[inner_x 3] + 0.15}] $height n
 
     # ringamp rails to the full-width rails, on metal2 in the outer channel
     set y [expr {$ra_y + [ry VSS]}]
@@ -215,7 +229,7 @@ half -1 X OUTN INN
 
 # ---------------------------------------------------------------- left only
 set side 1
-foreach {net k} {VRN 3 VRP 4} {
+foreach {net k} {VRN 4 VRP 5} {
     set ym [my $net]
     hwire metal3 [inner_x $k] [expr {$md_x + 0.3}] $ym 0.2
     via [inner_x $k] $ym 3 4
