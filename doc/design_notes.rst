@@ -239,6 +239,20 @@ With one string for both parities, the other parity's edge drooped a held
 step line from 0.33 V to 0.21 V at ff_hot right at the sampling instant. Each
 parity now has its own string.
 
+2.7 Tail channel charge under the latch at ff_hot
+-------------------------------------------------
+
+In ``stage1`` at ff_hot the latch NMOS of stage 2's L comparator saw 1.56 V
+drain to source (1.71 V scaled, against 1.65 V) in every period. When LATCH
+fell, the four 2/1 um tails turned off faster than their channels drained, and
+their charge pulled the tail and cross-coupled sources to -0.15 to -0.23 V
+while the decided node sat at VDDA. Stage 2's input switch closing just
+before LATCH2 fell added the kick of the stage-1 output. The tails are now
+2.5/0.5 um, which leaves a quarter of the channel charge. The shift for 60 mV
+of common mode rose to 6.6, 15.2 and 3.2 mV at tt, ss_cold and ff_hot (limit
+20 mV), and fell from 23.4 to 12.3 mV at ff, 1.08 V, 105 C. Figures from
+``comparator`` and replays of the recorded stage-2 inputs, on the schematic.
+
 3 Ringamp and MDAC
 ==================
 
@@ -369,6 +383,72 @@ The ringamp now has its own booster, ``raboost``, whose pull-down is
 0.5/0.13 um, and X is within 0.1 mV there. The mdac's input boosters still
 use the weak pull-down.
 
+3.12 DAC-control stack node below VSS
+-------------------------------------
+
+With the comparator mended (note 2.7), the worst device in ``stage1`` at
+ff_hot was the PHA-gated top NMOS of the NAND that makes DAB from PHA and LB:
+1.51 V drain to source (1.65 V scaled). When L rose while PHA was low, LB fell
+fast and coupled the floating stack node to -0.19 V under a DAB held at VDDD.
+PHA now sits at the bottom of each of the four NMOS stacks (DAB, DBB, UAB,
+UBB), so the stack node is charged high through the decision input and is
+not kicked below VSS.
+
+3.13 Bootstrap bottom plate below VSS
+-------------------------------------
+
+With notes 2.7 and 3.12 applied, the worst device in ``stage1`` at ff_hot is
+the pull-up of the MPT gate in stage 2's N input booster, at 1.6545 V scaled
+against 1.65 V. When CK rises, MPT dumps the capacitor's top plate into the
+switch gates, and the bottom plate, held at S only by the 0.3 um MBC, follows
+the top plate down to -0.2 V and takes Q with it. A stronger MBC holds the
+plate, but it also changes how far the switch gates are boosted, and with it
+the stage common mode:
+
+.. list-table::
+   :header-rows: 1
+
+   * - MBC
+     - Stress at ff_hot
+     - stage1_cm at tt, ss_cold, ff_hot
+   * - 0.3 um (in use)
+     - 1.6545 V
+     - 1.73, 1.70, 2.35 mV
+   * - 0.5 um
+     - 1.6303 V
+     - 1.85, 3.78, 1.54 mV
+   * - 1 um
+     - 1.7089 V (MPT)
+     - not run, 1.03 mV at ff_hot
+
+No width holds both rows at every corner, so MBC stays at 0.3 um and both
+rows are listed in ``signoff/pending``. Figures from ``stage1`` on the
+schematic, without mismatch.
+
+3.14 Dead-zone step still arriving during amplification
+-------------------------------------------------------
+
+The third attempt at lock over the corners traced the drift that remains
+(note 3.9) on the worst samples. At ss_cold the output slews on MCN for about
+10 ns while VA sits on the ground rail, INV1 needs 8 ns to bring VA back, X
+undershoots its trip point by 6.5 mV, and the output then creeps back on a
+weakly-on MCP (CP 0.59 to 0.62 V of 1.08 V), still 1.5 to 4.6 mV inside the
+last 5 ns. At ff_hot, stage 2 rings with a 2 ns period, 100 mV at first and
+1 to 3 mV at the end, with both output devices partly on. Neither is a
+sustained limit cycle. The dead-zone step, meant to land 2 ns after the
+refresh, lands far later: at ss_cold the bias tap reaches 0.13 V of its 0.26 V
+when PHA rises and 0.25 V only after 15 ns, through the 37 kohm of the string
+tap and the 0.15/10 um NMOS that stands in for the ringamp's RC, and at
+ff_hot the line still rises 18 mV inside the measured window. The lock point
+follows the step, and vos_mv, read 2 ns after the refresh, shows about a
+quarter of the final dead zone. Variants run on single worst samples (CINJ
+3 fF, CDZ 3.5 and 2.5 fF, INV1 0.8 um long, weaker off-side INV2 diodes,
+MRDP and MRDN 3 or 5 um long, CDZ 6 fF) each met one corner at the cost of the
+other, and none was kept. A step that settles before PHA at every corner,
+from a stiffer tap or a ringamp RC that does not slow at ss_cold, is the next
+change to try. CINJ is at the smallest drawable MIM (1.15 um), so VOS cannot
+be lowered by CINJ alone.
+
 4 Whole converter
 =================
 
@@ -397,6 +477,19 @@ cut gave 0 LSB there, with the resistor dummy under which the first-cut
 ringamp's stage 6 would ring. The cause is not isolated yet. The ringamp still
 drifts 2 to 5 mV at ss_cold, and its output pull-down carries 16 to 18 uA
 there. The row is listed in ``signoff/pending``.
+
+4.4 Stage-1 error under mismatch is an offset
+---------------------------------------------
+
+In ``stage1`` at tt with 8 mismatch samples the error reached 0.83 to 4.63 mV
+against 2 mV. Read level by level from the saved waveforms, each sample's
+errors lie within 1.4 mV of one another and are shifted together by -2.2 to
++4.1 mV from one sample to the next. The shift is the half-difference of the
+two INV1 trip points, which the stage carries to its output by its charge
+balance, and which the converter sees as an input offset. INV1 would need
+about ten times its gate area to bring that offset within the row, which the
+ring's speed at ss_cold cannot afford. The row is kept as it stands and
+listed in ``signoff/pending``.
 
 5 Benches
 =========
