@@ -27,7 +27,7 @@ BUILD = ROOT / "build" / "deadzone"
 NETLIST = ROOT / "build" / "netlist"
 DOC = ROOT / "doc"
 
-CELLS = ["bias", "strongarm", "flash", "bootswitch", "raboost", "stageload", "ringamp", "mdac"]
+CELLS = ["bias", "strongarm", "flash", "bootswitch", "raboost", "stageload", "ringamp", "mdac", "stage_core"]
 LIMIT_MV = 0.5
 
 # ---------------------------------------------------------------- corners
@@ -40,8 +40,9 @@ CORNERS = {
     "fs":      ("fs", "typ", 1.20, 27),
 }
 
-# Injection capacitor side in um, so VOS grows with the side squared.
-SIDES = [0.7, 0.85, 1.0, 1.15]
+# Injection capacitor side in um, so VOS grows with the side squared. Sides
+# under 1.14 um are smaller than the kit's smallest MIM and show the trend only.
+SIDES = [0.85, 1.0, 1.15, 1.3, 1.45]
 
 
 # ---------------------------------------------------------------- deck
@@ -89,8 +90,11 @@ def bench():
     text = text.split(".include spice/stage.spice", 1)[1]
     text, stop = re.subn(r"^tran 100p \S+ ", "tran 100p 175n ", text, flags=re.MULTILINE)
     text, loop = re.subn(r"^while window < \d+", "while window < 2", text, flags=re.MULTILINE)
-    if stop != 1 or loop != 1:
+    if stop != 1 or loop != 2:
         raise SystemExit("deadzone: bench layout changed, update the cut")
+    # The bench probes the extracted core, whose nets are flat; the sweep runs
+    # the schematic, whose ringamp nets sit one level down.
+    text = text.replace("xcore.xrap_", "xcore.xrap.")
     stage = (ROOT / "spice" / "stage.spice").read_text()
     return stage + text
 
