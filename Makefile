@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 SHELL      := /bin/bash
 PYTHON     ?= python3
+PYTHON_EXE ?= python3
 BUILD      := build
 NETDIR     := $(BUILD)/netlist
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
@@ -14,7 +15,7 @@ STDCELL    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 CROSSED    := ss_hot,ff_hot_low,ff_cold,sf,fs,ss_cold_bcs,ff_hot_wcs
 
-.PHONY: all netlists logic layout test signoff crossed crossed-table cpu sweep-deadzone ringamp-gain clean
+.PHONY: all netlists logic layout test signoff crossed crossed-table cpu sweep-deadzone ringamp-gain layout-png clean
 all: netlists logic layout
 
 # ---------------------------------------------------------------- netlists
@@ -77,6 +78,14 @@ ringamp-gain: all
 	      for (i = 3; i <= NF; i++) { split($$i, kv, "="); v[kv[1]] = kv[2] } \
 	      printf "%-12s %7.1f %7.3f %10.1f %10.1f\n", $$2, v["a1"], v["trip_v"], v["iout_n_ua"], v["iout_p_ua"] }'; \
 	  echo '```'; } > doc/ringamp_gain.md
+
+# Picture of the drawn stage core for the documents, from the GDS that
+# Magic writes of it.
+layout-png: layout
+	printf 'load stage_core -silent\ngds write stage_core.gds\nquit -noprompt\n' > $(BUILD)/layout/gds.tcl
+	cd $(BUILD)/layout && TMPDIR=/tmp magic -dnull -noconsole -rcfile $(MAGICRC) gds.tcl \
+	    </dev/null > gds.log 2>&1
+	$(PYTHON_EXE) layout/png.py $(BUILD)/layout/stage_core.gds doc/stage_core_layout.png
 
 # ---------------------------------------------------------------- sign-off
 # Every configuration runs whole and side by side. The target fails unless
