@@ -586,3 +586,57 @@ None of these is mended yet. Each is listed in ``signoff/pending`` under a key
 that starts with ``crossed``. The fast and cold corner is the one at which the
 sequencer's amplify delay falls short, because its delay cells are fastest
 there, and the locked corners do not show it.
+
+7 Stage core layout
+===================
+
+7.1 Stale cell painted over
+---------------------------
+
+Each layout script starts with ``load CELL``, which reads the .mag file of the
+previous run when one exists, so a second run drew on top of the first and
+left the old vias beside the new ones (Via1 spacing errors). ``make layout``
+now deletes the cell's .mag file before its script runs.
+
+7.2 Device cells written back at half scale
+-------------------------------------------
+
+A script that loads a cell drawn by another script and then runs a plain
+``writeall force`` wrote that cell's generated devices back without their
+``magscale 1 2``, and LVS saw a 0.5/0.13 um device as 0.49/0.12 um. Each
+script now writes only the cells it made itself.
+
+7.3 Narrow n-wells read as PNP
+------------------------------
+
+An n-well tied apart from the supply well and narrower than about 2.3 um was
+read back from the GDS as a PNP, so the DAC switch PMOS in it extracted as
+``pnpMPA``. Those wells are now 2.6 um wide.
+
+7.4 Generated gate contacts and guard rings
+-------------------------------------------
+
+The kit's generator puts a small Metal2 pad on every gate (Metal2 area), and
+with one gate contact it moves the channel off the cell centre and puts its
+guard ring 0.25 um from the channel on the far side, which broke the pSD
+enclosure rules. The ringamp devices are drawn without rings, with tap
+columns of their own, and every device is drawn with the generator's vias off.
+
+7.5 Complement routed beside its input
+--------------------------------------
+
+Simulated extracted at tt, stage 1 missed every row: error 3.18 mV, stress
+1.83 V, float 38 mV and common-mode shift 12.6 mV. The mdac's PHS inverter
+output PHSB ran beside PHS for most of the cell (18.2 fF between them) and
+beside PHSE (5.7 fF), so a 0.6/0.3 um inverter let it swing from -0.47 V to
+1.64 V and kick the four input boosters.
+
+7.6 Ring nets far above the schematic's estimates
+-------------------------------------------------
+
+In the same run the ring lost its lock (drift 7.8 mV against 0.58 mV on the
+schematic). The first drawn ringamp ran every net on a channel track across
+most of its 73 um width, with supply shields beside X, VA and the INV2 inputs,
+and extracted at 13.0 fF on VA, 11.8 and 11.4 fF on BP and BN and 16.2 and
+15.2 fF on CP and CN, against 1 to 3 fF assumed. k fell from 0.44 to 0.30 and
+VOS from 21 to 14.5 mV.
