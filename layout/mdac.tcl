@@ -21,6 +21,58 @@ load mdac -silent
 select top cell
 snap internal
 
+# ---------------------------------------------------------------- channel order
+# The switch channel keeps X, F and the input between grounded tracks, and
+# its port tracks (X, OUT, IN and the references) at fixed heights. DAC
+# controls run next to the switch row, so their drops never cross the input.
+set sw_rows {
+    {XP XN}
+    {VSS}
+    {FP FN}
+    {VSS}
+    {OUTP OUTN TBP TBN}
+    {TAP TAN}
+    {GSP GSN GFJ}
+    {GFX}
+    {VSS}
+    {INP INN}
+    {VSS}
+    {VRN}
+    {VRP}
+    {VSS}
+    {DA DB DAB DBB}
+    {VSS}
+    {UAB UBB UA UB}
+}
+
+# Every logic track has grounded neighbours, because each one switches. The
+# drops of a gate's input and output run side by side, so inputs take the
+# upper tracks and outputs the lower ones to keep those runs short.
+set lg_nets {
+    {PHSB}
+    {PHSEB HB}
+    {DA}
+    {UAB}
+    {UBB DBB}
+    {PHACB}
+    {LB net3 net5 net6}
+    {net1 net2 net4 net7}
+    {DB}
+    {PHAC}
+    {DAB}
+    {H}
+    {L UA}
+    {CLR}
+    {PHA}
+    {PHSE UB}
+    {PHS}
+}
+set lg_rows {}
+foreach nets $lg_nets {
+    if {[llength $lg_rows]} { lappend lg_rows {VSS} }
+    lappend lg_rows $nets
+}
+
 # ---------------------------------------------------------------- floorplan
 # The switch row needs two bootstrapped cells with their fan-out and five
 # risers in each half.
@@ -32,8 +84,8 @@ set y_row_low   9.0
 set y_row_unit 17.0
 set y_row_high 25.0
 
-set sw_tracks 13
-set lg_tracks 17
+set sw_tracks [llength $sw_rows]
+set lg_tracks [llength $lg_rows]
 set track     0.7
 
 set sw_base  32.3
@@ -426,9 +478,9 @@ foreach x [list 2.2 [expr {$width - 2.2}]] {
     via $x [expr {($vdda_lo + $vdda_hi) / 2.0}] 1 4
 }
 
-# VSS up both sides on metal4
+# VSS up both sides on metal4, through both channels
 foreach x [list 1.0 [expr {$width - 1.0}]] {
-    vwire metal4 $x 0.4 $vss_hi 0.6
+    vwire metal4 $x 0.4 [expr {$lg_top + 0.21}] 0.6
     via $x 1.0 1 4
     via $x [expr {($vss_lo + $vss_hi) / 2.0}] 1 4
     via $x $y_tap 1 4
@@ -443,7 +495,7 @@ set boot_x2 [expr {$boot_x1 + $boot_w + 8.0}]
 set boot_vddd [expr {$boot_lo + $boot_h - [dict get $boot_pin VDDD]}]
 
 proc boot {name x side ck ckb source gate} {
-    global boot_lo boot_w boot_h boot_pin
+    global boot_lo boot_w boot_h boot_pin vss_lo vss_hi lg_top
     box $x $boot_lo $x $boot_lo
     getcell bootswitch
     identify $name
@@ -456,9 +508,18 @@ proc boot {name x side ck ckb source gate} {
     set inner [expr {$edge - $side * 0.3}]
     set y_gate [expr {$boot_lo + $boot_h - [dict get $boot_pin G]}]
     set y_via [expr {$y_gate + 0.5}]
-    foreach {port net step chan} [list S $source 0.7 sw G $gate 1.5 sw CK $ck 2.3 lg CKB $ckb 3.1 lg] {
+    foreach {port net step chan} [list S $source 0.7 sw G $gate 1.5 sw CK $ck 2.3 lg CKB $ckb 3.9 lg] {
         set y [expr {$boot_lo + $boot_h - [dict get $boot_pin $port]}]
         set xr [expr {$edge + $side * $step}]
+        if {$port eq "CKB"} {
+            # Drop a micron first, so that the complement does not run
+            # beside the clock lead just above it.
+            set xj [expr {$edge + $side * 0.25}]
+            hwire metal2 $inner [expr {$xj + $side * 0.15}] $y 0.24
+            vwire metal2 $xj [expr {$y + 0.12}] [expr {$y - 1.0}] 0.3
+            set y [expr {$y - 1.0}]
+            set inner [expr {$xj - $side * 0.15}]
+        }
         hwire metal2 $inner [expr {$xr + $side * 0.12}] $y 0.24
         if {$port ne "S"} {
             vwire metal2 $xr $y $y_via 0.42
@@ -467,6 +528,11 @@ proc boot {name x side ck ckb source gate} {
         via $xr $y 2 4
         pin $chan $net m4 $xr $y
     }
+
+    # grounded riser between the clock and its complement
+    set xs [expr {$edge + $side * 3.1}]
+    vwire metal4 $xs [expr {$boot_lo + 2.0}] $lg_top 0.3
+    via $xs [expr {($vss_lo + $vss_hi) / 2.0}] 1 4
 }
 
 boot XBSP $boot_x1 1 PHS PHSB INP GSP
@@ -476,7 +542,7 @@ boot XBSN [expr {$width - $boot_x1 - $boot_w}] -1 PHS PHSB INN GSN
 
 # VDDD of the cells joined and taken up to the top rail
 hwire metal1 $boot_x1 [expr {$width - $boot_x1}] $boot_vddd 0.48
-foreach x [list [expr {$boot_x1 + $boot_w + 7.2}] [expr {$width - $boot_x1 - $boot_w - 7.2}]] {
+foreach x [list $boot_x2 [expr {$width - $boot_x2}]] {
     vwire metal4 $x $boot_vddd [expr {($vddd_lo + $vddd_hi) / 2.0}] 0.3
     via $x $boot_vddd 1 4
     via $x [expr {($vddd_lo + $vddd_hi) / 2.0}] 1 4
@@ -487,7 +553,7 @@ foreach x [list [expr {$boot_x1 + $boot_w + 7.2}] [expr {$width - $boot_x1 - $bo
 # between the two bootstrapped cells of each half.
 set k 0
 foreach {net mate} {UAB DAB DA UA UBB DBB DB UB} {
-    set x [expr {$boot_x1 + $boot_w + 4.0 + 0.8 * $k}]
+    set x [expr {$boot_x1 + $boot_w + 4.8 + 0.8 * $k}]
     foreach {n xx} [list $net $x $mate [expr {$width - $x}]] {
         pin lg $n m4 $xx $y_sw
         pin sw $n m4 $xx $y_sw
@@ -502,49 +568,21 @@ foreach {net x} $inputs {
 }
 
 # ---------------------------------------------------------------- routing
-# X and F run next to the array, under a VSS shield, with the phase and
-# boosted gate lines above the capacitor tops.
-set sw_rows {
-    {XP XN}
-    {FP}
-    {FN}
-    {VSS}
-    {OUTP OUTN TBP TBN}
-    {TAP TAN}
-    {DA DAB DB DBB}
-    {GSP GSN GFJ}
-    {GFX UAB UA}
-    {INP INN}
-    {UBB UB}
-    {VRN}
-    {VRP}
-}
-set lg_rows {
-    {CLR}
-    {DA DBB net3 net5}
-    {DAB net1}
-    {DB}
-    {H net7}
-    {HB L}
-    {LB UA net4}
-    {PHA}
-    {PHAC UB}
-    {PHACB net6}
-    {PHS}
-    {PHSB}
-    {PHSE}
-    {PHSEB}
-    {UAB}
-    {UBB}
-    {net2}
-}
 set sw_y [route sw $sw_base $sw_rows \
     {XP left OUTP left INP left VRP left VRN left XN right OUTN right INN right VSS both}]
-set lg_y [route lg $lg_base $lg_rows {}]
+set lg_y [route lg $lg_base $lg_rows {VSS both}]
 
-# shield between the X and F tracks and the rest, tied at both ends
-foreach x [list 1.0 [expr {$width - 1.0}]] {
-    via $x [dict get $sw_y VSS] 3 4
+# shield tracks tied to the VSS risers at both ends
+foreach {rows base} [list $sw_rows $sw_base $lg_rows $lg_base] {
+    set k 0
+    foreach nets $rows {
+        if {$nets eq "VSS"} {
+            foreach x [list 1.0 [expr {$width - 1.0}]] {
+                via $x [expr {$base + $track * $k}] 3 4
+            }
+        }
+        incr k
+    }
 }
 
 # ---------------------------------------------------------------- ports
