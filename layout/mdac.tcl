@@ -212,7 +212,7 @@ proc route {chan base rows edges} {
 # and the gate from its pad on the channel side. Rail terminals run straight
 # to the rail on metal1. The pad on the far side is lengthened to meet the
 # metal1 minimum area.
-proc mos {name type w cx cy flip dir chan rail drain gate source} {
+proc mos {name type w cx cy flip dir chan rail drain gate source {reach 0.6}} {
     box $cx $cy $cx $cy
     magic::gencell sg13g2::sg13_lv_${type}mos $name w $w l 0.13 nf 1 m 1 \
         guard 0 viagate 0 viasrc 0 viadrn 0
@@ -229,7 +229,7 @@ proc mos {name type w cx cy flip dir chan rail drain gate source} {
     set side [expr {$flip ? -1 : 1}]
     foreach {net sign} [list $drain -1 $source 1] {
         set inner [expr {$cx + $sign * $side * 0.30}]
-        set x [expr {$cx + $sign * $side * 0.6}]
+        set x [expr {$cx + $sign * $side * ($sign < 0 ? $reach : 0.6)}]
         set half [expr {max(0.1, ($w - 0.14) / 2.0)}]
         rect metal1 $inner [expr {$cy - $half}] [expr {$x + $sign * $side * 0.2}] [expr {$cy + $half}]
         if {$rail ne "" && $net eq [lindex $rail 0]} {
@@ -430,14 +430,18 @@ set n_row {
 set column 3.6
 set x0 [expr {$axis - 10 * $column - $column / 4.0}]
 
+# The PHS inverter's drains leave farther out, away from its own input.
+set reach {MPPHS 1.4 MNPHS 1.0}
 set k 0
 foreach {name w drain gate source} $p_row {
-    mos $name p $w [expr {$x0 + $k * $column}] $y_p 0 -1 lg [list VDDD $vddd_hi] $drain $gate $source
+    set r [expr {[dict exists $reach $name] ? [dict get $reach $name] : 0.6}]
+    mos $name p $w [expr {$x0 + $k * $column}] $y_p 0 -1 lg [list VDDD $vddd_hi] $drain $gate $source $r
     incr k
 }
 set k 0
 foreach {name w drain gate source} $n_row {
-    mos $name n $w [expr {$x0 + $k * $column + $column / 2.0}] $y_n 0 1 lg [list VSS $vss_lo] $drain $gate $source
+    set r [expr {[dict exists $reach $name] ? [dict get $reach $name] : 0.6}]
+    mos $name n $w [expr {$x0 + $k * $column + $column / 2.0}] $y_n 0 1 lg [list VSS $vss_lo] $drain $gate $source $r
     incr k
 }
 
@@ -512,12 +516,12 @@ proc boot {name x side ck ckb source gate} {
         set y [expr {$boot_lo + $boot_h - [dict get $boot_pin $port]}]
         set xr [expr {$edge + $side * $step}]
         if {$port eq "CKB"} {
-            # Drop a micron first, so that the complement does not run
+            # Drop two microns first, so that the complement does not run
             # beside the clock lead just above it.
-            set xj [expr {$edge + $side * 0.25}]
+            set xj [expr {$edge + $side * 0.15}]
             hwire metal2 $inner [expr {$xj + $side * 0.15}] $y 0.24
-            vwire metal2 $xj [expr {$y + 0.12}] [expr {$y - 1.0}] 0.3
-            set y [expr {$y - 1.0}]
+            vwire metal2 $xj [expr {$y + 0.12}] [expr {$y - 2.0}] 0.3
+            set y [expr {$y - 2.0}]
             set inner [expr {$xj - $side * 0.15}]
         }
         hwire metal2 $inner [expr {$xr + $side * 0.12}] $y 0.24
@@ -571,6 +575,17 @@ foreach {net x} $inputs {
 set sw_y [route sw $sw_base $sw_rows \
     {XP left OUTP left INP left VRP left VRN left XN right OUTN right INN right VSS both}]
 set lg_y [route lg $lg_base $lg_rows {VSS both}]
+
+# The long drops of the two phase inverters, output down from the PMOS and
+# input up to the NMOS, get a grounded metal2 line between them.
+foreach {name in out} {MPPHS PHS PHSB MPPHSE PHSE PHSEB} {
+    set x [expr {$x0 + [lsearch $p_row $name] / 5 * $column + 0.4}]
+    set y1 [expr {[dict get $lg_y $out] + $track}]
+    set y2 [expr {[dict get $lg_y $in] - $track}]
+    vwire metal2 $x $y1 $y2 0.2
+    via $x $y1 2 3
+    via $x $y2 2 3
+}
 
 # shield tracks tied to the VSS risers at both ends
 foreach {rows base} [list $sw_rows $sw_base $lg_rows $lg_base] {
