@@ -23,17 +23,18 @@ snap internal
 
 # ---------------------------------------------------------------- channel order
 # The switch channel keeps X, F and the input between grounded tracks, and
-# its port tracks (X, OUT, IN and the references) at fixed heights. DAC
-# controls run next to the switch row, so their drops never cross the input.
+# its port tracks (X, OUT, IN and the references) at fixed heights. Gate
+# lines run next to the switch row, so that their drops stay short and never
+# cross the input.
 set sw_rows {
     {XP XN}
-    {VSS}
+    {}
     {FP FN}
     {VSS}
     {OUTP OUTN TBP TBN}
+    {VSS}
     {TAP TAN}
-    {GSP GSN GFJ}
-    {GFX}
+    {}
     {VSS}
     {INP INN}
     {VSS}
@@ -43,6 +44,10 @@ set sw_rows {
     {DA DB DAB DBB}
     {VSS}
     {UAB UBB UA UB}
+    {VSS}
+    {GSP GSN GFJ}
+    {VSS}
+    {GFX}
 }
 
 # Every logic track has grounded neighbours, because each one switches. The
@@ -582,6 +587,32 @@ foreach {name in out} {MPPHS PHS PHSB MPPHSE PHSE PHSEB} {
     set x [expr {$x0 + [lsearch $p_row $name] / 5 * $column + 0.4}]
     set y1 [expr {[dict get $lg_y $out] + $track}]
     set y2 [expr {[dict get $lg_y $in] - $track}]
+    vwire metal2 $x $y1 $y2 0.2
+    via $x $y1 2 3
+    via $x $y2 2 3
+}
+
+# Under each switch the gate drop is short, so a grounded metal2 line takes
+# its place between the drain and source drops, from shield track to shield
+# track. The F joining switch goes without, because both its sides are F.
+set sw_vss {}
+set k 0
+foreach nets $sw_rows {
+    if {$nets eq "VSS"} { lappend sw_vss [expr {$sw_base + $track * $k}] }
+    incr k
+}
+set sw_list {}
+foreach {name type w x drain gate source} $switches {
+    lappend sw_list [expr {$axis + $x}] $drain $gate $source
+    lappend sw_list [expr {$axis - $x}] [string map $mirror $drain] \
+        [string map $mirror $gate] [string map $mirror $source]
+}
+foreach {x drain gate source} $sw_list {
+    set low [expr {max([dict get $sw_y $drain], [dict get $sw_y $source])}]
+    set high [dict get $sw_y $gate]
+    set y1 [lindex [lsort -real [lmap y $sw_vss {expr {$y > $low ? $y : [continue]}}]] 0]
+    set y2 [lindex [lsort -real [lmap y $sw_vss {expr {$y < $high ? $y : [continue]}}]] end]
+    if {$y1 eq "" || $y2 eq "" || $y2 <= $y1} { continue }
     vwire metal2 $x $y1 $y2 0.2
     via $x $y1 2 3
     via $x $y2 2 3
