@@ -22,10 +22,11 @@ select top cell
 snap internal
 
 # ---------------------------------------------------------------- channel order
-# The switch channel keeps X, F and the input between grounded tracks, and
-# its port tracks (X, OUT, IN and the references) at fixed heights. Gate
-# lines run next to the switch row, so that their drops stay short and never
-# cross the input.
+# In the switch channel a grounded track separates the input, X and F from
+# every switching track, and the port tracks (X, OUT, IN and the references)
+# keep their heights. X and F are parted by an empty track instead, which adds
+# less to both than a grounded one. Gate lines run next to the switch row, so
+# that their drops stay short and never cross the input.
 set sw_rows {
     {XP XN}
     {}
@@ -79,7 +80,7 @@ foreach nets $lg_nets {
 }
 
 # ---------------------------------------------------------------- floorplan
-# The switch row needs two bootstrapped cells with their fan-out and five
+# The switch row needs two bootstrapped cells with their fan-out and six
 # risers in each half.
 set axis   [expr {max(51.0, ceil(13.8 + 2 * $boot_w))}]
 set width  [expr {2 * $axis}]
@@ -213,8 +214,8 @@ proc route {chan base rows edges} {
 }
 
 # ---------------------------------------------------------------- transistors
-# Each terminal leaves sideways on metal1 to x = centre -/+ 0.6 (drain, source)
-# and the gate from its pad on the channel side. Rail terminals run straight
+# Each terminal leaves sideways on metal1 to x = centre -/+ 0.6 (drain, source;
+# the drain can reach farther) and the gate from its pad on the channel side. Rail terminals run straight
 # to the rail on metal1. The pad on the far side is lengthened to meet the
 # metal1 minimum area.
 proc mos {name type w cx cy flip dir chan rail drain gate source {reach 0.6}} {
@@ -610,9 +611,13 @@ foreach {name type w x drain gate source} $switches {
 foreach {x drain gate source} $sw_list {
     set low [expr {max([dict get $sw_y $drain], [dict get $sw_y $source])}]
     set high [dict get $sw_y $gate]
-    set y1 [lindex [lsort -real [lmap y $sw_vss {expr {$y > $low ? $y : [continue]}}]] 0]
-    set y2 [lindex [lsort -real [lmap y $sw_vss {expr {$y < $high ? $y : [continue]}}]] end]
-    if {$y1 eq "" || $y2 eq "" || $y2 <= $y1} { continue }
+    set y1 ""
+    set y2 ""
+    foreach y $sw_vss {
+        if {$y > $low && $y1 eq ""} { set y1 $y }
+        if {$y < $high} { set y2 $y }
+    }
+    if {$y1 eq "" || $y2 <= $y1} { continue }
     vwire metal2 $x $y1 $y2 0.2
     via $x $y1 2 3
     via $x $y2 2 3
