@@ -522,9 +522,9 @@ proc boot {name x side ck ckb source gate} {
         set y [expr {$boot_lo + $boot_h - [dict get $boot_pin $port]}]
         set xr [expr {$edge + $side * $step}]
         if {$port eq "CKB"} {
-            # Drop two microns first, so that the complement does not run
-            # beside the clock lead just above it.
-            set xj [expr {$edge + $side * 0.15}]
+            # Drop two microns right at the pin, so that the complement does not
+            # run beside the clock lead just above it.
+            set xj [expr {$edge - $side * 0.05}]
             hwire metal2 $inner [expr {$xj + $side * 0.15}] $y 0.24
             vwire metal2 $xj [expr {$y + 0.12}] [expr {$y - 2.0}] 0.3
             set y [expr {$y - 2.0}]
