@@ -22,11 +22,11 @@ select top cell
 snap internal
 
 # ---------------------------------------------------------------- channel order
-# In the switch channel a grounded track separates the input, X and F from
-# every switching track, and the port tracks (X, OUT, IN and the references)
-# keep their heights. X and F are parted by an empty track instead, which adds
-# less to both than a grounded one. Gate lines run next to the switch row, so
-# that their drops stay short and never cross the input.
+# In the switch channel the input, X and F are kept from every switching
+# track and from each other by a grounded track, or by spare tracks where
+# those add less to them, and the port tracks (X, OUT, IN and the references)
+# keep their heights. Gate lines run next to the switch row, so that their
+# drops stay short and never cross the input.
 set sw_rows {
     {XP XN}
     {}
@@ -36,7 +36,7 @@ set sw_rows {
     {VSS}
     {TAP TAN}
     {}
-    {VSS}
+    {}
     {INP INN}
     {VSS}
     {VRN}
