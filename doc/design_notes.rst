@@ -549,8 +549,10 @@ compared as charge.
 
 Each block's shortest bench was run once at the crossings that the
 specification's ranges allow, outside sign-off, by ``make crossed`` on the
-schematic of this revision (ringamp rows and the comparator offset with two
-mismatch samples, the rest with none). The ``stage1`` and ``ringamp`` benches
+schematic at commit 7a0100d, with its wire estimates (ringamp rows and the
+comparator offset with two mismatch samples, the rest with none). That
+schematic holds the comparator, DAC-logic and sequencer changes of notes 2.7,
+3.12 and 1.7, and not the drawn core. The ``stage1`` and ``ringamp`` benches
 drive their phases at the sequencer's tt edges at every corner. The full
 tables are in doc/crossed_corners.md. The table below lists what missed a row;
 every other row was met at every crossed corner, and ``bias`` met its row
@@ -563,24 +565,24 @@ everywhere.
    * - Corner
      - Rows missed
    * - ss, 1.08 V, 105 C
-     - sequencer gap 2.68 ns (2.0 ns); stage1_cm 2.44 mV; ringamp drift 3.1 to 5.7 mV, X error 0.64 to
-       0.80 mV; comparator offset 57 mV (3 sigma of two samples)
+     - sequencer gap 2.68 ns (2.0 ns); stage1_cm 3.82 mV; ringamp drift
+       2.87 to 4.48 mV, X error 0.66 to 0.71 mV; comparator offset 57 mV
+       (3 sigma of two samples)
    * - ff, 1.08 V, 105 C
-     - comparator common-mode shift 23.4 mV (20 mV), offset 73 mV (3 sigma
-       of two samples); sequencer gap 2.27 ns; stage1_cm 2.23 mV; ringamp
-       drift 1.05 to 1.82 mV
+     - comparator offset 70 mV (3 sigma of two samples); sequencer gap
+       2.13 ns; ringamp drift 0.45 to 1.24 mV
    * - ff, 1.32 V, -40 C
      - sequencer amplify delay 1.06 ns after LATCH (1.5 ns), PHxS 0.43 ns
-       after RA_EN (0.5 ns); stage1_stress 1.72 V; stage1_cm 2.49 mV
+       after RA_EN (0.5 ns); stage1_stress 1.674 V
    * - sf, 1.2 V, 27 C
-     - ringamp drift 0.65 mV and X error 0.54 mV in one of two samples
+     - ringamp drift 0.53 mV and X error 0.53 mV in one of two samples
    * - fs, 1.2 V, 27 C
-     - ringamp drift 0.62 mV in one of two samples; stage1_cm 2.18 mV
+     - ringamp drift 0.63 to 0.73 mV; stage1_cm 2.64 mV
    * - ss with bcs passives, 1.08 V, -40 C
-     - stage1_error 2.35 mV; stage1_cm 2.52 mV; sequencer gap 2.45 ns;
-       ringamp drift 2.7 to 4.3 mV, X error 0.90 to 1.22 mV
+     - stage1_error 2.18 mV; stage1_cm 3.26 mV; ringamp drift 3.00 to
+       5.35 mV, X error 1.09 to 1.24 mV
    * - ff with wcs passives, 1.32 V, 105 C
-     - stage1_stress 1.71 V; ringamp drift 1.1 to 2.7 mV
+     - ringamp drift 1.09 to 2.37 mV
 
 None of these is mended yet. Each is listed in ``signoff/pending`` under a key
 that starts with ``crossed``. The fast and cold corner is the one at which the
