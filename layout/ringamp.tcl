@@ -159,9 +159,9 @@ proc device {name type w l cx align_y align gate_side drain gate source sd_ch g_
 # Every net in a channel owns one metal3 track, in the order listed.
 set pitch 0.5
 array set tracks {
-    ch0 {FENB shield0a X shield0b RA_FEN ENB AZB shield0c BP CP BN CN shield0d PHSE CLR RA_EN}
-    ch1 {net1 net2 VA shield1a FENB VP2 CP CN net7 OUT net9 AZB AZ ENB net3 net4 VN2 net8}
-    ch2 {RA_FEN shield2a X VA BP CP BN CN shield2b RA_EN AZ PHSE CLR AZB DZH DZP DZN}
+    ch0 {BN BP CN X CP FENB RA_FEN ENB AZB PHSE CLR RA_EN}
+    ch1 {VA CP net1 net2 net3 net4 FENB CN net7 net8 VP2 VN2 net9 AZB AZ OUT ENB}
+    ch2 {DZN DZP DZH AZB CLR PHSE RA_EN AZ RA_FEN CP X CN VA BP BN}
     ch3 {G AZB PHSE CLR DZP DZN net5 net6 VDDA}
 }
 
@@ -174,16 +174,16 @@ proc channel_height {ch} {
 # Inverter pairs share a column: the pmos above, the nmos offset to the right
 # so their drain and source stubs never meet in the channel between them.
 set columns {
-    {MP1E  4     0.13   net1  FENB   VDDA   MN1E  2     0.13   net4  RA_FEN VSS  {FENB}}
+    {MP1E  4     0.13   net1  FENB   VDDA   MN1E  2     0.13   net4  RA_FEN VSS  {FENB RA_FEN}}
     {MP1B  3.6   0.5    net2  X      net1   MN1B  1.8   0.5    net3  X      net4 {X}}
     {MP1A  3.6   0.5    VA    X      net2   MN1A  1.8   0.5    VA    X      net3 {VA}}
-    {MPFI  0.6   0.13   FENB  RA_FEN VDDA   MNFI  0.3   0.13   FENB  RA_FEN VSS  {RA_FEN}}
-    {MP2E1 4     0.13   VP2   ENB    VDDA   MN2E1 2     0.13   VN2   RA_EN  VSS  {}}
-    {MP2E2 4     0.13   VP2   AZB    VDDA   MN2E2 2     0.13   VN2   AZ     VSS  {BP}}
+    {MPFI  0.6   0.13   FENB  RA_FEN VDDA   MNFI  0.3   0.13   FENB  RA_FEN VSS  {BP}}
     {MP2P  1.2   0.13   CP    BP     VP2    MN2P  0.6   0.25   CP    BP     VN2  {CP}}
     {MP2PD 0.3   0.17   CP    CP     VP2    MN2PD 0.45  1.5    CP    CP     VN2  {BN}}
     {MP2N  0.6   0.25   CN    BN     VP2    MN2N  1.2   0.13   CN    BN     VN2  {CN}}
     {MP2ND 0.45  1.5    CN    CN     VP2    MN2ND 0.3   0.17   CN    CN     VN2  {}}
+    {MP2E1 4     0.13   VP2   ENB    VDDA   MN2E1 2     0.13   VN2   RA_EN  VSS  {}}
+    {MP2E2 4     0.13   VP2   AZB    VDDA   MN2E2 2     0.13   VN2   AZ     VSS  {}}
     {MPOE  0.67  0.13   net7  ENB    VDDA   MNOE  0.5   0.13   net8  RA_EN  VSS  {}}
     {MCP   2     0.13   OUT   CP     net7   MCN   1.5   0.13   OUT   CN     net8 {PHSE}}
     {MPZ1  0.6   0.13   net9  PHSE   VDDA   MNZ1  0.3   0.13   AZB   PHSE   VSS  {CLR}}
@@ -272,8 +272,6 @@ foreach column $columns {
         rect metal1 [expr {$xp - 0.15}] $p_ring [expr {$xp + 0.15}] $ch0_high
         rect metal1 [expr {$xn - 0.15}] [expr {$n1_ring - 2 * $nry}] [expr {$xn + 0.15}] $n2_ring
     }
-    lappend supply_ties(VDDA) [expr {$cxp + $prx}]
-    lappend supply_ties(VSS) [expr {$cxn + $nrx}]
 
     set right [expr {max($cxp + $prx, $cxn + $nrx) + 0.15}]
     set x [expr {$right + 0.5}]
@@ -291,9 +289,9 @@ rect nwell [expr {1.0 - 0.46}] [expr {$p_low - 0.6}] [expr {$row_right + 0.3}] [
 # ---------------------------------------------------------------- switch and dead-zone row
 # Drain and source face up into ch2, the gate faces down into ch3.
 foreach {name w cx drain gate source} {
-    MAZ1  0.15  11.1  VA   G     X
-    MAZP  0.15  32.0  CP   G     BP
-    MAZN  0.15  43.0  BN   G     CN
+    MAZ1  0.15  11.7  VA   G     X
+    MAZP  0.15  24.72 CP   G     BP
+    MAZN  0.15  35.72 BN   G     CN
     MDHP  0.3   50.6  DZH  PHSE  DZP
     MDH0  0.15  54.9  DZH  AZB   VSS
     MDHN  0.3   59.4  DZH  CLR   DZN
@@ -342,11 +340,13 @@ foreach entry $links {
 }
 
 # ---------------------------------------------------------------- capacitors
-# Plates in a row on the rail, each pair side by side in the same orientation.
-# The top plate leaves upward on TopMetal1 to an island of Metal5, and both
-# plates drop on Metal4 to their tracks.
-proc mim {name w cx cy top_net bottom_net} {
-    global pins rail drawn_cells
+# The top plate leaves on TopMetal1 to an island of Metal5, above the plate
+# (side 1) or below it (side -1), and the bottom plate's via sits at the
+# opposite edge. Both drop on Metal4 to their tracks.
+proc mim {name w cx bottom_y side top_net bottom_net} {
+    global pins drawn_cells
+    set plate [expr {$w / 2 + 0.6}]
+    set cy [expr {$bottom_y + $side * ($plate - 0.3)}]
     box 0 0 0 0
     magic::gencell sg13g2::cap_cmim $name w $w l $w wmin 1.14 lmin 1.14
     select cell $name
@@ -364,19 +364,18 @@ proc mim {name w cx cy top_net bottom_net} {
         set half [expr {$w / 2}]
         rect mimcc [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]
     }
-    set plate [expr {$w / 2 + 0.6}]
 
-    set island [expr {$cy + $plate + 1.0}]
-    rect metal6 [expr {$cx - 0.82}] $cy [expr {$cx + 0.82}] [expr {$island + 0.82}]
+    set island [expr {$cy + $side * ($plate + 1.0)}]
+    rect metal6 [expr {$cx - 0.82}] $cy [expr {$cx + 0.82}] [expr {$island + $side * 0.82}]
     rect metal5 [expr {$cx - 0.6}] [expr {$island - 0.6}] [expr {$cx + 0.6}] [expr {$island + 0.6}]
     rect via5 [expr {$cx - 0.31}] [expr {$island - 0.31}] [expr {$cx + 0.31}] [expr {$island + 0.31}]
     via via4 metal4 metal5 $cx $island
     drop $top_net $cx $island
 
     set xb [expr {$cx + 0.7}]
-    set yb [expr {$cy - $plate + 0.3}]
-    via via4 metal4 metal5 $xb $yb
-    drop $bottom_net $xb $yb
+    via via4 metal4 metal5 $xb $bottom_y
+    rect metal4 [expr {$xb - 0.2}] [expr {$bottom_y - 0.2}] [expr {$xb + 0.2}] [expr {$bottom_y + 0.2}]
+    drop $bottom_net $xb $bottom_y
 }
 
 proc drop {net x y} {
@@ -393,18 +392,23 @@ proc drop {net x y} {
     lappend pins [list $net $x $ty $ch-m4]
 }
 
-set cap_y [expr {$rail + 0.3 + 1.515}]
-set cap_x 28.0
-foreach {name w top_net bottom_net} {
-    CDZP   1.83   BP    VA
-    CDZN   1.83   BN    VA
-    CINJP  1.15   net5  BP
-    CINJN  1.15   net6  BN
-    CDDP   1.826  net5  VSS
-    CDDN   1.826  net6  VSS
+# Dead-zone and injection capacitors sit over ch2 beside INV1 and INV2, with
+# the bottom plate's via on its own track, so that VA, BP and BN stay short.
+# The supply-side pair stays on the rail.
+foreach {name w cx track side top_net bottom_net} {
+    CDZP   1.83   16.0  VA  1   BP    VA
+    CDZN   1.83   20.0  VA  1   BN    VA
+    CINJP  1.15   24.0  BP  -1  net5  BP
+    CINJN  1.15   31.0  BN  -1  net6  BN
 } {
-    mim $name $w $cap_x $cap_y $top_net $bottom_net
-    set cap_x [expr {$cap_x + 4.0}]
+    mim $name $w $cx [track_y ch2 $track] $side $top_net $bottom_net
+}
+set rail_via [expr {$rail + 0.6}]
+foreach {name w cx top_net} {
+    CDDP   1.826  36.0  net5
+    CDDN   1.826  40.0  net6
+} {
+    mim $name $w $cx $rail_via 1 $top_net VSS
 }
 
 # ---------------------------------------------------------------- refresh booster
@@ -437,10 +441,10 @@ select clear
 
 set boost_right [expr {$boost_x + $boost_width}]
 foreach {pin net x ch} {
-    S    DZH  27.3  ch2
-    G    G    27.8  ch3
-    CK   AZ   28.3  ch2
-    CKB  AZB  28.8  ch3
+    S    DZH  27.65 ch2
+    G    G    28.15 ch3
+    CK   AZ   28.65 ch2
+    CKB  AZB  29.15 ch3
 } {
     set y [expr {$boost_top - $boost_pin($pin)}]
     hwire metal2 $y [expr {$boost_right - 0.3}] [expr {$x + 0.1}] 0.24
@@ -457,7 +461,7 @@ lappend pins [list VDDA $vdda_x $boost_vdda ch3]
 set ports {
     X       ch2  left
     RA_FEN  ch2  left
-    OUT     ch1  right
+    OUT     ch1  left
     PHSE    ch2  right
     CLR     ch2  right
     RA_EN   ch2  right
@@ -493,40 +497,6 @@ foreach key [lsort [array names span]] {
     hwire metal3 [track_y $ch $net] [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
     if {[llength $xs] < 2} { puts "WARNING single pin $ch $net" }
-}
-
-# ---------------------------------------------------------------- shields
-# X, VA and the INV2 inputs get a supply track between them and the phase
-# lines, as long as the nets it separates. Each shield drops onto the
-# nearest right-hand tap tie of the pmos row (VDDA) or the nmos row (VSS).
-set shields {
-    shield0a  ch0  {FENB X}    VDDA
-    shield0b  ch0  {X RA_FEN}  VDDA
-    shield0c  ch0  {AZB BP}    VDDA
-    shield0d  ch0  {CN PHSE}   VDDA
-    shield1a  ch1  {VA FENB}   VSS
-    shield2a  ch2  {RA_FEN X}  VSS
-    shield2b  ch2  {CN RA_EN}  VSS
-}
-foreach {name ch nets supply} $shields {
-    set xs {}
-    foreach net $nets { lappend xs {*}$span($ch,$net) }
-    set low  [expr {max(0.6, [tcl::mathfunc::min {*}$xs])}]
-    set high [expr {min($right_edge - 0.6, [tcl::mathfunc::max {*}$xs])}]
-    set middle [expr {($low + $high) / 2}]
-    set tie {}
-    foreach candidate $supply_ties($supply) {
-        if {$tie eq "" || abs($candidate - $middle) < abs($tie - $middle)} { set tie $candidate }
-    }
-    set y [track_y $ch $name]
-
-    if {$ch eq "ch1"} {
-        rect metal1 [expr {$tie - 0.15}] $n1_ring [expr {$tie + 0.15}] [expr {$y + 0.2}]
-    }
-    rect metal2 [expr {$tie - 0.2}] [expr {$y - 0.2}] [expr {$tie + 0.2}] [expr {$y + 0.2}]
-    rect via1 [expr {$tie - 0.1}] [expr {$y - 0.1}] [expr {$tie + 0.1}] [expr {$y + 0.1}]
-    track_via via2 metal2 metal3 $tie $y
-    hwire metal3 $y [expr {min($low, $tie) - 0.15}] [expr {max($high, $tie) + 0.15}]
 }
 
 # ---------------------------------------------------------------- labels
