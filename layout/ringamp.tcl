@@ -156,12 +156,13 @@ proc device {name type w l cx align_y align gate_side drain gate source sd_ch g_
 }
 
 # ---------------------------------------------------------------- channels
-# Every net in a channel owns one metal3 track, in the order listed.
+# Every net in a channel owns one metal3 track, in the order listed. Nets
+# joined by + share a track, end to end.
 set pitch 0.5
 array set tracks {
-    ch0 {BN BP CN X CP FENB RA_FEN ENB AZB PHSE CLR RA_EN}
-    ch1 {VA CP net1 net2 net3 net4 FENB CN net7 net8 VP2 VN2 net9 AZB AZ OUT ENB}
-    ch2 {DZN DZP DZH AZB CLR PHSE RA_EN AZ RA_FEN CP X CN VA BP BN}
+    ch0 {VP2 X CN FENB CP RA_FEN ENB AZB PHSE CLR RA_EN}
+    ch1 {VA+BP+BN CP+CN net1 net2 net3 net4 FENB net7 net8 VN2 AZB net9 OUT AZ ENB}
+    ch2 {DZN DZP DZH AZB CLR PHSE RA_EN AZ RA_FEN CP VA CN BP X BN}
     ch3 {G AZB PHSE CLR DZP DZN net5 net6 VDDA}
 }
 
@@ -194,14 +195,18 @@ set columns {
 
 # Links between channels, each in the gap to the right of its column:
 # net, then the channels it joins.
+# The INV2 pmos turn their gates down into ch1, so that BP and BN need not
+# climb to ch0, and their drains and sources up into ch0.
+set flipped {MP2P MP2PD MP2N MP2ND MP2E1 MP2E2}
+
 array set link_channels {
     FENB   {ch0 ch1}
     X      {ch0 ch2}
     VA     {ch1 ch2}
     RA_FEN {ch0 ch2}
-    BP     {ch0 ch2}
+    BP     {ch1 ch2}
     CP     {ch0 ch1 ch2}
-    BN     {ch0 ch2}
+    BN     {ch1 ch2}
     CN     {ch0 ch1 ch2}
     PHSE   {ch0 ch2}
     CLR    {ch0 ch2}
@@ -237,8 +242,12 @@ set top       [expr {$ch0_high + $rail}]
 
 proc track_y {ch net} {
     global tracks pitch ch0_low ch1_low ch2_low ch3_low
-    set index [lsearch -exact $tracks($ch) $net]
-    if {$index < 0} { error "no track for $net in $ch" }
+    set index -1
+    foreach entry $tracks($ch) {
+        incr index
+        if {$net in [split $entry +]} break
+    }
+    if {$net ni [split [lindex $tracks($ch) $index] +]} { error "no track for $net in $ch" }
     set low [set ${ch}_low]
     return [expr {$low + 0.5 + $index * $pitch}]
 }
@@ -261,7 +270,11 @@ foreach column $columns {
     set cxp [expr {$cursor + 0.15 + max($prx, $nrx - $shift)}]
     set cxn [expr {$cxp + $shift}]
 
-    lassign [device $pname pmos $pw $pl $cxp $p_ring top up $pd $pg $ps ch1 ch0] prx pry
+    if {$pname in $flipped} {
+        lassign [device $pname pmos $pw $pl $cxp $p_ring top down $pd $pg $ps ch0 ch1] prx pry
+    } else {
+        lassign [device $pname pmos $pw $pl $cxp $p_ring top up $pd $pg $ps ch1 ch0] prx pry
+    }
     lassign [device $nname nmos $nw $nl $cxn $n1_ring top down $nd $ng $ns ch1 ch2] nrx nry
     set p_low [expr {min($p_low, $p_ring - 2 * $pry)}]
 
