@@ -160,8 +160,8 @@ proc device {name type w l cx align_y align gate_side drain gate source sd_ch g_
 # joined by + share a track, end to end.
 set pitch 0.5
 array set tracks {
-    ch0 {VP2 X CN FENB CP RA_FEN ENB AZB PHSE CLR RA_EN}
-    ch1 {VA+BP+BN CP+CN net1 net2 net3 net4 FENB net7 net8 VN2 AZB net9 OUT AZ ENB}
+    ch0 {FENB+X+VP2+ENB  CN+PHSE+CLR+RA_EN  RA_FEN+CP+AZB}
+    ch1 {VA+BP+BN  CP+CN  net1+net7+net9+AZ  net2+VN2+net8  net3+AZB  net4+ENB  FENB  OUT}
     ch2 {DZN DZP DZH AZB CLR PHSE RA_EN AZ RA_FEN CP VA CN BP X BN}
     ch3 {G AZB PHSE CLR DZP DZN net5 net6 VDDA}
 }
