@@ -160,8 +160,8 @@ proc device {name type w l cx align_y align gate_side drain gate source sd_ch g_
 # joined by + share a track, end to end.
 set pitch 0.5
 array set tracks {
-    ch0 {FENB+X+VP2+ENB  CN+PHSE+CLR+RA_EN  RA_FEN+CP+AZB}
-    ch1 {VA+BP+BN  CP+CN  net1+net7+net9+AZ  net2+VN2+net8  net3+AZB  net4+ENB  FENB  OUT}
+    ch0 {FENB+X+VP2+PHSE+CLR+AZB+RA_EN  CN+ENB  RA_FEN+CP}
+    ch1 {VA+BP+BN  CP+CN  net1+net7+net9+AZ  net2+VN2  net3+net8+AZB  net4+ENB  FENB  OUT}
     ch2 {DZN DZP DZH AZB CLR PHSE RA_EN AZ RA_FEN CP VA CN BP X BN}
     ch3 {G AZB PHSE CLR DZP DZN net5 net6 VDDA}
 }
@@ -183,10 +183,10 @@ set columns {
     {MP2PD 0.3   0.17   CP    CP     VP2    MN2PD 0.45  1.5    CP    CP     VN2  {BN}}
     {MP2N  0.6   0.25   CN    BN     VP2    MN2N  1.2   0.13   CN    BN     VN2  {CN}}
     {MP2ND 0.45  1.5    CN    CN     VP2    MN2ND 0.3   0.17   CN    CN     VN2  {}}
-    {MP2E1 4     0.13   VP2   ENB    VDDA   MN2E1 2     0.13   VN2   RA_EN  VSS  {}}
-    {MP2E2 4     0.13   VP2   AZB    VDDA   MN2E2 2     0.13   VN2   AZ     VSS  {}}
     {MPOE  0.67  0.13   net7  ENB    VDDA   MNOE  0.5   0.13   net8  RA_EN  VSS  {}}
-    {MCP   2     0.13   OUT   CP     net7   MCN   1.5   0.13   OUT   CN     net8 {PHSE}}
+    {MCP   2     0.13   OUT   CP     net7   MCN   1.5   0.13   OUT   CN     net8 {}}
+    {MP2E1 4     0.13   VP2   ENB    VDDA   MN2E1 2     0.13   VN2   RA_EN  VSS  {}}
+    {MP2E2 4     0.13   VP2   AZB    VDDA   MN2E2 2     0.13   VN2   AZ     VSS  {PHSE}}
     {MPZ1  0.6   0.13   net9  PHSE   VDDA   MNZ1  0.3   0.13   AZB   PHSE   VSS  {CLR}}
     {MPZ2  0.6   0.13   AZB   CLR    net9   MNZ2  0.3   0.13   AZB   CLR    VSS  {AZB}}
     {MPZI  0.6   0.13   AZ    AZB    VDDA   MNZI  0.3   0.13   AZ    AZB    VSS  {RA_EN AZ}}
@@ -510,6 +510,23 @@ foreach key [lsort [array names span]] {
     hwire metal3 [track_y $ch $net] [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
     if {[llength $xs] < 2} { puts "WARNING single pin $ch $net" }
+}
+
+# nets sharing a track must keep metal3 spacing end to end
+foreach ch [array names tracks] {
+    foreach entry $tracks($ch) {
+        set ends {}
+        foreach net [split $entry +] {
+            set xs $span($ch,$net)
+            lappend ends [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $net]
+        }
+        set ends [lsort -real -index 0 $ends]
+        for {set i 1} {$i < [llength $ends]} {incr i} {
+            lassign [lindex $ends [expr {$i - 1}]] a1 a2 left
+            lassign [lindex $ends $i] b1 b2 right
+            if {$b1 - $a2 < 0.6} { puts "WARNING $ch $left and $right overlap on one track" }
+        }
+    }
 }
 
 # ---------------------------------------------------------------- labels
