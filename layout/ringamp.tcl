@@ -86,7 +86,7 @@ proc layer_box {def layer} {
 }
 
 # The ring's top (or bottom) centre line is put on align_y.
-proc device {name type w l cx align_y align gate_side drain gate source sd_ch g_ch} {
+proc device {name type w l cx align_y align gate_side drain gate source sd_ch g_ch {spread 0}} {
     global pins drawn_cells
     if {$type eq "pmos"} { set bulk VDDA } else { set bulk VSS }
     set topc [expr {$gate_side ne "down"}]
@@ -148,6 +148,11 @@ proc device {name type w l cx align_y align gate_side drain gate source sd_ch g_
                 [expr {$cx + $side * $rx}] [expr {$sd_y + 0.15}]
         } else {
             via via1 metal1 metal2 $x $sd_y
+            if {$spread > 0} {
+                set moved [expr {$x + $side * $spread}]
+                hwire metal2 $sd_y $x [expr {$moved + $side * 0.1}] 0.3
+                set x $moved
+            }
             lappend pins [list $net $x $sd_y $sd_ch]
         }
     }
@@ -300,16 +305,18 @@ set row_right $cursor
 rect nwell [expr {1.0 - 0.46}] [expr {$p_low - 0.6}] [expr {$row_right + 0.3}] [expr {$p_ring + 0.6}]
 
 # ---------------------------------------------------------------- switch and dead-zone row
-# Drain and source face up into ch2, the gate faces down into ch3.
-foreach {name w cx drain gate source} {
-    MAZ1  0.15  11.7  VA   G     X
-    MAZP  0.15  24.72 CP   G     BP
-    MAZN  0.15  35.72 BN   G     CN
-    MDHP  0.3   50.6  DZH  PHSE  DZP
-    MDH0  0.15  54.9  DZH  AZB   VSS
-    MDHN  0.3   59.4  DZH  CLR   DZN
+# Drain and source face up into ch2, the gate faces down into ch3. The
+# auto-zero switches spread their drain and source stubs apart, because the
+# two run side by side up to the ring nets' tracks.
+foreach {name w cx drain gate source spread} {
+    MAZ1  0.15  11.7  VA   G     X     0.35
+    MAZP  0.15  24.72 CP   G     BP    0.35
+    MAZN  0.15  35.72 BN   G     CN    0.35
+    MDHP  0.3   50.6  DZH  PHSE  DZP   0
+    MDH0  0.15  54.9  DZH  AZB   VSS   0
+    MDHN  0.3   59.4  DZH  CLR   DZN   0
 } {
-    device $name nmos $w 0.13 $cx $n2_ring top down $drain $gate $source ch2 ch3
+    device $name nmos $w 0.13 $cx $n2_ring top down $drain $gate $source ch2 ch3 $spread
 }
 link_at DZP 47.5
 link_at DZN 63.5
