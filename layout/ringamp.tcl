@@ -165,7 +165,7 @@ proc device {name type w l cx align_y align gate_side drain gate source sd_ch g_
 # joined by + share a track, end to end.
 set pitch 0.5
 array set tracks {
-    ch0 {FENB+X+VP2+PHSE+CLR+AZB+RA_EN  CN+ENB  RA_FEN+CP}
+    ch0 {FENB+X+CP+PHSE+CLR+AZB+RA_EN  CN+ENB  RA_FEN+VP2}
     ch1 {VA+BP+BN  CP+CN  net1+net7+net9  net2+VN2  net3+net8+AZB  FENB  net4+ENB  AZ  OUT}
     ch2 {RA_FEN+DZP+DZN  DZH+AZB  CLR  PHSE  RA_EN  AZ  CP  VA  CN  BP  X  BN}
     ch3 {G AZB PHSE CLR DZP DZN net5 net6 VDDA}
