@@ -198,11 +198,13 @@ set columns {
     {MPEI  0.6   0.13   ENB   RA_EN  VDDA   MNEI  0.3   0.13   ENB    RA_EN VSS  {ENB}}
 }
 
+# The INV2 pmos turn their gates down into ch1, so that BP and BN need not
+# climb to ch0, and their drains and sources up into ch0, spread apart
+# because nothing else in ch0 is near them.
+set flipped {MP2P MP2PD MP2N MP2ND MP2E1 MP2E2}
+
 # Links between channels, each in the gap to the right of its column:
 # net, then the channels it joins.
-# The INV2 pmos turn their gates down into ch1, so that BP and BN need not
-# climb to ch0, and their drains and sources up into ch0.
-set flipped {MP2P MP2PD MP2N MP2ND MP2E1 MP2E2}
 
 array set link_channels {
     FENB   {ch0 ch1}
@@ -276,11 +278,12 @@ foreach column $columns {
     set cxn [expr {$cxp + $shift}]
 
     if {$pname in $flipped} {
-        lassign [device $pname pmos $pw $pl $cxp $p_ring top down $pd $pg $ps ch0 ch1] prx pry
+        lassign [device $pname pmos $pw $pl $cxp $p_ring top down $pd $pg $ps ch0 ch1 0.35] prx pry
+        lassign [device $nname nmos $nw $nl $cxn $n1_ring top down $nd $ng $ns ch1 ch2] nrx nry
     } else {
         lassign [device $pname pmos $pw $pl $cxp $p_ring top up $pd $pg $ps ch1 ch0] prx pry
+        lassign [device $nname nmos $nw $nl $cxn $n1_ring top down $nd $ng $ns ch1 ch2] nrx nry
     }
-    lassign [device $nname nmos $nw $nl $cxn $n1_ring top down $nd $ng $ns ch1 ch2] nrx nry
     set p_low [expr {min($p_low, $p_ring - 2 * $pry)}]
 
     # tap ties
