@@ -162,7 +162,8 @@ proc device {name type w l cx align_y align gate_side drain gate source sd_ch g_
 
 # ---------------------------------------------------------------- channels
 # Every net in a channel owns one metal3 track, in the order listed. Nets
-# joined by + share a track, end to end.
+# joined by + share a track, end to end. No track of X, VA, BP or BN has a
+# neighbour that overlaps it, so these nets need no shield tracks.
 set pitch 0.5
 array set tracks {
     ch0 {FENB+X+CP+PHSE+CLR+AZB+RA_EN  CN+ENB  RA_FEN+VP2}
@@ -205,7 +206,6 @@ set flipped {MP2P MP2PD MP2N MP2ND MP2E1 MP2E2}
 
 # Links between channels, each in the gap to the right of its column:
 # net, then the channels it joins.
-
 array set link_channels {
     FENB   {ch0 ch1}
     X      {ch0 ch2}
@@ -279,11 +279,10 @@ foreach column $columns {
 
     if {$pname in $flipped} {
         lassign [device $pname pmos $pw $pl $cxp $p_ring top down $pd $pg $ps ch0 ch1 0.35] prx pry
-        lassign [device $nname nmos $nw $nl $cxn $n1_ring top down $nd $ng $ns ch1 ch2] nrx nry
     } else {
         lassign [device $pname pmos $pw $pl $cxp $p_ring top up $pd $pg $ps ch1 ch0] prx pry
-        lassign [device $nname nmos $nw $nl $cxn $n1_ring top down $nd $ng $ns ch1 ch2] nrx nry
     }
+    lassign [device $nname nmos $nw $nl $cxn $n1_ring top down $nd $ng $ns ch1 ch2] nrx nry
     set p_low [expr {min($p_low, $p_ring - 2 * $pry)}]
 
     # tap ties
