@@ -168,7 +168,7 @@ set pitch 0.5
 array set tracks {
     ch0 {FENB+X+CP+PHSE+CLR+AZB+RA_EN  CN+ENB  RA_FEN+VP2}
     ch1 {VA+BP+BN  CP+CN  net1+net7+net9  net2+VN2  net3+net8+AZB  FENB  net4+ENB  AZ  OUT}
-    ch2 {RA_FEN+DZP+DZN  DZH+AZB  CLR  PHSE  RA_EN  AZ  CP  VA  CN  BP  X  BN}
+    ch2 {VA  DZH+AZB  CLR  RA_FEN+DZP+DZN  PHSE  RA_EN  AZ  CP  CN  BP  X  BN}
     ch3 {G AZB PHSE CLR DZP DZN net5 net6 VDDA}
 }
 
@@ -387,7 +387,15 @@ proc mim {name w cx bottom_y side top_net bottom_net} {
         rect mimcc [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]
     }
 
+    # An island that can sit on the top net's own track does so, to save the drop.
     set island [expr {$cy + $side * ($plate + 1.0)}]
+    if {$top_net ni {net5 net6}} {
+        set ty [track_y ch2 $top_net]
+        if {$side * ($ty - $island) >= 0} {
+            set island $ty
+            rect metal4 [expr {$cx - 0.2}] [expr {$island - 0.2}] [expr {$cx + 0.2}] [expr {$island + 0.2}]
+        }
+    }
     rect metal6 [expr {$cx - 0.82}] $cy [expr {$cx + 0.82}] [expr {$island + $side * 0.82}]
     rect metal5 [expr {$cx - 0.6}] [expr {$island - 0.6}] [expr {$cx + 0.6}] [expr {$island + 0.6}]
     rect via5 [expr {$cx - 0.31}] [expr {$island - 0.31}] [expr {$cx + 0.31}] [expr {$island + 0.31}]
