@@ -204,6 +204,9 @@ set columns {
 # because nothing else in ch0 is near them.
 set flipped {MP2P MP2PD MP2N MP2ND MP2E1 MP2E2}
 
+# The INV2 input pmos also sit at the bottom of the row, next to ch1.
+set sunk {MP2P MP2N}
+
 # Links between channels, each in the gap to the right of its column:
 # net, then the channels it joins.
 array set link_channels {
@@ -242,7 +245,8 @@ set ch2_high  [expr {$ch2_low + [channel_height ch2]}]
 set n1_ring   [expr {$ch2_high + 0.3 + 0.15 + 2 * 1.59}]
 set ch1_low   [expr {$n1_ring + 0.45}]
 set ch1_high  [expr {$ch1_low + [channel_height ch1]}]
-set p_ring    [expr {$ch1_high + 0.45 + 2 * 2.59}]
+set p_bottom  [expr {$ch1_high + 0.45}]
+set p_ring    [expr {$p_bottom + 2 * 2.59}]
 set ch0_low   [expr {$p_ring + 0.45}]
 set ch0_high  [expr {$ch0_low + [channel_height ch0]}]
 set top       [expr {$ch0_high + $rail}]
@@ -277,19 +281,21 @@ foreach column $columns {
     set cxp [expr {$cursor + 0.15 + max($prx, $nrx - $shift)}]
     set cxn [expr {$cxp + $shift}]
 
-    if {$pname in $flipped} {
-        lassign [device $pname pmos $pw $pl $cxp $p_ring top down $pd $pg $ps ch0 ch1 0.35] prx pry
+    if {$pname in $sunk} {
+        lassign [device $pname pmos $pw $pl $cxp $p_bottom bottom down $pd $pg $ps ch0 ch1 0.35] prx pry pcy
+    } elseif {$pname in $flipped} {
+        lassign [device $pname pmos $pw $pl $cxp $p_ring top down $pd $pg $ps ch0 ch1 0.35] prx pry pcy
     } else {
-        lassign [device $pname pmos $pw $pl $cxp $p_ring top up $pd $pg $ps ch1 ch0] prx pry
+        lassign [device $pname pmos $pw $pl $cxp $p_ring top up $pd $pg $ps ch1 ch0] prx pry pcy
     }
     lassign [device $nname nmos $nw $nl $cxn $n1_ring top down $nd $ng $ns ch1 ch2] nrx nry
-    set p_low [expr {min($p_low, $p_ring - 2 * $pry)}]
+    set p_low [expr {min($p_low, $pcy - $pry)}]
 
     # tap ties
     foreach side {-1 1} {
         set xp [expr {$cxp + $side * $prx}]
         set xn [expr {$cxn + $side * $nrx}]
-        rect metal1 [expr {$xp - 0.15}] $p_ring [expr {$xp + 0.15}] $ch0_high
+        rect metal1 [expr {$xp - 0.15}] [expr {$pcy - $pry}] [expr {$xp + 0.15}] $ch0_high
         rect metal1 [expr {$xn - 0.15}] [expr {$n1_ring - 2 * $nry}] [expr {$xn + 0.15}] $n2_ring
     }
 
