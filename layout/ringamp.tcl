@@ -134,7 +134,10 @@ proc device {name type w l cx align_y align gate_side drain gate source sd_ch g_
     set gate_y [expr {$inner + $up * 0.16}]
     rect metal1 [expr {$cx - 0.15}] $inner [expr {$cx + 0.15}] [expr {$inner + $up * 0.32}]
     via via1 metal1 metal2 $cx $gate_y
-    set sd_y $dy
+    # Drain and source vias sit at the far end of a wide device, to keep the
+    # stubs into the channel short.
+    set far [expr {$up > 0 ? $cy + $dy1 + 0.15 : $cy + $dy2 - 0.15}]
+    set sd_y [expr {$up > 0 ? min($dy, $far) : max($dy, $far)}]
     if {$up * ($inner - $sd_y) < 0.36} { set sd_y [expr {$inner - $up * 0.36}] }
 
     tap $type [expr {$cx - $rx}] [expr {$cy - $ry - 0.15}] [expr {$cy + $ry + 0.15}]
