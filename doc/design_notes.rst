@@ -631,7 +631,13 @@ Simulated extracted at tt, stage 1 missed every row: error 3.18 mV, stress
 1.83 V, float 38 mV and common-mode shift 12.6 mV. The mdac's PHS inverter
 output PHSB ran beside PHS for most of the cell (18.2 fF between them) and
 beside PHSE (5.7 fF), so a 0.6/0.3 um inverter let it swing from -0.47 V to
-1.64 V and kick the four input boosters.
+1.64 V and kick the four input boosters. The mdac's logic tracks now have a
+grounded track on each side, gate inputs and outputs take separate tracks,
+each booster clock and its complement have a grounded riser between them, and
+the stage core's input column has a grounded column beside it. PHSB to PHS is
+now 1.9 fF (1.3 fF of it inside the bootswitch cells), and the input's
+coupling to any DAC control or phase line is at most 0.14 fF. Stress at tt came
+back to 1.54 V.
 
 7.6 Ring nets far above the schematic's estimates
 -------------------------------------------------
@@ -641,4 +647,10 @@ schematic). The first drawn ringamp ran every net on a channel track across
 most of its 73 um width, with supply shields beside X, VA and the INV2 inputs,
 and extracted at 13.0 fF on VA, 11.8 and 11.4 fF on BP and BN and 16.2 and
 15.2 fF on CP and CN, against 1 to 3 fF assumed. k fell from 0.44 to 0.30 and
-VOS from 21 to 14.5 mV.
+VOS from 21 to 14.5 mV. INV2 now sits beside INV1 with the dead-zone and
+injection capacitors over their own tracks, nets whose spans do not overlap
+share a track, and the shields are gone, since no switching line runs beside
+the ring's nets any more. VA is now 6.1 fF, BP and BN 5.6 and 5.9 fF, CP and
+CN 9.3 and 9.5 fF and X 5.9 fF inside the ringamp, of which 1.8 to 2.8 fF on
+VA, BP and BN are the capacitors' own plates and leads. The ringamp is
+73.2 x 42.5 um.
