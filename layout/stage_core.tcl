@@ -47,10 +47,11 @@ select top cell
 snap internal
 
 # ---------------------------------------------------------------- floorplan
-# outer channel: five control lines, OUT if it leaves there, two supply straps
+# outer channel: two supply straps, five control lines and three ground
+# shields that keep the dead-zone lines apart from each other and from RA_EN
 # inner gap: OUT, RA_FEN, a ground shield, the input and the two references
-set pitch   0.8
-set outer   8.0
+set pitch   1.0
+set outer   10.0
 set gap     8.0
 set ra_x    $outer
 set md_x    [expr {$ra_x + $ra_w + $gap}]
@@ -58,13 +59,13 @@ set width   [expr {2 * $md_x + $md_w}]
 set ra_y    [expr {[my XP] - [ry X]}]
 set top_ra  [expr {$ra_y + $ra_h}]
 set bus_y0  [expr {max($md_h, $top_ra) + 1.5}]
-set buses   {PHSE CLR RA_EN RA_FEN DZP DZN}
-set height  [expr {$bus_y0 + [llength $buses] + 1.0}]
-set out_y   [expr {$top_ra + 1.0}]
+set buses   {PHSE CLR RA_EN RA_FEN GND1 DZP GND2 DZN}
+set bus_dy  1.5
+set height  [expr {$bus_y0 + $bus_dy * [llength $buses]}]
 
 proc bus_y {net} {
-    global bus_y0 buses
-    expr {$bus_y0 + [lsearch $buses $net]}
+    global bus_y0 bus_dy buses
+    expr {$bus_y0 + $bus_dy * [lsearch $buses $net]}
 }
 
 # ---------------------------------------------------------------- drawing helpers
@@ -147,7 +148,7 @@ proc outer_x {k} { global pitch; expr {1.2 + $k * $pitch} }
 proc inner_x {k} { global ra_x ra_w; expr {$ra_x + $ra_w + 1.0 + $k * 1.0} }
 
 proc half {s x_port out_port in_port} {
-    global side ra_x ra_w ra_y top_ra out_y md_x height
+    global side ra_x ra_w ra_y top_ra md_x height
     set side $s
     set edge_out $ra_x
     set edge_in [expr {$ra_x + $ra_w}]
@@ -156,24 +157,14 @@ proc half {s x_port out_port in_port} {
     set y [expr {$ra_y + [ry X]}]
     hwire metal3 [expr {$edge_in - 0.3}] [expr {$md_x + 0.3}] $y 0.2
 
-    # OUT down or up the first inner column into the MDAC. An OUT port on the
-    # ringamp's outer edge goes up the innermost outer column and over the
-    # ringamp first.
+    # OUT, on the ringamp's inner edge, along the first inner column into the
+    # MDAC
+    if {[rx OUT] > $ra_w / 2.0} { error "stage_core: the ringamp's OUT must face the MDAC" }
     set y [expr {$ra_y + [ry OUT]}]
     set ym [my $out_port]
-    if {[rx OUT] < $ra_w / 2.0} {
-        hwire metal3 [expr {$edge_in - 0.3}] [inner_x 0] $y 0.2
-        via [inner_x 0] $y 3 4
-        vwire metal4 [inner_x 0] $y $ym
-        set xo [inner_x 0]
-    } else {
-        set xo [outer_x 6]
-        hwire metal3 $xo [expr {$edge_out + 0.3}] $y 0.2
-        via $xo $y 3 4
-        vwire metal4 $xo $y $out_y
-        hwire metal4 $xo [inner_x 0] $out_y 0.3
-        vwire metal4 [inner_x 0] $ym $out_y
-    }
+    hwire metal3 [expr {$edge_in - 0.3}] [inner_x 0] $y 0.2
+    via [inner_x 0] $y 3 4
+    vwire metal4 [inner_x 0] $y $ym
     via [inner_x 0] $ym 3 4
     hwire metal3 [inner_x 0] [expr {$md_x + 0.3}] $ym 0.2
     pin $out_port metal4 [expr {[inner_x 0] - 0.15}] [expr {$ym - 0.15}] \
@@ -181,13 +172,22 @@ proc half {s x_port out_port in_port} {
 
     # control lines from the outer edge up to their buses; ports 0.5 um
     # apart get their vias nudged apart so a pad clears the next stub
-    foreach {net k nudge} {DZP 1 -0.1 DZN 2 0.1 RA_EN 3 0 PHSE 4 -0.1 CLR 5 0.1} {
+    foreach {net k nudge} {DZP 1 -0.1 DZN 3 0.1 RA_EN 5 0.1 PHSE 6 -0.1 CLR 7 0} {
         set y [expr {$ra_y + [ry $net]}]
         set xc [outer_x $k]
         hwire metal3 $xc [expr {$edge_out + 0.3}] $y 0.2
         via $xc [expr {$y + $nudge}] 3 4
         vwire metal4 $xc [expr {$y + $nudge}] [bus_y $net]
         via $xc [bus_y $net] 4 5
+    }
+
+    # ground shields from the bottom rail up to both shield buses
+    foreach k {2 4} {
+        set xc [outer_x $k]
+        via $xc 1.0 1 4
+        vwire metal4 $xc 1.0 [bus_y GND2]
+        via $xc [bus_y GND1] 4 5
+        via $xc [bus_y GND2] 4 5
     }
 
     # RA_FEN from the inner edge up the second inner column
@@ -252,9 +252,10 @@ foreach net {PHS PHSE PHA CLR L H} {
 
 # buses across the whole cell, labelled at their left ends
 foreach net $buses {
-    hwire metal5 [outer_x 1] [expr {$width - [outer_x 1]}] [bus_y $net] 0.4
-    pin $net metal5 [expr {[outer_x 1] - 0.2}] [expr {[bus_y $net] - 0.2}] \
-        [expr {[outer_x 1] + 0.2}] [expr {[bus_y $net] + 0.2}] w
+    hwire metal5 [outer_x 0] [expr {$width - [outer_x 0]}] [bus_y $net] 0.4
+    if {[string match GND* $net]} { continue }
+    pin $net metal5 [expr {[outer_x 0] - 0.2}] [expr {[bus_y $net] - 0.2}] \
+        [expr {[outer_x 0] + 0.2}] [expr {[bus_y $net] + 0.2}] w
 }
 
 # ---------------------------------------------------------------- supply ports
