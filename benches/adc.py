@@ -236,7 +236,7 @@ def bench_steps(env, options):
         levels = [lsb * (math.floor(level / lsb) + 0.5) for level in levels]
         drive = {"kind": "levels", "levels": [levels[0]] * 4 + levels[1:]}
         count = len(drive["levels"])
-        presets = {f"xadc.xs{k}.xcore.xmdac_{node}": preset
+        presets = {f"xadc.xs{k}.xcore.xmdac.{node}": preset
                    for k in range(1, STAGES + 1) for node in ("fp", "fn")}
         name = f"wake_{'pos' if sign > 0 else 'neg'}"
         runs[name] = (deck(env, f"adc steps {name}", drive, stop_time(count), presets=presets), count)

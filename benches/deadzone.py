@@ -92,9 +92,6 @@ def bench():
     text, loop = re.subn(r"^while window < \d+", "while window < 2", text, flags=re.MULTILINE)
     if stop != 1 or loop != 2:
         raise SystemExit("deadzone: bench layout changed, update the cut")
-    # The bench probes the extracted core, whose nets are flat; the sweep runs
-    # the schematic, whose ringamp nets sit one level down.
-    text = text.replace("xcore.xrap_", "xcore.xrap.")
     stage = (ROOT / "spice" / "stage.spice").read_text()
     return stage + text
 

@@ -91,9 +91,9 @@ xload  i3p i3n ph1s ph1e ra_fen vdda vddd 0 stageload
 
 .options method=gear reltol=1e-4 rshunt=1e12
 .save v(o1p) v(o1n) v(o2p) v(o2n) v(xs1.xcore.xp) v(xs1.xcore.xn) v(xs2.xcore.xp) v(xs2.xcore.xn)
-.save v(xs1.xcore.xrap_va) v(xs1.xcore.xrap_bp) v(xs2.xcore.xrap_va) v(xs2.xcore.xrap_bp)
+.save v(xs1.xcore.xrap.va) v(xs1.xcore.xrap.bp) v(xs2.xcore.xrap.va) v(xs2.xcore.xrap.bp)
 .save i(vq1p) i(vq2p)
-.save v(xs1.xcore.xrap_bn) v(xs2.xcore.xrap_bn)
+.save v(xs1.xcore.xrap.bn) v(xs2.xcore.xrap.bn)
 
 .control
 set num_threads=1
@@ -148,10 +148,10 @@ foreach stage 1 2
   let val = 0
   let bph = 0
   let bpl = 0
-  meas tran vah max v(xs{$stage}.xcore.xrap_va) from=$&start to=$&finish
-  meas tran val min v(xs{$stage}.xcore.xrap_va) from=$&start to=$&finish
-  meas tran bph max v(xs{$stage}.xcore.xrap_bp) from=$&start to=$&finish
-  meas tran bpl min v(xs{$stage}.xcore.xrap_bp) from=$&start to=$&finish
+  meas tran vah max v(xs{$stage}.xcore.xrap.va) from=$&start to=$&finish
+  meas tran val min v(xs{$stage}.xcore.xrap.va) from=$&start to=$&finish
+  meas tran bph max v(xs{$stage}.xcore.xrap.bp) from=$&start to=$&finish
+  meas tran bpl min v(xs{$stage}.xcore.xrap.bp) from=$&start to=$&finish
   let k{$stage} = (bph - bpl) / (vah - val)
 end
 
@@ -188,10 +188,10 @@ foreach stage 1 2
   let bpb = 0
   let bna = 0
   let bnb = 0
-  meas tran bpa find v(xs{$stage}.xcore.xrap_bp) at=$&before
-  meas tran bpb find v(xs{$stage}.xcore.xrap_bp) at=$&after
-  meas tran bna find v(xs{$stage}.xcore.xrap_bn) at=$&before
-  meas tran bnb find v(xs{$stage}.xcore.xrap_bn) at=$&after
+  meas tran bpa find v(xs{$stage}.xcore.xrap.bp) at=$&before
+  meas tran bpb find v(xs{$stage}.xcore.xrap.bp) at=$&after
+  meas tran bna find v(xs{$stage}.xcore.xrap.bn) at=$&before
+  meas tran bnb find v(xs{$stage}.xcore.xrap.bn) at=$&after
   let vos{$stage} = (bnb - bna + bpa - bpb) / 2 * 1000
 end
 
