@@ -654,3 +654,30 @@ the ring's nets any more. VA is now 6.1 fF, BP and BN 5.6 and 5.9 fF, CP and
 CN 9.3 and 9.5 fF and X 5.9 fF inside the ringamp, of which 1.8 to 2.8 fF on
 VA, BP and BN are the capacitors' own plates and leads. The ringamp is
 73.2 x 42.5 um.
+
+7.7 Floating F node kicked by its own switches' boosted gates
+-------------------------------------------------------------
+
+With notes 7.5 and 7.6 applied, stage 1 extracted at tt still sat 16 to 19 mV
+high in common mode (12 mV at ss_cold), while both X nodes ended within
+0.7 mV of their autozeroed values. The floating F nodes couple to the boosted
+gate lines of their own switches through the wiring, 0.45 fF to GFJ and
+0.29 fF to GFX, against a few tenths of a femtofarad of device overlap in the
+schematic. GFJ falls by about 1.5 V when the F join opens at the end of
+sampling, which moves F by about 7 mV, and the stage carries a shift of F to
+its output about twice.
+
+7.8 Dead-zone step lines slowed by the stage's wiring
+-----------------------------------------------------
+
+Extracted, the step that the dead-zone lines leave on BP and BN when
+amplification starts fell from 21 mV (schematic) to 2 mV at tt and 0 mV at
+ss_cold. Each line carried about 100 fF of stage-level wiring, 55 fF of it to
+the other line, which steps the other way at the same instant, and 14 fF to
+RA_EN, all behind the 37 kohm of the bias tap and the ringamp's own RC. The
+lines now have grounded buses and columns between them and beside RA_EN, which
+leaves 78 fF on each, 16 fF of it to the other line inside the ringamp. With
+the ringamp's resistive NMOS shortened from 10 to 3 um the step reached 7 to
+12 mV and the drift fell to 3.7, 9.7 and 1.8 mV at tt, ss_cold and ff_hot,
+still far from 0.5 mV, so the resistor stays at 10 um until the step path is
+redesigned (note 3.14).
