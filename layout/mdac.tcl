@@ -26,7 +26,8 @@ snap internal
 # track and from each other by a grounded track, or by spare tracks where
 # those add less to them, and the port tracks (X, OUT, IN and the references)
 # keep their heights. Gate lines run next to the switch row, so that their
-# drops stay short and never cross the input.
+# drops stay short and never cross the input. The F switches are driven from
+# a channel over the row instead, so that no F drop runs beside their gates.
 set sw_rows {
     {XP XN}
     {}
@@ -46,8 +47,12 @@ set sw_rows {
     {VSS}
     {UAB UBB UA UB}
     {VSS}
-    {GSP GSN GFJ}
+    {GSP GSN}
     {VSS}
+    {}
+}
+set gt_rows {
+    {GFJ}
     {GFX}
 }
 
@@ -98,6 +103,7 @@ set sw_base  32.3
 set sw_top   [expr {$sw_base + $track * ($sw_tracks - 1)}]
 set y_sw     [expr {$sw_top + 2.3}]
 set y_tap    [expr {$y_sw + 1.95}]
+set gt_base  [expr {$y_sw + 1.2}]
 set vdda_lo  [expr {$y_sw + 2.6}]
 set vdda_hi  [expr {$vdda_lo + 2.0}]
 set boot_lo  [expr {$vdda_hi - 0.48}]
@@ -218,7 +224,7 @@ proc route {chan base rows edges} {
 # the drain can reach farther) and the gate from its pad on the channel side. Rail terminals run straight
 # to the rail on metal1. The pad on the far side is lengthened to meet the
 # metal1 minimum area.
-proc mos {name type w cx cy flip dir chan rail drain gate source {reach 0.6}} {
+proc mos {name type w cx cy flip dir chan rail drain gate source {reach 0.6} {gate_chan ""}} {
     box $cx $cy $cx $cy
     magic::gencell sg13g2::sg13_lv_${type}mos $name w $w l 0.13 nf 1 m 1 \
         guard 0 viagate 0 viasrc 0 viadrn 0
@@ -251,7 +257,8 @@ proc mos {name type w cx cy flip dir chan rail drain gate source {reach 0.6}} {
     set gv [expr {$gy + $dir * 0.45}]
     vwire metal1 $cx $gy $gv 0.26
     via $cx $gv 1 2
-    pin $chan $gate m2 $cx $gv
+    if {$gate_chan eq ""} { set gate_chan $chan }
+    pin $gate_chan $gate m2 $cx $gv
     set far [expr {$cy - $dir * ($pad - 0.08)}]
     vwire metal1 $cx $far [expr {$far - $dir * 0.36}] 0.26
 }
@@ -369,12 +376,20 @@ set mirror {
     MUAP MUAN MDAP MDAN MUBP MUBN MDBP MDBN
 }
 foreach {name type w x drain gate source} $switches {
-    mos $name $type $w [expr {$axis + $x}] $y_sw 0 -1 sw "" $drain $gate $source
+    if {$gate in {GFJ GFX}} {
+        set dir 1
+        set gate_chan gt
+    } else {
+        set dir -1
+        set gate_chan sw
+    }
+    mos $name $type $w [expr {$axis + $x}] $y_sw 0 $dir sw "" $drain $gate $source 0.6 $gate_chan
     set nx [expr {$axis - $x}]
-    mos [string map $mirror $name] $type $w $nx $y_sw 1 -1 sw "" \
-        [string map $mirror $drain] [string map $mirror $gate] [string map $mirror $source]
+    mos [string map $mirror $name] $type $w $nx $y_sw 1 $dir sw "" \
+        [string map $mirror $drain] [string map $mirror $gate] [string map $mirror $source] \
+        0.6 $gate_chan
 }
-mos MFJ n 0.15 $axis $y_sw 0 -1 sw "" FP GFJ FN
+mos MFJ n 0.15 $axis $y_sw 0 1 sw "" FP GFJ FN 0.6 gt
 
 # DAC PMOS wells on VDDA
 foreach x {-31.0 -7.0} {
@@ -504,7 +519,7 @@ set boot_x1 1.8
 set boot_x2 [expr {$boot_x1 + $boot_w + 8.0}]
 set boot_vddd [expr {$boot_lo + $boot_h - [dict get $boot_pin VDDD]}]
 
-proc boot {name x side ck ckb source gate} {
+proc boot {name x side ck ckb source gate {gate_chan sw}} {
     global boot_lo boot_w boot_h boot_pin vss_lo vss_hi lg_top
     box $x $boot_lo $x $boot_lo
     getcell bootswitch
@@ -518,7 +533,7 @@ proc boot {name x side ck ckb source gate} {
     set inner [expr {$edge - $side * 0.3}]
     set y_gate [expr {$boot_lo + $boot_h - [dict get $boot_pin G]}]
     set y_via [expr {$y_gate + 0.5}]
-    foreach {port net step chan} [list S $source 0.7 sw G $gate 1.5 sw CK $ck 2.3 lg CKB $ckb 3.9 lg] {
+    foreach {port net step chan} [list S $source 0.7 sw G $gate 1.5 $gate_chan CK $ck 2.3 lg CKB $ckb 3.9 lg] {
         set y [expr {$boot_lo + $boot_h - [dict get $boot_pin $port]}]
         set xr [expr {$edge + $side * $step}]
         if {$port eq "CKB"} {
@@ -546,8 +561,8 @@ proc boot {name x side ck ckb source gate} {
 }
 
 boot XBSP $boot_x1 1 PHS PHSB INP GSP
-boot XBFJ $boot_x2 1 PHSE PHSEB VRN GFJ
-boot XBFX [expr {$width - $boot_x2 - $boot_w}] -1 PHAC PHACB VRN GFX
+boot XBFJ $boot_x2 1 PHSE PHSEB VRN GFJ gt
+boot XBFX [expr {$width - $boot_x2 - $boot_w}] -1 PHAC PHACB VRN GFX gt
 boot XBSN [expr {$width - $boot_x1 - $boot_w}] -1 PHS PHSB INN GSN
 
 # VDDD of the cells joined and taken up to the top rail
@@ -581,6 +596,7 @@ foreach {net x} $inputs {
 set sw_y [route sw $sw_base $sw_rows \
     {XP left OUTP left INP left VRP left VRN left XN right OUTN right INN right VSS both}]
 set lg_y [route lg $lg_base $lg_rows {VSS both}]
+route gt $gt_base $gt_rows {}
 
 # The long drops of the two phase inverters, output down from the PMOS and
 # input up to the NMOS, get a grounded metal2 line between them.
@@ -610,7 +626,7 @@ foreach {name type w x drain gate source} $switches {
 }
 foreach {x drain gate source} $sw_list {
     set low [expr {max([dict get $sw_y $drain], [dict get $sw_y $source])}]
-    set high [dict get $sw_y $gate]
+    set high [expr {[dict exists $sw_y $gate] ? [dict get $sw_y $gate] : $y_sw}]
     set y1 ""
     set y2 ""
     foreach y $sw_vss {
@@ -618,6 +634,10 @@ foreach {x drain gate source} $sw_list {
         if {$y < $high} { set y2 $y }
     }
     if {$y1 eq "" || $y2 <= $y1} { continue }
+    if {![dict exists $sw_y $gate]} {
+        # The gate is reached from above, so the line runs on up to the device.
+        vwire metal2 $x $y2 $y_sw 0.2
+    }
     vwire metal2 $x $y1 $y2 0.2
     via $x $y1 2 3
     via $x $y2 2 3
