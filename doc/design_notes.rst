@@ -676,8 +676,11 @@ ss_cold. Each line carried about 100 fF of stage-level wiring, 55 fF of it to
 the other line, which steps the other way at the same instant, and 14 fF to
 RA_EN, all behind the 37 kohm of the bias tap and the ringamp's own RC. The
 lines now have grounded buses and columns between them and beside RA_EN, which
-leaves 78 fF on each, 16 fF of it to the other line inside the ringamp. With
-the ringamp's resistive NMOS shortened from 10 to 3 um the step reached 7 to
-12 mV and the drift fell to 3.7, 9.7 and 1.8 mV at tt, ss_cold and ff_hot,
-still far from 0.5 mV, so the resistor stays at 10 um until the step path is
-redesigned (note 3.14).
+leaves 78 fF on each, 16 fF of it to the other line inside the ringamp. In
+``ringamp`` on the extracted core (nominal, no mismatch) the step then reached
+3.4, 0.8 and 4.5 mV at tt, ss_cold and ff_hot, and the drift was 5.6, 13.6
+and 1.8 mV. With the ringamp's resistive NMOS shortened from 10 to 3 um the
+step reached 12.8, 9.5 and 15.6 mV and the drift fell to 3.9, 7.7 and 1.7 mV,
+still far from 0.5 mV. On the schematic the shorter resistor moved the worst
+ss_cold sample from 4.6 to 7.0 mV (note 3.14), so the resistor stays at
+10 um until the step path is redesigned.
