@@ -187,8 +187,10 @@ results.
        2 um / 1.5 um output pair and a refresh booster of the ringamp's own
        (``raboost``). INV1 at twice the width was tried and locks closer at
        ss_cold, but the 12 ringamps then overrun the power row, so it stays
-       at the first width. Not met at ss_cold and ff_hot, listed in
-       ``signoff/pending``.
+       at the first width. The third attempt traced the remaining drift to a
+       dead-zone step that lands during amplification rather than before it
+       (design notes 3.14 and 7.8) and kept no change. Not met at ss_cold and
+       ff_hot after three attempts, listed in ``signoff/pending``.
      - ``ringamp`` with 8 samples at each corner (rows ringamp_lock,
        ringamp_trip); ``make sweep-deadzone`` over ss_cold, ff_hot, ff at
        1.32 V and -40 C, sf and fs.
@@ -225,9 +227,10 @@ results.
        INV1 twice as wide. It was not recomputed for the width in use, whose
        drain overlap is half as large. A cascoded INV1 has not been
        tried.
-     - ``ringamp`` prints a1, k and vos_mv at every corner; row
-       stage1_error at every corner and row stage1_error_mismatch (8
-       samples at tt).
+     - ``make ringamp-gain`` prints a1 and the output currents of a lone
+       schematic ringamp at every corner (doc/ringamp_gain.md); ``ringamp``
+       prints k and vos_mv; row stage1_error at every corner and row
+       stage1_error_mismatch (8 samples at tt).
    * - D6
      - The clear slot leaves the output floating while the next parity
        samples.
@@ -240,12 +243,16 @@ results.
    * - D7
      - Benches that reach a drawn leaf directly lose its wire loads.
      - minor
-     - ``stage_core`` (mdac with both ringamps) is a schematic of its own,
-       and ``stage`` reaches the mdac and ringamps only through it. The
-       ``ringamp`` bench still holds two spare ringamps (INV1 gain and
-       output current), which will lose their wire loads once the core is
-       drawn.
-     - Reading of the decks; the core is not drawn yet.
+     - ``stage_core`` (mdac with both ringamps) is a schematic and a drawn
+       cell of its own, and ``stage`` reaches the mdac and ringamps only
+       through it. The INV1 gain and output current moved from spare
+       ringamps in ``ringamp`` to ``benches/ringamp_gain.sp``, which runs a
+       lone schematic ringamp outside sign-off and says so. The wire
+       estimates are removed from the drawn leaves.
+     - Reading of the decks. ``signoff/stage_core.toml`` simulates the
+       extracted core; ``signoff/orcet.toml`` still runs the schematic,
+       because the extracted core misses its stage-1 rows (design notes
+       7.5 to 7.8).
    * - D8
      - Schematics were grids of labelled devices and benches were written
        by a program.
