@@ -21,7 +21,7 @@ vref_lo  ref_lo_s 0 pwl(0 0 1n 0.475)
 rref_lo  ref_lo_s ref_lo 50
 
 *------------------------------------------------------------- input
-* Stage 1 amplifies at 77.8, 127.8, 177.8 and 227.8 ns. Each level gives a
+* Stage 1 amplifies at 77.5, 127.5, 177.5 and 227.5 ns. Each level gives a
 * largest or a smallest step at the half outputs of both stage 1 and stage 2:
 *   +0.1   stage 1 -0.2 V (d1 = +1), stage 2 +0.2 V (d2 = -1)
 *   -0.1   stage 1 +0.2 V,           stage 2 -0.2 V
@@ -38,32 +38,32 @@ rinn inn_s inn 50
 
 *------------------------------------------------------------ phases
 * Edges of the mapped sequencer at tt, CLK rising at 0 and every 50 ns. The
-* next parity's input switch closes 0.65 ns and its comparators reset 0.8 ns
-* after PHA and RA_EN rise, clear slot included.
+* next parity's input switch closes and its comparators reset about 1 ns after
+* PHA and RA_EN rise, clear slot included.
 *                          delay   rise  fall  width   period
-vph1e    ph1e_s    0 pulse(0 {dvdd} 1.67n   100p  100p  23.98n  50n)
+vph1e    ph1e_s    0 pulse(0 {dvdd} 0.84n   100p  100p  24.15n  50n)
 rph1e    ph1e_s    ph1e    50
-vph1s    ph1s_s    0 pulse(0 {dvdd} 3.49n   100p  100p  22.51n  50n)
+vph1s    ph1s_s    0 pulse(0 {dvdd} 3.52n   100p  100p  21.86n  50n)
 rph1s    ph1s_s    ph1s    50
-vpha1    pha1_s    0 pulse(0 {dvdd} 77.71n  100p  100p  23.33n  50n)
+vpha1    pha1_s    0 pulse(0 {dvdd} 77.42n  100p  100p  22.99n  50n)
 rpha1    pha1_s    pha1    50
-vra_en1  ra_en1_s  0 pulse(0 {dvdd} 77.81n  100p  100p  23.30n  50n)
+vra_en1  ra_en1_s  0 pulse(0 {dvdd} 77.52n  100p  100p  23.06n  50n)
 rra_en1  ra_en1_s  ra_en1  50
-vclr1    clr1_s    0 pulse(0 {dvdd} 27.68n  100p  100p  23.33n  1u)
+vclr1    clr1_s    0 pulse(0 {dvdd} 27.38n  100p  100p  22.96n  1u)
 rclr1    clr1_s    clr1    50
-vlatch1  latch1_s  0 pulse(0 {dvdd} 26.19n  100p  100p  27.47n  50n)
+vlatch1  latch1_s  0 pulse(0 {dvdd} 25.67n  100p  100p  27.92n  50n)
 rlatch1  latch1_s  latch1  50
-vph2e    ph2e_s    0 pulse(0 {dvdd} 26.64n  100p  100p  24.04n  50n)
+vph2e    ph2e_s    0 pulse(0 {dvdd} 25.81n  100p  100p  24.22n  50n)
 rph2e    ph2e_s    ph2e    50
-vph2s    ph2s_s    0 pulse(0 {dvdd} 28.46n  100p  100p  22.57n  50n)
+vph2s    ph2s_s    0 pulse(0 {dvdd} 28.51n  100p  100p  21.90n  50n)
 rph2s    ph2s_s    ph2s    50
-vpha2    pha2_s    0 pulse(0 {dvdd} 52.76n  100p  100p  23.24n  50n)
+vpha2    pha2_s    0 pulse(0 {dvdd} 52.44n  100p  100p  22.94n  50n)
 rpha2    pha2_s    pha2    50
-vra_en2  ra_en2_s  0 pulse(0 {dvdd} 52.85n  100p  100p  23.22n  50n)
+vra_en2  ra_en2_s  0 pulse(0 {dvdd} 52.54n  100p  100p  22.90n  50n)
 rra_en2  ra_en2_s  ra_en2  50
-vclr2    clr2_s    0 pulse(0 {dvdd} 2.73n   100p  100p  23.25n  1u)
+vclr2    clr2_s    0 pulse(0 {dvdd} 2.40n   100p  100p  22.96n  1u)
 rclr2    clr2_s    clr2    50
-vlatch2  latch2_s  0 pulse(0 {dvdd} 1.21n   100p  100p  27.40n  50n)
+vlatch2  latch2_s  0 pulse(0 {dvdd} 0.69n   100p  100p  27.87n  50n)
 rlatch2  latch2_s  latch2  50
 vra_fen  ra_fen_s  0 pwl(0 0 0.2n 0 0.3n {dvdd})
 rra_fen  ra_fen_s  ra_fen  50
@@ -102,7 +102,7 @@ set num_threads=1
 tran 100p 273n 0 1n uic
 
 *------------------------------------------------------------ lock and trip
-* Stage 1 amplifies from 77.8 ns, stage 2 from 102.8 ns, every 50 ns. Drift is
+* Stage 1 amplifies from 77.5 ns, stage 2 from 102.5 ns, every 50 ns. Drift is
 * the output excursion over the last 5 ns of the 20 ns window, and X is held
 * against its value 0.1 ns before the refresh ahead of it ended (2.4 ns before
 * PHA). Every measure is preset to a failing value, because a failed measure
@@ -112,10 +112,10 @@ let x_error_mv = 0
 let window = 0
 while window < 4
   foreach stage 1 2
-    let start = 77.8e-9 + 50e-9 * window + 25e-9 * ($stage - 1)
+    let start = 77.5e-9 + 50e-9 * window + 25e-9 * ($stage - 1)
     let settle = start + 15e-9
     let finish = start + 20e-9
-    let before = start - 2.2e-9
+    let before = start - 2.45e-9
     foreach half p n
       let high = 99
       let low = 0
@@ -142,7 +142,7 @@ end
 *------------------------------------------------------------ k
 * k is the swing of BP against that of VA on each stage's first largest step.
 foreach stage 1 2
-  let start = 77.8e-9 + 25e-9 * ($stage - 1)
+  let start = 77.5e-9 + 25e-9 * ($stage - 1)
   let finish = start + 20e-9
   let vah = 9
   let val = 0
@@ -164,7 +164,7 @@ let qdummy = 0
 let window = 0
 while window < 4
   foreach stage 1 2
-    let start = 77.8e-9 + 50e-9 * window + 25e-9 * ($stage - 1)
+    let start = 77.5e-9 + 50e-9 * window + 25e-9 * ($stage - 1)
     let finish = start + 20e-9
     let charge = 0
     meas tran charge integ i(vq{$stage}p) from=$&start to=$&finish
@@ -182,8 +182,8 @@ let load_ratio = qdummy / qstage
 * VOS is the step that the dead-zone lines leave on BP and BN, from just
 * before the refresh ends to just before amplification starts.
 foreach stage 1 2
-  let before = 77.8e-9 + 25e-9 * ($stage - 1) - 2.2e-9
-  let after = before + 2.1e-9
+  let before = 77.5e-9 + 25e-9 * ($stage - 1) - 2.45e-9
+  let after = before + 2.3e-9
   let bpa = 0
   let bpb = 0
   let bna = 0

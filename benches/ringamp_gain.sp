@@ -11,9 +11,9 @@ vddd     vddd     0 pwl(0 0 1n {dvdd})
 
 *------------------------------------------------------------ phases
 * The parity-1 refresh, amplify enable and step lines of the stage benches.
-vph1e    ph1e_s   0 pulse(0 {dvdd} 1.67n   100p 100p 23.98n 50n)
-vph2e    ph2e_s   0 pulse(0 {dvdd} 26.64n  100p 100p 24.04n 50n)
-vra_en1  ra_en1_s 0 pulse(0 {dvdd} 77.81n  100p 100p 23.30n 50n)
+vph1e    ph1e_s   0 pulse(0 {dvdd} 0.84n   100p 100p 24.15n 50n)
+vph2e    ph2e_s   0 pulse(0 {dvdd} 25.81n  100p 100p 24.22n 50n)
+vra_en1  ra_en1_s 0 pulse(0 {dvdd} 77.52n  100p 100p 23.06n 50n)
 ven      en_s     0 pwl(0 0 0.2n 0 0.3n {dvdd})
 rph1e    ph1e_s   ph1e   50
 rph2e    ph2e_s   ph2e   50
@@ -28,7 +28,7 @@ vx_a1    x_a1     0 pwl(0 0 1n 0.4 10n 0.4 260n 0.65)
 xa1      x_a1 out_a1 0 0 0 vdda 0 0 vdda 0 ringamp
 
 *---------------------------------------------------- output current
-* Autozeroed at 0.5 V in the refresh that ends at 75.7 ns, then X is pushed
+* Autozeroed at 0.5 V in the refresh that ends at 75.1 ns, then X is pushed
 * 100 mV either side while RA_EN1 is high, so each output device drives its
 * full current into mid-rail.
 vx_io    x_io     0 pwl(0 0 1n 0.5 76n 0.5 76.1n 0.6 88n 0.6 88.1n 0.4)

@@ -68,21 +68,21 @@ rinn inn_s inn 50
 * Edges of the mapped sequencer at tt, taken where each output crosses half
 * VDDD, after t0 of power-down. CLK rises at t0 + k * 50 ns. Period 0 is the
 * first after ENABLE, in which each parity clears in its amplify slot. The next
-* parity's input switch closes 0.65 ns and its comparators reset 0.8 ns after
-* RA_EN (or CLR) has risen. Each input switch opens 0.35 ns after its PHSE
-* falls, and its LATCH rises 0.19 ns after that.
-vph1e    ph1e_s   0 pulse(0 {dvdd} {t0+1.67n}  100p 100p 23.98n {period})
-vph1s    ph1s_s   0 pulse(0 {dvdd} {t0+3.49n}  100p 100p 22.51n {period})
-vpha1    pha1_s   0 pulse(0 {dvdd} {t0+77.71n} 100p 100p 23.33n {period})
-vra_en1  ra_en1_s 0 pulse(0 {dvdd} {t0+77.81n} 100p 100p 23.30n {period})
-vclr1    clr1_s   0 pulse(0 {dvdd} {t0+27.68n} 100p 100p 23.33n 1u)
-vlatch1  latch1_s 0 pulse(0 {dvdd} {t0+26.19n} 100p 100p 27.47n {period})
-vph2e    ph2e_s   0 pulse(0 {dvdd} {t0+26.64n} 100p 100p 24.04n {period})
-vph2s    ph2s_s   0 pulse(0 {dvdd} {t0+28.46n} 100p 100p 22.57n {period})
-vpha2    pha2_s   0 pulse(0 {dvdd} {t0+52.76n} 100p 100p 23.24n {period})
-vra_en2  ra_en2_s 0 pulse(0 {dvdd} {t0+52.85n} 100p 100p 23.22n {period})
-vclr2    clr2_s   0 pulse(0 {dvdd} {t0+2.73n}  100p 100p 23.25n 1u)
-vlatch2  latch2_s 0 pulse(0 {dvdd} {t0+1.21n}  100p 100p 27.40n {period})
+* parity's input switch closes and its comparators reset about 1 ns after RA_EN
+* (or CLR) has risen. Each input switch opens 0.39 ns after its PHSE falls,
+* and its LATCH rises 0.19 ns after that.
+vph1e    ph1e_s   0 pulse(0 {dvdd} {t0+0.84n}  100p 100p 24.15n {period})
+vph1s    ph1s_s   0 pulse(0 {dvdd} {t0+3.52n}  100p 100p 21.86n {period})
+vpha1    pha1_s   0 pulse(0 {dvdd} {t0+77.42n} 100p 100p 22.99n {period})
+vra_en1  ra_en1_s 0 pulse(0 {dvdd} {t0+77.52n} 100p 100p 23.06n {period})
+vclr1    clr1_s   0 pulse(0 {dvdd} {t0+27.38n} 100p 100p 22.96n 1u)
+vlatch1  latch1_s 0 pulse(0 {dvdd} {t0+25.67n} 100p 100p 27.92n {period})
+vph2e    ph2e_s   0 pulse(0 {dvdd} {t0+25.81n} 100p 100p 24.22n {period})
+vph2s    ph2s_s   0 pulse(0 {dvdd} {t0+28.51n} 100p 100p 21.90n {period})
+vpha2    pha2_s   0 pulse(0 {dvdd} {t0+52.44n} 100p 100p 22.94n {period})
+vra_en2  ra_en2_s 0 pulse(0 {dvdd} {t0+52.54n} 100p 100p 22.90n {period})
+vclr2    clr2_s   0 pulse(0 {dvdd} {t0+2.40n}  100p 100p 22.96n 1u)
+vlatch2  latch2_s 0 pulse(0 {dvdd} {t0+0.69n}  100p 100p 27.87n {period})
 ven      en_s     0 pwl(0 0 {t0-0.5n} 0 {t0-0.4n} {dvdd})
 rph1e    ph1e_s   ph1e   50
 rph1s    ph1s_s   ph1s   50
@@ -129,7 +129,7 @@ let halves  = vector(2 * levels)
 let k = 0
 while k < levels
   let t_in  = t0 + 125.0n + k * 50n
-  let t_out = t0 + 147.8n + k * 50n
+  let t_out = t0 + 147.5n + k * 50n
   unlet ip in op on rp rn dh dl
   meas tran ip find v(inp) at=$&t_in
   meas tran in find v(inn) at=$&t_in
@@ -159,8 +159,8 @@ let nodes = 4
 let excursions = vector(nodes * 15)
 let k = 0
 while k < 15
-  let t_open  = t0 + 26.4n + k * 50n
-  let t_drive = t0 + 27.7n + k * 50n
+  let t_open  = t0 + 25.9n + k * 50n
+  let t_drive = t0 + 27.4n + k * 50n
   unlet hi1 lo1 hi2 lo2 hi3 lo3 hi4 lo4
   meas tran hi1 max v(o1p) from=$&t_open to=$&t_drive
   meas tran lo1 min v(o1p) from=$&t_open to=$&t_drive

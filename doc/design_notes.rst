@@ -134,16 +134,16 @@ while plain gates, ``dlygate4sd1`` and a weak stage into a large gate slow
 2.2 to 2.4 times. Delay of the second kind placed ahead of PHxE moves PHx
 and LATCH together, so PHA must follow it by the same amount at ff_hot,
 through the chain. For 0.4 ns of it at ff_hot, PHx moves about 0.9 ns later
-at ss_cold while the chain grows only 0.57 ns, and the gap closes. PHxE is
-now held back by the NAND3 into an ``inv_16`` and by a NOR2 with tied inputs
-into the ``inv_16`` driver and a spare ``inv_4`` load, the chain has one
-more ``dlygate4sd3`` and late is a ``dlygate4sd1``. The turn and amplify
-inverters are the smallest, and the amplify tap takes the NAND3 input next
-to the output, because plain delay on the PHA path costs twice as much at
-ss_cold as at ff_hot. The second settle cell was dropped to stay under 2,000
-MOS. CLR1 is now cut by started_f, because cut by started_q it ended before
-the later PH2E and PH2S followed it 0.02 ns after PH2E at the start of the
-second clock. The attempts below were run on the scratch edge deck or the
+at ss_cold while the chain grows only 0.57 ns, and the gap closes. The third
+attempt held PHxE back by the NAND3 into an ``inv_16`` and by a NOR2 with
+tied inputs into the ``inv_16`` driver and a spare ``inv_4`` load, made the
+chain one ``dlygate4sd3`` longer and late a ``dlygate4sd1``. The turn and
+amplify inverters were the smallest, and the amplify tap took the NAND3 input
+next to the output, because plain delay on the PHA path costs twice as much
+at ss_cold as at ff_hot. The second settle cell was dropped to stay under
+2,000 MOS. CLR1 was cut by started_f, because cut by started_q it ended
+before the later PH2E and PH2S followed it 0.02 ns after PH2E at the start of
+the second clock. The attempts below were run on the scratch edge deck or the
 ``sequencer`` bench at ff_hot and ss_cold.
 
 .. list-table::
@@ -170,13 +170,20 @@ second clock. The attempts below were run on the scratch edge deck or the
      - gap 1.95 ns, early fall 0.58 ns
      - amplify 1.55 ns
 
-The last is the one in use. Every sequencer row is met at the three corners,
-with the gap at 1.72 ns (tt), 1.95 ns (ss_cold) and 1.69 ns (ff_hot), and the
-cell holds 322 MOS. PHxS falls 0.35 ns after PHxE at tt (0.38 ns before),
-which is still the spacing that note 1.6 asks for. At the crossed corners the
-gap is 2.68 ns at ss_hot (3.02 ns before), and at ff_cold the amplify delay
-drops to 1.06 ns (1.20 ns before) and PHxS rises 0.43 ns after RA_EN, under
-the 0.5 ns row, because the dropped settle cell shortened that path. The
+The last met every sequencer row at the three corners, with the gap at
+1.72 ns (tt), 1.95 ns (ss_cold) and 1.69 ns (ff_hot), in 322 MOS. PHxS fell
+0.35 ns after PHxE at tt (0.38 ns before), which is still the spacing that
+note 1.6 asks for. In the whole converter, though, it failed: in the CI run
+of e691393, ``adc_steps`` at ss_cold gave a wake error of 16 LSB and a step
+error of 22 LSB, with stages 4 to 6 and the flash stuck at their top
+decisions, and ``adc_record`` at tt gave 38.2 dB against 46.6 dB before. The
+cause is not isolated, and the stage benches, which drive tt edges from
+sources, did not show it. The sequencer is back to the previous version
+(304 MOS, gap 2.45 ns at ss_cold), and the gap row stays open after this
+third attempt. At the crossed corners the third attempt gave a
+gap of 2.68 ns at ss_hot (3.02 ns in use), and at ff_cold an amplify delay
+of 1.06 ns (1.20 ns in use) and PHxS 0.43 ns after RA_EN, under the 0.5 ns
+row, because the dropped settle cell shortened that path. The
 ``dlygate4sd3`` chain is 1.30 times slower at ff_hot than at ff_cold, while
 the plain gates ahead of LATCH are only 1.10 times slower, so no delay from
 these cells holds both temperature crossings.
@@ -665,7 +672,14 @@ gate lines of their own switches through the wiring, 0.45 fF to GFJ and
 0.29 fF to GFX, against a few tenths of a femtofarad of device overlap in the
 schematic. GFJ falls by about 1.5 V when the F join opens at the end of
 sampling, which moves F by about 7 mV, and the stage carries a shift of F to
-its output about twice.
+its output about twice. The mdac now brings GFJ and GFX to their switches
+from the side away from F, on their own channel, which cuts both couplings to
+0.02 fF. The common mode did not come down: extracted, it sits 22.6, 20.8 and
+23.9 mV high at ff_hot, ss_cold and tt (``stage_core``, stage1). In that run
+both X nodes fall by about 8 mV between the refresh ending and amplification
+starting (stage 1 at tt, 0.5154 V to 0.5076 V), a charge of about 1 fC that
+the schematic does not show, and both outputs carry it. Its source is not
+found yet.
 
 7.8 Dead-zone step lines slowed by the stage's wiring
 -----------------------------------------------------

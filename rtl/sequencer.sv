@@ -40,14 +40,12 @@ module sequencer (
   sequencer_latch_low  started_late_latch  (.d(started_q),      .gate(CLK), .reset_n(RESET_N), .q(started_f));
 
   // ---------------------------------------------------------------- clear slots
-  // started_q is stable through the even slot and started_f through the odd
-  // one, so a clear and its amplify phase cannot both pulse. CLR1 takes
-  // started_f so that it ends with late2. Cut by started_q, it ended up to
-  // 0.8 ns before PH2E fell, and active then opened PH2S with it.
-  logic clear, clear_late;
+  // started_q is stable through the even slot, so CLR2 and PH1 cannot both
+  // pulse. CLR1 ends as started_q rises in clock 2, up to 0.3 ns before
+  // late2 would end it, which is harmless since the clear drives no output.
+  logic clear;
 
-  sequencer_inv clear_inverter      (.a(started_q), .y(clear));
-  sequencer_inv clear_late_inverter (.a(started_f), .y(clear_late));
+  sequencer_inv clear_inverter (.a(started_q), .y(clear));
 
   // ---------------------------------------------------------------- supply enables
   sequencer_or2 ra_fen_gate  (.a(enable_q), .b(enable_f), .y(RA_FEN));
@@ -58,8 +56,11 @@ module sequencer (
   // dlygate4sd3 falls about 8 % slower than it rises at ss_cold, so the
   // chain is inverted after TURN to send both clock edges through rising and
   // falling cells alike. Without it the phases differ by 0.2 ns.
+  // The turn and amplify inverters are oversized on purpose. Their input
+  // load moves PHA 0.02 to 0.03 ns later at ff_hot, where LATCHx must lead
+  // it by 1.5 ns.
   localparam int TURN    = 3;
-  localparam int AMPLIFY = 6;
+  localparam int AMPLIFY = 5;
 
   logic clock_n;
   logic [AMPLIFY:0] chain;
@@ -71,7 +72,7 @@ module sequencer (
   assign chain[0] = CLK;
   for (genvar i = 0; i < AMPLIFY; i++) begin : delay
     if (i == TURN) begin : turn
-      sequencer_inv turn_inverter (.a(chain[i]), .y(turned));
+      sequencer_inv #(.DRIVE(4)) turn_inverter (.a(chain[i]), .y(turned));
       sequencer_delay #(.SPEED(3)) stage (.a(turned), .y(chain[i+1]));
     end else begin : plain
       sequencer_delay #(.SPEED(3)) stage (.a(chain[i]), .y(chain[i+1]));
@@ -80,67 +81,54 @@ module sequencer (
 
   // trim for the later LATCH: PHA must still follow it by 1.5 ns at ff_hot
   sequencer_delay #(.SPEED(3)) trim (.a(chain[AMPLIFY]), .y(amplify2));
-  sequencer_inv amplify_inverter (.a(amplify2), .y(amplify1));
+  sequencer_inv #(.DRIVE(2)) amplify_inverter (.a(amplify2), .y(amplify1));
 
   // ---------------------------------------------------------------- sample phases
   // PHxE rises only after the other parity's amplify or clear output has
   // fallen, taken from the output nets.
   logic idle1, idle2;
-  logic sample1_n, sample2_n, sample1, sample2, sample1_slow_n, sample2_slow_n;
-  logic sample1_spare, sample2_spare;
+  logic sample1_n, sample2_n;
 
   sequencer_nor2  idle1_gate (.a(PH1), .b(CLR2), .y(idle1));
   sequencer_nor2  idle2_gate (.a(PH2), .b(CLR1), .y(idle2));
   sequencer_nand3 ph1e_gate  (.a(CLK),     .b(enable_sampled), .c(idle2), .y(sample1_n));
   sequencer_nand3 ph2e_gate  (.a(clock_n), .b(enable_q),       .c(idle1), .y(sample2_n));
-
-  // ---------------------------------------------------------------- sample end delay
-  // Two weak stages into large gates hold PHxE back. They slow about 2.3
-  // times from ff_hot to ss_cold against 1.4 for the amplify chain, so PHx
-  // falls later at ss_cold for the same LATCH-to-PHA delay at ff_hot. The
-  // NOR2 has its inputs tied to put two PMOS in series. The spare inverter
-  // is a load only, with its output open, and a larger one pushes the early
-  // fall past 0.6 ns at ss_cold.
-  sequencer_inv #(.DRIVE(16)) ph1e_hold   (.a(sample1_n),      .y(sample1));
-  sequencer_inv #(.DRIVE(16)) ph2e_hold   (.a(sample2_n),      .y(sample2));
-  sequencer_nor2              ph1e_slow   (.a(sample1),        .b(sample1), .y(sample1_slow_n));
-  sequencer_nor2              ph2e_slow   (.a(sample2),        .b(sample2), .y(sample2_slow_n));
-  sequencer_inv #(.DRIVE(16)) ph1e_driver (.a(sample1_slow_n), .y(PH1E));
-  sequencer_inv #(.DRIVE(16)) ph2e_driver (.a(sample2_slow_n), .y(PH2E));
-  sequencer_inv #(.DRIVE(4))  ph1e_spare  (.a(sample1_slow_n), .y(sample1_spare));
-  sequencer_inv #(.DRIVE(4))  ph2e_spare  (.a(sample2_slow_n), .y(sample2_spare));
+  sequencer_inv #(.DRIVE(4)) ph1e_driver (.a(sample1_n), .y(PH1E));
+  sequencer_inv #(.DRIVE(4)) ph2e_driver (.a(sample2_n), .y(PH2E));
 
   // ---------------------------------------------------------------- early end
-  // dlygate4sd1 slows about 2.3 times from ff_hot to ss_cold, so PHx falls
-  // near the end of the early-fall window at ss_cold and near its start at
-  // ff_hot. The slow PHxE edge adds to it at ss_cold.
+  // dlygate4sd2 slows about 1.9 times from ff_hot to ss_cold, against 1.4
+  // to 1.5 for the amplify chain. PHx then falls near the end of the early-fall
+  // window at ss_cold, which narrows the gap there (still 2.45 ns, over 2 ns).
   logic late1, late2;
 
-  sequencer_delay #(.SPEED(1)) late1_delay (.a(PH1E), .y(late1));
-  sequencer_delay #(.SPEED(1)) late2_delay (.a(PH2E), .y(late2));
+  sequencer_delay #(.SPEED(2)) late1_delay (.a(PH1E), .y(late1));
+  sequencer_delay #(.SPEED(2)) late2_delay (.a(PH2E), .y(late2));
 
   // ---------------------------------------------------------------- amplify phases
   // RA_EN is driven from the PHA gate itself, so it rises with PHA. The
-  // amplify tap takes the input next to the output, the faster position.
+  // amplify tap takes the input next to ground, the slower position, which
+  // holds PHA back a few picoseconds more.
   logic amplify_even_n, amplify_odd_n;
 
-  sequencer_nand3 ph1_gate  (.a(amplify1), .b(started_q), .c(late1), .y(amplify_even_n));
-  sequencer_nand3 ph2_gate  (.a(amplify2), .b(started_f), .c(late2), .y(amplify_odd_n));
+  sequencer_nand3 ph1_gate  (.a(late1), .b(started_q), .c(amplify1), .y(amplify_even_n));
+  sequencer_nand3 ph2_gate  (.a(late2), .b(started_f), .c(amplify2), .y(amplify_odd_n));
   sequencer_inv #(.DRIVE(4)) ph1_driver    (.a(amplify_even_n), .y(PH1));
   sequencer_inv #(.DRIVE(4)) ph2_driver    (.a(amplify_odd_n),  .y(PH2));
   sequencer_inv              ra_en2_driver (.a(amplify_even_n), .y(RA_EN2));
   sequencer_inv              ra_en1_driver (.a(amplify_odd_n),  .y(RA_EN1));
   sequencer_and3 clr2_gate (.a(late1), .b(amplify1), .c(clear), .y(CLR2));
-  sequencer_and3 clr1_gate (.a(late2), .b(amplify2), .c(clear_late), .y(CLR1));
+  sequencer_and3 clr1_gate (.a(late2), .b(amplify2), .c(clear), .y(CLR1));
 
   // ---------------------------------------------------------------- driven outputs
   // A stage output floats from its own PHxS falling until RA_EN or CLR
   // rises. active rises with either parity's amplify or clear output, taken
-  // from the output nets, and the input switches wait one delay cell more.
-  logic active, active_late;
+  // from the output nets, and the input switches wait two delay cells more.
+  logic active, active_mid, active_late;
 
   sequencer_nand2 active_gate (.a(idle1), .b(idle2), .y(active));
-  sequencer_delay #(.SPEED(3)) active_delay (.a(active), .y(active_late));
+  sequencer_delay #(.SPEED(3)) active_delay  (.a(active),     .y(active_mid));
+  sequencer_delay #(.SPEED(3)) settle_delay  (.a(active_mid), .y(active_late));
 
   // ---------------------------------------------------------------- input switches
   // PHxS falls with late, about 0.3 to 0.6 ns after PHxE, so that the

@@ -38,9 +38,7 @@ module sequencer_inv #(
 );
 `ifdef SYNTHESIS
   generate
-    if (DRIVE == 16) begin : x16
-      (* keep *) sg13g2_inv_16 kit (.A(a), .Y(y));
-    end else if (DRIVE == 4) begin : x4
+    if (DRIVE == 4) begin : x4
       (* keep *) sg13g2_inv_4 kit (.A(a), .Y(y));
     end else if (DRIVE == 2) begin : x2
       (* keep *) sg13g2_inv_2 kit (.A(a), .Y(y));

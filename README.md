@@ -71,11 +71,14 @@ The other targets are listed below.
 
 | Target | What it runs |
 |---|---|
-| `make all` | every netlist into `build/netlist`, and the sequencer mapped to kit cells |
+| `make all` | every netlist into `build/netlist`, the sequencer mapped to kit cells, and the stage core's layout into `build/layout` |
+| `make layout` | the Magic scripts in `layout/`, leaves first: bootswitch, raboost, ringamp, mdac, stage_core |
+| `make layout-png` | `doc/stage_core_layout.png` from the GDS that Magic writes of the stage core |
 | `make test` | the tests of the measurement code |
 | `make crossed` | each block's shortest bench at the crossed corners (slow and hot, fast at low supply, fast and cold, sf, fs, passives against transistors), outside sign-off; writes `doc/crossed_corners.md` |
 | `make crossed-table` | rewrites `doc/crossed_corners.md` from the last `make crossed` run |
 | `make sweep-deadzone` | the dead-zone sweep of the ringamp over five corners, outside sign-off; writes `doc/deadzone_sweep.txt` and `doc/deadzone_sweep.png` |
+| `make ringamp-gain` | INV1 gain and output current of a lone schematic ringamp at every corner, outside sign-off; writes `doc/ringamp_gain.md` |
 | `make cpu` | a two-cycle whole-converter run at tt that prints CPU seconds per clock cycle |
 
 One bench at one corner runs with `signoff sim signoff/orcet.toml BENCH --corner tt`.
@@ -89,6 +92,8 @@ The project needs the tools below on the PATH and the IHP SG13G2 kit under `$PDK
 | signoff | the project's sign-off (`signoff run signoff/NAME.toml`); only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 | every transistor simulation, with the kit's OSDI models |
 | xschem | netlists of the schematics |
+| Magic 8.3 | the stage core's layout, with the kit's device generators; extraction and LVS through signoff |
+| KLayout (Python module) | the layout picture only (`make layout-png`) |
 | Yosys with read_slang | mapping the sequencer to sg13g2_stdcell |
 | Icarus Verilog | the logic bench and the reset test |
 | Python 3 with NumPy and pytest | the measurement code, the whole-converter benches, the sweep and the tests |
@@ -99,10 +104,11 @@ The project needs the tools below on the PATH and the IHP SG13G2 kit under `$PDK
 | Folder | Contents |
 |---|---|
 | `xschem/` | schematics drawn by hand: ringamp, raboost (its refresh booster), mdac, bootswitch, strongarm, flash, bias, stageload (the dummy stage input after stage 6) and stage_core (mdac with both ringamps) |
+| `layout/` | one Magic script for each drawn cell: bootswitch, raboost, ringamp, mdac and stage_core, and the picture script |
 | `spice/` | SPICE levels above them: stage, adc |
 | `rtl/`, `flow/` | sequencer and its mapping to kit cells |
 | `benches/` | ngspice decks, the whole-converter bench script, the dead-zone sweep and the configuration of runs outside sign-off (`outside.toml`) |
 | `measure/` | RSD sum, alignment, SNDR, wake and step errors, device stress |
 | `tests/` | pytest tests; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `doc/` | plan review findings, design notes, crossed corners and the dead-zone sweep |
+| `doc/` | plan review findings, design notes, crossed corners, the dead-zone sweep, the ringamp gain table and the layout picture |
