@@ -68,7 +68,7 @@ sweep-deadzone: netlists
 # INV1 gain and output current of the lone schematic ringamp at every corner.
 ringamp-gain: all
 	signoff sim benches/outside.toml ringamp_gain --corner tt,ss_cold,ff_hot,$(CROSSED) \
-	    --samples 0 -j 4 --out $(BUILD)/ringamp-gain > $(BUILD)/ringamp-gain.log 2>&1; \
+	    --samples 0 -j 2 --out $(BUILD)/ringamp-gain > $(BUILD)/ringamp-gain.log 2>&1; \
 	    test $$(grep -c '^ringamp_gain .*iout_p_ua=' $(BUILD)/ringamp-gain.log) -eq 10 \
 	        || { tail -n 5 $(BUILD)/ringamp-gain.log; exit 1; }
 	@{ echo "Written by make ringamp-gain from the figures in build/ringamp-gain.log"; \
