@@ -254,11 +254,21 @@ drain to source (1.71 V scaled, against 1.65 V) in every period. When LATCH
 fell, the four 2/1 um tails turned off faster than their channels drained, and
 their charge pulled the tail and cross-coupled sources to -0.15 to -0.23 V
 while the decided node sat at VDDA. Stage 2's input switch closing just
-before LATCH2 fell added the kick of the stage-1 output. The tails are now
-2.5/0.5 um, which leaves a quarter of the channel charge. The shift for 60 mV
+before LATCH2 fell added the kick of the stage-1 output. Tails of 2.5/0.5 um,
+which leave a quarter of the channel charge, brought the stress under the
+row. The shift for 60 mV
 of common mode rose to 6.6, 15.2 and 3.2 mV at tt, ss_cold and ff_hot (limit
 20 mV), and fell from 23.4 to 12.3 mV at ff, 1.08 V, 105 C. Figures from
 ``comparator`` and replays of the recorded stage-2 inputs, on the schematic.
+In the whole converter, though, ``adc_steps`` at ss_cold then gave 223 where
+245 is ideal at full scale, with stages 4 to 6 and the flash stuck at their
+top decisions (22 LSB), while the stage benches at ss_cold were met. Runs at
+ss_cold with one change of this revision undone at a time put it on the
+tails: with 2/1 um tails the codes came back to 244 and 19 (2 LSB), with the
+DAC-logic stack order undone nothing changed, and with the wire estimates
+put back the codes came to 244 but one step stayed 15 LSB off. The tails are
+back at 2/1 um and the stress row is open again. Why the shorter tails break
+the back end at ss_cold is not found yet.
 
 3 Ringamp and MDAC
 ==================

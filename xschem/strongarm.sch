@@ -70,7 +70,7 @@ C {lab_pin.sym} 620 -20 0 0 {name=l13 lab=VDDA}
 N 620 10 620 40 {}
 C {lab_wire.sym} 520 40 0 0 {name=l14 lab=DP}
 T {MNL, MNR 2u and MPL, MPR 1u:
-decisions within 1.2 ns at ss, 1.08 V, -40 C} 80 -130 0 0 0.2 0.2 {}
+1.1 ns decisions at ss, 1.08 V, -40 C} 80 -130 0 0 0.2 0.2 {}
 T {MS1-MS4 0.5u: P, Q, DN, DP
 reset within 1 ns at ss} -410 -110 0 0 0.2 0.2 {}
 
@@ -93,7 +93,7 @@ C {lab_wire.sym} 650 140 0 0 {name=l22 lab=Q}
 C {lvn.sym} -100 200 0 0 {name=MIP w=8u l=0.4u ng=1 m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -120 200 0 0 {name=l23 lab=INP}
 C {lab_pin.sym} -80 200 0 1 {name=l24 lab=VSS}
-C {lvn.sym} -100 300 0 0 {name=MTIP w=2.5u l=0.5u ng=1 m=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u model=sg13_lv_nmos spiceprefix=X}
+C {lvn.sym} -100 300 0 0 {name=MTIP w=2u l=1u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -120 300 0 0 {name=l25 lab=LATCH}
 C {lab_pin.sym} -80 300 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} -80 330 0 1 {name=l27 lab=VSS}
@@ -103,7 +103,7 @@ N -80 230 -80 270 {}
 C {lvn.sym} 60 200 0 0 {name=MRN w=8u l=0.4u ng=1 m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 200 0 0 {name=l28 lab=REFN}
 C {lab_pin.sym} 80 200 0 1 {name=l29 lab=VSS}
-C {lvn.sym} 60 300 0 0 {name=MTRN w=2.5u l=0.5u ng=1 m=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u model=sg13_lv_nmos spiceprefix=X}
+C {lvn.sym} 60 300 0 0 {name=MTRN w=2u l=1u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 300 0 0 {name=l30 lab=LATCH}
 C {lab_pin.sym} 80 300 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 80 330 0 1 {name=l32 lab=VSS}
@@ -113,7 +113,7 @@ N 80 230 80 270 {}
 C {lvn.sym} 340 200 0 1 {name=MRP w=8u l=0.4u ng=1 m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 200 0 1 {name=l33 lab=REFP}
 C {lab_pin.sym} 320 200 0 0 {name=l34 lab=VSS}
-C {lvn.sym} 340 300 0 1 {name=MTRP w=2.5u l=0.5u ng=1 m=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u model=sg13_lv_nmos spiceprefix=X}
+C {lvn.sym} 340 300 0 1 {name=MTRP w=2u l=1u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 300 0 1 {name=l35 lab=LATCH}
 C {lab_pin.sym} 320 300 0 0 {name=l36 lab=VSS}
 C {lab_pin.sym} 320 330 0 0 {name=l37 lab=VSS}
@@ -123,7 +123,7 @@ N 320 230 320 270 {}
 C {lvn.sym} 500 200 0 1 {name=MIN w=8u l=0.4u ng=1 m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 200 0 1 {name=l38 lab=INN}
 C {lab_pin.sym} 480 200 0 0 {name=l39 lab=VSS}
-C {lvn.sym} 500 300 0 1 {name=MTIN w=2.5u l=0.5u ng=1 m=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u model=sg13_lv_nmos spiceprefix=X}
+C {lvn.sym} 500 300 0 1 {name=MTIN w=2u l=1u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 300 0 1 {name=l40 lab=LATCH}
 C {lab_pin.sym} 480 300 0 0 {name=l41 lab=VSS}
 C {lab_pin.sym} 480 330 0 0 {name=l42 lab=VSS}
@@ -131,11 +131,8 @@ N 480 170 480 140 {}
 N 480 230 480 270 {}
 T {MIP, MIN, MRP, MRN 8u/0.4u: L well above minimum
 keeps them in strong inversion at 0.55 V, ss, -40 C} -410 380 0 0 0.2 0.2 {}
-T {MTxx 2.5u/0.5u: a triode tail per input device
-degenerates it. 0.5u keeps the channel charge that
-falling LATCH leaves on P and Q small, so the latch
-NMOS stays within 1.5 V at ff. 2.5u balances the
-threshold's common-mode shift at ss and ff, 1.08 V.} 200 380 0 0 0.2 0.2 {}
+T {MTxx 2u/1u: triode tail per input device degenerates it,
+so the threshold ignores input common mode} 200 380 0 0 0.2 0.2 {}
 
 N 340 -100 340 -20 {}
 N 340 -100 880 -100 {}
