@@ -569,7 +569,10 @@ specification's ranges allow, outside sign-off, by ``make crossed`` on the
 schematic at commit 7a0100d, with its wire estimates (ringamp rows and the
 comparator offset with two mismatch samples, the rest with none). That
 schematic holds the comparator, DAC-logic and sequencer changes of notes 2.7,
-3.12 and 1.7, and not the drawn core. The ``stage1`` and ``ringamp`` benches
+3.12 and 1.7, and not the drawn core. The comparator and sequencer changes
+were later undone because they broke the whole converter, so the comparator
+and sequencer figures below belong to those undone versions, and the crossed
+corners were not run again. The ``stage1`` and ``ringamp`` benches
 drive their phases at the sequencer's tt edges at every corner. The full
 tables are in doc/crossed_corners.md. The table below lists what missed a row;
 every other row was met at every crossed corner, and ``bias`` met its row
