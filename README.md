@@ -62,7 +62,7 @@ The table below gives the stage core's own rows, on the extracted core, from `si
 
 The stage core is drawn by the Magic scripts in `layout/` and signs off with no DRC error in the kit's KLayout deck and an LVS match of its 225 devices (199 MOS and 26 MIM capacitors). It is 286.4 µm by 107.6 µm (30,809 µm²), with 1,631 fF of extracted wiring capacitance, and is pictured in `doc/stage_core_layout.png` (made by `make layout-png`). Both planted faults were caught in the CI run: the ringamp's dead-zone step lines swapped (row stage1_error) and a missing gate contact in the mdac (LVS).
 
-The crossed corners (slow and hot, fast at low supply, fast and cold, sf, fs, and each process against the other passive corner) were run once outside sign-off by `make crossed` on the schematic at 7a0100d, whose comparator and sequencer were later returned to their previous versions. Their tables are in `doc/crossed_corners.md` and the rows they miss are summarised in the design notes, section 6, and listed in `signoff/pending`. The dead-zone sweep (`doc/deadzone_sweep.txt`) and the lone ringamp's gain and output current (`doc/ringamp_gain.md`) were run outside sign-off on the schematic.
+The crossed corners (slow and hot, fast at low supply, fast and cold, sf, fs, and each process against the other passive corner) were run once outside sign-off by `make crossed` on the schematic at 7a0100d, whose comparator and sequencer were later returned to their previous versions. Their tables are in `doc/crossed_corners.md` and the rows they miss are summarised in the design notes, section 6, and listed in `signoff/pending`. The dead-zone sweep (`doc/deadzone_sweep.txt`, run by `make sweep-deadzone` at 472aa1f) and the lone ringamp's gain and output current (`doc/ringamp_gain.md`, run by `make ringamp-gain` at a6b4d66) were run outside sign-off on the schematic, with the wire estimates still in the sweep's netlists and out of the gain run's.
 
 The converter holds 1,978 MOS devices: six stages of 255 (mdac 99 with four bootswitches, two ringamps of 50 with their own refresh boosters, two StrongARMs of 28), the flash 85, the bias 15, the stage-6 dummy input 44 and the mapped sequencer 304. `.ci/run` on a fresh clone of 2228fd6 took 2,944 s of wall time and 344 CPU-minutes on 8 cores, which is over the 45-minute limit. The verdicts were SIGNOFF OPEN for `stage_core` and SIGNOFF FAIL for `orcet`, because record_sndr (43.7 dB) had no pending row in that revision; the row is listed in `signoff/pending` since, and CI was not run again.
 
