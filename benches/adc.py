@@ -35,6 +35,10 @@ ENABLE_AT = 30e-9
 FIRST_CLOCK = 50e-9
 FULL_SCALE_DBFS = -0.5
 RAMP = 2e-9
+# ngspice caps the time step at the print step unless told otherwise, which
+# nearly doubled the CPU of a run; the error control still shortens the step
+# at every edge, and the codes at tt did not change.
+MAX_STEP = 1e-9
 
 STAGES = 6
 DECISIONS = [f"h{k}" for k in range(1, STAGES + 1)] + [f"l{k}" for k in range(1, STAGES + 1)]
@@ -146,7 +150,7 @@ xadc vinp vinn vrp vrn clk enable reset_n
     start = FIRST_CLOCK if measure_from is None else measure_from
     text.append(f"""
 .options method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6
-.tran 100p {stop:.6g} uic
+.tran 100p {stop:.6g} 0 {MAX_STEP:.6g} uic
 .control
 save vinp vinn vrp vrn {' '.join(DECISIONS + FLASH)} i(vdda) i(vddd)
 run
