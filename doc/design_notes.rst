@@ -466,6 +466,33 @@ from a stiffer tap or a ringamp RC that does not slow at ss_cold, is the next
 change to try. CINJ is at the smallest drawable MIM (1.15 um), so VOS cannot
 be lowered by CINJ alone.
 
+3.15 Dead-zone step settled before amplification
+-------------------------------------------------
+
+The fourth attempt at lock made the step of note 3.14 settle before PHA at
+every corner. The bias drove both dead-zone lines from source followers held
+at VDDA/4 by a small error amplifier, fired the step switches from a skewed
+inverter chain about 0.5 ns after PHxE fell, and the ringamp's dead-zone
+resistors were shortened from 0.15/10 to 0.15/1 um. With 80 fF on each line
+the step was 91 % in when PHA rose at ss_cold, against 28 % before. In
+``ringamp`` with 8 samples (schematic) the drift became 0.13 to 0.22 mV at tt
+and 0.03 to 0.23 mV at ff_hot, both within the row, but 2.76 to 4.92 mV at
+ss_cold, and the X error rose to 0.42 to 0.67 mV at tt, 0.51 to 0.79 mV at
+ff_hot and 0.83 to 1.50 mV at ss_cold, so ringamp_trip was missed at every
+corner. Stage 1 on the drawn core at ss_cold gave 13.3 mV. The bias drew
+13 uA more. The change was not kept.
+
+The runs explain the earlier behaviour. The late step acted as a dead zone
+that grows during amplification: the ring locks tightly while the zone is
+small and then freezes as it grows, which is what held X close to its trip
+point. With the step settled, ff_hot loses lock below about 56 mV of VOS, and
+at 56 mV and above X ends 0.5 mV or more from its trip point, so no VOS holds
+both rows there. At ss_cold the drift is the ring's own creep at the INV2N
+edge, about 3 to 4 mV for any settled VOS from 16 to 53 mV, and the still
+rising line was what stopped it. A dead zone that starts small and has fully
+grown before the last 5 ns of amplification, at a rate that follows the
+corner, is the next change to try.
+
 4 Whole converter
 =================
 
