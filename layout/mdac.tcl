@@ -58,18 +58,20 @@ set gt_rows {
 
 # Every logic track has grounded neighbours, because each one switches. The
 # drops of a gate's input and output run side by side, so inputs take the
-# upper tracks and outputs the lower ones to keep those runs short.
+# upper tracks and outputs the lower ones to keep those runs short. PHACB and
+# PHAC take the lowest tracks, next to the NMOS row and the risers from XBFX,
+# because the F-to-X switch must open within about 0.2 ns of PHA falling.
 set lg_nets {
+    {PHACB}
+    {PHAC}
     {PHSB}
     {PHSEB HB}
     {DA}
     {UAB}
     {UBB DBB}
-    {PHACB}
     {LB net3 net5 net6}
     {net1 net2 net4 net7}
     {DB}
-    {PHAC}
     {DAB}
     {H}
     {L UA}
@@ -401,13 +403,13 @@ foreach x {-31.0 -7.0} {
 }
 
 # ---------------------------------------------------------------- logic
-# PMOS row over the NMOS row, as name, w, drain, gate and source
+# PMOS row over the NMOS row, as name, w, drain, gate and source. The PHAC
+# gates sit at the axis, right under the clock pins of XBFX, to keep PHAC and
+# PHACB short. Long tracks there delayed the F-to-X switch's turn-off until
+# after the ringamp's turn-off had pulled X and F down, and F kept that charge.
 set p_row {
     MPPHS   0.6 PHSB  PHS   VDDD
     MPPHSE  0.6 PHSEB PHSE  VDDD
-    MPPACA  1.2 net1  PHA   VDDD
-    MPPACB  1.2 PHACB CLR   net1
-    MPPAC   0.6 PHAC  PHACB VDDD
     MPLB    0.6 LB    L     VDDD
     MPDAB   0.6 DAB   LB    VDDD
     MPDAA   0.6 DAB   PHA   VDDD
@@ -416,6 +418,9 @@ set p_row {
     MPUAA   1.2 net3  PHA   VDDD
     MPUAC   1.2 UAB   CLR   net3
     MPUA    0.6 UA    UAB   VDDD
+    MPPACA  1.2 net1  PHA   VDDD
+    MPPACB  1.2 PHACB CLR   net1
+    MPPAC   0.6 PHAC  PHACB VDDD
     MPUBB   0.6 UBB   H     VDDD
     MPUBA   0.6 UBB   PHA   VDDD
     MPUB    0.6 UB    UBB   VDDD
@@ -428,9 +433,6 @@ set p_row {
 set n_row {
     MNPHS   0.3 PHSB  PHS   VSS
     MNPHSE  0.3 PHSEB PHSE  VSS
-    MNPACA  0.3 PHACB PHA   VSS
-    MNPACB  0.3 PHACB CLR   VSS
-    MNPAC   0.3 PHAC  PHACB VSS
     MNLB    0.3 LB    L     VSS
     MNDAA   0.6 DAB   LB    net2
     MNDAB   0.6 net2  PHA   VSS
@@ -439,6 +441,9 @@ set n_row {
     MNUAB   0.6 net4  PHA   VSS
     MNUAC   0.3 UAB   CLR   VSS
     MNUA    0.3 UA    UAB   VSS
+    MNPACA  0.3 PHACB PHA   VSS
+    MNPACB  0.3 PHACB CLR   VSS
+    MNPAC   0.3 PHAC  PHACB VSS
     MNUBA   0.6 UBB   H     net5
     MNUBB   0.6 net5  PHA   VSS
     MNUB    0.3 UB    UBB   VSS
@@ -451,8 +456,9 @@ set n_row {
 set column 3.6
 set x0 [expr {$axis - 10 * $column - $column / 4.0}]
 
-# The PHS inverter's drains leave farther out, away from its own input.
-set reach {MPPHS 1.4 MNPHS 1.0}
+# The PHS inverter's drains leave farther out, away from its own input, and
+# so does the PHAC inverter's PMOS drain, whose drop runs the channel's height.
+set reach {MPPHS 1.4 MNPHS 1.0 MPPAC 1.2}
 set k 0
 foreach {name w drain gate source} $p_row {
     set r [expr {[dict exists $reach $name] ? [dict get $reach $name] : 0.6}]
