@@ -331,27 +331,24 @@ for {set k -5} {$k < 5} {incr k} {
     via [expr {$axis + ($k + 0.5) * $pitch}] 1.0 1 5
 }
 
-# XP and XN plates joined between the two Cf units
-foreach pair {{CFP1 CFP2} {CFN2 CFN1}} {
-    set x1 [dict get $unit_x [lindex $pair 0]]
-    set x2 [dict get $unit_x [lindex $pair 1]]
-    rect metal5 [expr {$x1 + 3.5}] [expr {$y_row_unit - 3.5}] [expr {$x2 - 3.5}] [expr {$y_row_unit + 3.5}]
-}
-
 # ---------------------------------------------------------------- array leads
 # Top plates leave on TopMetal1 between the upper dummies. Bottom plates
 # leave on metal4 under the upper dummies, which shield them.
 foreach {name top bottom} $units {
     pin sw $top m6 [dict get $unit_x $name] $y_row_unit
 }
-# Via4 keeps 0.81 um from the MIM, so the Cs plates get a tab toward the
-# next unit.
-foreach {net x} [list FP [expr {[dict get $unit_x CSAP] - 3.95}] \
-                      FP [expr {[dict get $unit_x CSBP] - 3.95}] \
-                      FN [expr {[dict get $unit_x CSBN] + 3.95}] \
-                      FN [expr {[dict get $unit_x CSAN] + 3.95}] \
-                      XP [expr {$axis - 2 * $pitch}] \
-                      XN [expr {$axis + 2 * $pitch}]] {
+# Via4 keeps 0.81 um from the MIM, so every plate gets a tab toward the
+# next unit, on the side away from the axis. The Cf plates get their own
+# tabs too, not a shared strip, because the strip gave the two Cf units
+# 0.2 fF more top-to-bottom wiring than the Cs units, a 0.4 % ratio error.
+set tabs {}
+foreach name {CSAP CFP1 CFP2 CSBP} net {FP XP XP FP} {
+    lappend tabs $net [expr {[dict get $unit_x $name] - 3.95}]
+}
+foreach name {CSBN CFN2 CFN1 CSAN} net {FN XN XN FN} {
+    lappend tabs $net [expr {[dict get $unit_x $name] + 3.95}]
+}
+foreach {net x} $tabs {
     square metal5 $x $y_row_unit 0.9
     square via4 $x $y_row_unit 0.3
     square metal4 $x $y_row_unit 0.42
