@@ -403,7 +403,8 @@ foreach x {-31.0 -7.0} {
 # PMOS row over the NMOS row, as name, w, drain, gate and source. The PHAC
 # gates sit at the axis, right under the clock pins of XBFX, to keep PHAC and
 # PHACB short. Long tracks there delayed the F-to-X switch's turn-off until
-# after the ringamp's turn-off had pulled X and F down, and F kept that charge.
+# after the next stage's comparators had latched and pulled OUT, X and F
+# down with their kickback, and F kept that charge.
 set p_row {
     MPPHS   0.6 PHSB  PHS   VDDD
     MPPHSE  0.6 PHSEB PHSE  VDDD
