@@ -58,18 +58,20 @@ set gt_rows {
 
 # Every logic track has grounded neighbours, because each one switches. The
 # drops of a gate's input and output run side by side, so inputs take the
-# upper tracks and outputs the lower ones to keep those runs short.
+# upper tracks and outputs the lower ones to keep those runs short. PHACB and
+# PHAC take the lowest tracks, next to the NMOS row and the risers from XBFX,
+# because the F-to-X switch must open within about 0.2 ns of PHA falling.
 set lg_nets {
+    {PHACB}
+    {PHAC}
     {PHSB}
     {PHSEB HB}
     {DA}
     {UAB}
     {UBB DBB}
-    {PHACB}
     {LB net3 net5 net6}
     {net1 net2 net4 net7}
     {DB}
-    {PHAC}
     {DAB}
     {H}
     {L UA}
@@ -329,27 +331,24 @@ for {set k -5} {$k < 5} {incr k} {
     via [expr {$axis + ($k + 0.5) * $pitch}] 1.0 1 5
 }
 
-# XP and XN plates joined between the two Cf units
-foreach pair {{CFP1 CFP2} {CFN2 CFN1}} {
-    set x1 [dict get $unit_x [lindex $pair 0]]
-    set x2 [dict get $unit_x [lindex $pair 1]]
-    rect metal5 [expr {$x1 + 3.5}] [expr {$y_row_unit - 3.5}] [expr {$x2 - 3.5}] [expr {$y_row_unit + 3.5}]
-}
-
 # ---------------------------------------------------------------- array leads
 # Top plates leave on TopMetal1 between the upper dummies. Bottom plates
 # leave on metal4 under the upper dummies, which shield them.
 foreach {name top bottom} $units {
     pin sw $top m6 [dict get $unit_x $name] $y_row_unit
 }
-# Via4 keeps 0.81 um from the MIM, so the Cs plates get a tab toward the
-# next unit.
-foreach {net x} [list FP [expr {[dict get $unit_x CSAP] - 3.95}] \
-                      FP [expr {[dict get $unit_x CSBP] - 3.95}] \
-                      FN [expr {[dict get $unit_x CSBN] + 3.95}] \
-                      FN [expr {[dict get $unit_x CSAN] + 3.95}] \
-                      XP [expr {$axis - 2 * $pitch}] \
-                      XN [expr {$axis + 2 * $pitch}]] {
+# Via4 keeps 0.81 um from the MIM, so every plate gets a tab toward the
+# next unit, on the side away from the axis. The Cf plates get their own
+# tabs too, not a shared strip, because the strip gave the two Cf units
+# 0.2 fF more top-to-bottom wiring than the Cs units, a 0.4 % ratio error.
+set tabs {}
+foreach name {CSAP CFP1 CFP2 CSBP} net {FP XP XP FP} {
+    lappend tabs $net [expr {[dict get $unit_x $name] - 3.95}]
+}
+foreach name {CSBN CFN2 CFN1 CSAN} net {FN XN XN FN} {
+    lappend tabs $net [expr {[dict get $unit_x $name] + 3.95}]
+}
+foreach {net x} $tabs {
     square metal5 $x $y_row_unit 0.9
     square via4 $x $y_row_unit 0.3
     square metal4 $x $y_row_unit 0.42
@@ -401,13 +400,14 @@ foreach x {-31.0 -7.0} {
 }
 
 # ---------------------------------------------------------------- logic
-# PMOS row over the NMOS row, as name, w, drain, gate and source
+# PMOS row over the NMOS row, as name, w, drain, gate and source. The PHAC
+# gates sit at the axis, right under the clock pins of XBFX, to keep PHAC and
+# PHACB short. Long tracks there delayed the F-to-X switch's turn-off until
+# after the next stage's comparators had latched and pulled OUT, X and F
+# down with their kickback, and F kept that charge.
 set p_row {
     MPPHS   0.6 PHSB  PHS   VDDD
     MPPHSE  0.6 PHSEB PHSE  VDDD
-    MPPACA  1.2 net1  PHA   VDDD
-    MPPACB  1.2 PHACB CLR   net1
-    MPPAC   0.6 PHAC  PHACB VDDD
     MPLB    0.6 LB    L     VDDD
     MPDAB   0.6 DAB   LB    VDDD
     MPDAA   0.6 DAB   PHA   VDDD
@@ -416,6 +416,9 @@ set p_row {
     MPUAA   1.2 net3  PHA   VDDD
     MPUAC   1.2 UAB   CLR   net3
     MPUA    0.6 UA    UAB   VDDD
+    MPPACA  1.2 net1  PHA   VDDD
+    MPPACB  1.2 PHACB CLR   net1
+    MPPAC   0.6 PHAC  PHACB VDDD
     MPUBB   0.6 UBB   H     VDDD
     MPUBA   0.6 UBB   PHA   VDDD
     MPUB    0.6 UB    UBB   VDDD
@@ -428,9 +431,6 @@ set p_row {
 set n_row {
     MNPHS   0.3 PHSB  PHS   VSS
     MNPHSE  0.3 PHSEB PHSE  VSS
-    MNPACA  0.3 PHACB PHA   VSS
-    MNPACB  0.3 PHACB CLR   VSS
-    MNPAC   0.3 PHAC  PHACB VSS
     MNLB    0.3 LB    L     VSS
     MNDAA   0.6 DAB   LB    net2
     MNDAB   0.6 net2  PHA   VSS
@@ -439,6 +439,9 @@ set n_row {
     MNUAB   0.6 net4  PHA   VSS
     MNUAC   0.3 UAB   CLR   VSS
     MNUA    0.3 UA    UAB   VSS
+    MNPACA  0.3 PHACB PHA   VSS
+    MNPACB  0.3 PHACB CLR   VSS
+    MNPAC   0.3 PHAC  PHACB VSS
     MNUBA   0.6 UBB   H     net5
     MNUBB   0.6 net5  PHA   VSS
     MNUB    0.3 UB    UBB   VSS
@@ -451,8 +454,9 @@ set n_row {
 set column 3.6
 set x0 [expr {$axis - 10 * $column - $column / 4.0}]
 
-# The PHS inverter's drains leave farther out, away from its own input.
-set reach {MPPHS 1.4 MNPHS 1.0}
+# The PHS inverter's drains leave farther out, away from its own input, and
+# so does the PHAC inverter's PMOS drain, whose drop runs the channel's height.
+set reach {MPPHS 1.4 MNPHS 1.0 MPPAC 1.2}
 set k 0
 foreach {name w drain gate source} $p_row {
     set r [expr {[dict exists $reach $name] ? [dict get $reach $name] : 0.6}]
