@@ -134,6 +134,55 @@ keeps them in strong inversion at 0.55 V, ss, -40 C} -410 380 0 0 0.2 0.2 {}
 T {MTxx 2u/1u: triode tail per input device degenerates it,
 so the threshold ignores input common mode} 200 380 0 0 0.2 0.2 {}
 
+P 4 5 -420 460 840 460 840 770 -420 770 -420 460 {dash=4}
+T {input kickback dummies} -415 465 0 0 0.25 0.25 {}
+
+C {lvp.sym} -300 530 0 0 {name=MLBP w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 500 0 1 {name=l69 lab=VDDA}
+C {lab_pin.sym} -280 530 0 1 {name=l70 lab=VDDA}
+C {lvn.sym} -300 630 0 0 {name=MLBN w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 630 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} -280 660 0 1 {name=l72 lab=VSS}
+N -320 530 -320 630 {}
+N -360 580 -320 580 {}
+C {lab_pin.sym} -360 580 0 0 {name=l73 lab=LATCH}
+N -280 560 -280 600 {}
+N -280 580 -160 580 {}
+C {lab_wire.sym} -220 580 0 0 {name=l74 lab=LATCHB}
+
+C {lvp.sym} -140 530 0 0 {name=MLDP w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -120 500 0 1 {name=l75 lab=VDDA}
+C {lab_pin.sym} -120 530 0 1 {name=l76 lab=VDDA}
+C {lvn.sym} -140 630 0 0 {name=MLDN w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -120 630 0 1 {name=l77 lab=VSS}
+C {lab_pin.sym} -120 660 0 1 {name=l78 lab=VSS}
+N -160 530 -160 630 {}
+N -120 560 -120 600 {}
+N -120 580 0 580 {}
+N 0 580 0 500 {}
+N 0 500 420 500 {}
+N 120 500 120 550 {}
+C {lab_wire.sym} 60 500 0 0 {name=l79 lab=LATCHD}
+
+C {lvn.sym} 100 580 0 0 {name=MXIP w=4u l=0.4u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 580 0 0 {name=l80 lab=INP}
+C {lab_pin.sym} 120 580 0 1 {name=l81 lab=VSS}
+C {lab_pin.sym} 120 610 0 1 {name=l82 lab=LATCHD}
+
+C {lvn.sym} 440 580 0 1 {name=MXIN w=4u l=0.4u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 580 0 1 {name=l83 lab=INN}
+C {lab_pin.sym} 420 580 0 0 {name=l84 lab=VSS}
+C {lab_pin.sym} 420 610 0 0 {name=l85 lab=LATCHD}
+N 420 500 420 550 {}
+T {MXIP, MXIN 4u/0.4u on LATCHD give back about the
+channel charge that MIP and MIN draw from a floating
+stage output as their tails turn on. Without them that
+output fell 0.25 V and the thresholds of stages 2 to 6
+and the flash nearly doubled.} 40 650 0 0 0.2 0.2 {}
+T {MLBx, MLDx: local LATCH copy, so the
+sequencer's LATCH does not drive the
+dummy channels (about 50 fF)} -410 690 0 0 0.2 0.2 {}
+
 N 340 -100 340 -20 {}
 N 340 -100 880 -100 {}
 N 880 -100 1160 -100 {}
