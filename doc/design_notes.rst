@@ -270,6 +270,41 @@ put back the codes came to 244 but one step stayed 15 LSB off. The tails are
 back at 2/1 um and the stress row is open again. Why the shorter tails break
 the back end at ss_cold is not found yet.
 
+2.8 Kickback onto a floating stage output
+-----------------------------------------
+
+``adc_record`` at tt fell to 43.7 dB. Every code of that record more than
+0.8 LSB from the fitted sine had a last residue of about 0.47 to 0.51 V and a
+flash count one short, and with an ideal flash count the same stage decisions
+gave 50.0 dB. Read against ideal residues, stage 1 switched at 0.11 to
+0.16 V as designed, but stages 2 to 6 switched at 0.23 to 0.41 V and the
+flash above 0.51 V, against 0.15 V and 0.30 V. A stage's ringamp is switched
+off with PHA, about 0.2 ns before the next stage's LATCH rises, so the output
+floats while the next stage decides on it. As the tails of that stage's two
+comparators turn on, the channels of their eight 8/0.4 um input devices draw
+charge from the floating output: at tt, -0.18 V in, o1p and o1n fell from
+0.668 and 0.430 V to 0.381 and 0.216 V within 0.4 ns of LATCH2, so the
+difference under decision shrank from 0.238 to 0.165 V. Stage 1's own
+comparators sit on the driven input, and the ``comparator`` bench drives its
+inputs through 50 ohm, so neither showed it. Two StrongARMs on a floating
+input of 25 to 60 fF reproduced thresholds of 0.20 to 0.32 V. This also fits
+note 2.7, where shorter tails drew more charge and left the back end at its
+top decisions. The three schematic changes suspected first (wire estimates
+removed, DAC-logic stack order, ringamp sizes on the drawing grid) changed no
+decision in a nine-level converter run at tt.
+
+Each StrongARM now has two 4/0.4 um NMOS dummies with their gates on INP and
+INN and their sources and drains on LATCHD, a local two-inverter copy of
+LATCH, so the dummies return about the charge that the input devices draw.
+The floating-input deck then gives thresholds of 0.14 to 0.16 V at tt, 0.16
+to 0.20 V at ss_cold and 0.12 to 0.14 V at ff_hot, and in the whole
+converter on the schematic ``adc_record`` gives 50.5 dB at tt and
+``adc_steps`` at ss_cold 0 LSB of wake error and 1 LSB of step error, against
+5 and 2 LSB. Each stage output carries about 50 fF more while LATCH is low,
+and the converter draws 0.874 mW against 0.865 mW. Stage 6 still reads 0 at
+a 0.25 V residue at ss_cold and the flash still misses at 0.44 to 0.50 V, so
+full scale reads 244 for 245 there.
+
 3 Ringamp and MDAC
 ==================
 
@@ -718,8 +753,27 @@ from the side away from F, on their own channel, which cuts both couplings to
 23.9 mV high at ff_hot, ss_cold and tt (``stage_core``, stage1). In that run
 both X nodes fall by about 8 mV between the refresh ending and amplification
 starting (stage 1 at tt, 0.5154 V to 0.5076 V), a charge of about 1 fC that
-the schematic does not show, and both outputs carry it. Its source is not
-found yet.
+the schematic does not show, and both outputs carry it.
+
+That fall of X was later found in the schematic too (-6.3 mV at tt against
+-6.9 mV extracted). OUT floats after PHS opens and Cf carries its movement to
+X, and X comes back within 1 mV of its refreshed value in both. The charge
+that moves the common mode is stored on F at the end of the previous
+amplification. PHA falls 0.41 ns into the period and RA_EN 0.58 ns, and the
+next stage's LATCH rises at 0.69 ns, so its comparators' kickback (note 2.8)
+pulls OUT down by 110 to 180 mV and, through Cf, X and F, which are still
+joined. PHAC and PHACB, which open the F-to-X switch, carried 21 and 27 fF
+of wiring, so that switch opened at 1.22 ns instead of 0.73 ns, after the
+kick, and F kept 16.8 mV less than X (6.6 mV on the schematic). In a copy of
+the extracted netlist without the PHAC and PHACB wiring the common mode fell
+from 11 to 14 mV to -2.4 to -3.7 mV, while removing F's 33 fF to ground
+changed nothing. The PHAC gates now sit on the axis under the F-to-X
+switches' clock pins, and PHAC and PHACB take the lowest logic tracks, which
+leaves 12.6 and 14.7 fF and opens the switch at 1.04 ns. Extracted at tt the
+common mode is now 1.7 mV (``stage_core``, stage1, run on branch cm at
+8550960). The race itself remains: the F-to-X switch must open within
+0.28 ns of PHA falling, which even the schematic misses at ss_cold (0.82 ns
+against LATCH2 at 0.75 ns).
 
 7.8 Dead-zone step lines slowed by the stage's wiring
 -----------------------------------------------------
@@ -738,3 +792,22 @@ step reached 12.8, 9.5 and 15.6 mV and the drift fell to 3.9, 7.7 and 1.7 mV,
 still far from 0.5 mV. On the schematic the shorter resistor moved the worst
 ss_cold sample from 4.6 to 7.0 mV (note 3.14), so the resistor stays at
 10 um until the step path is redesigned.
+
+7.9 Wiring beside Cf against wiring beside Cs
+---------------------------------------------
+
+With the common mode mended, stage 1 extracted at tt still missed its error
+row (2.18 mV). The wiring in parallel with Cf (X to OUT 1.60 fF, F to OUT
+0.24 fF) exceeded that in parallel with Cs (F to the DAC plates 1.24 fF, X to
+them 0.22 fF) by 0.38 fF, which sets the stage's gain. Lowering X to OUT by
+exactly that much in a copy of the extracted netlist brought the error to
+1.39 mV. The two Cf units had shared one strip to X; each Cf plate now has
+its own tab, as the Cs units do, which leaves X to OUT at 1.41 fF and an
+imbalance of 0.17 fF, 0.07 fF of it inside the ringamp. Extracted at tt the
+error is then 1.72 mV (``stage_core``, stage1, run on branch cm at 697b023).
+At ss_cold the error rose from 12.5 to 22.7 mV and the top level fell to
+0.825 V: with the F charge gone both halves sit lower, and the ring, which
+still oscillates when the output is read (VA swings 0.29 to 0.89 V 30 ns
+into amplification), leaves the top level short. At ff_hot the error is
+2.22 mV and the top level 0.8456 V, 0.4 mV short, with the common mode 3 to
+4 mV low.
