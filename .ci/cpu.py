@@ -54,6 +54,8 @@ def bench_of(cwd):
     if "signoff" not in parts:
         return "other"
     rest = parts[parts.index("signoff") + 1:]
+    if not rest:
+        return "sign-off folder"
     if len(rest) >= 3 and rest[1] == "spec":
         return f"{rest[0]} {rest[2]}"
     if len(rest) >= 3 and rest[1] == "faults":

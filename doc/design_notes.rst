@@ -273,7 +273,7 @@ the back end at ss_cold is not found yet.
 2.8 Kickback onto a floating stage output
 -----------------------------------------
 
-``adc_record`` at tt fell to 43.7 dB. Every code of that record more than
+``adc_record`` at tt fell to 43.7 dB (CI run of 2228fd6). Every code of that record more than
 0.8 LSB from the fitted sine had a last residue of about 0.47 to 0.51 V and a
 flash count one short, and with an ideal flash count the same stage decisions
 gave 50.0 dB. Read against ideal residues, stage 1 switched at 0.11 to
@@ -300,8 +300,10 @@ The floating-input deck then gives thresholds of 0.14 to 0.16 V at tt, 0.16
 to 0.20 V at ss_cold and 0.12 to 0.14 V at ff_hot, and in the whole
 converter on the schematic ``adc_record`` gives 50.5 dB at tt and
 ``adc_steps`` at ss_cold 0 LSB of wake error and 1 LSB of step error, against
-5 and 2 LSB. Each stage output carries about 50 fF more while LATCH is low,
-and the converter draws 0.874 mW against 0.865 mW. Stage 6 still reads 0 at
+5 and 2 LSB (CI run of 6d1af71). Each stage output carries about 50 fF more while LATCH is low,
+and the converter draws 0.874 mW against 0.865 mW. The floating-input deck and
+the nine-level converter runs were made outside the project while the cause
+was traced. Stage 6 still reads 0 at
 a 0.25 V residue at ss_cold and the flash still misses at 0.44 to 0.50 V, so
 full scale reads 244 for 245 there.
 
@@ -553,9 +555,11 @@ With the reworked ringamp and the stage-6 dummy, ``adc_steps`` at ss_cold
 gives codes 19 and 236 where 17 and 238 are ideal, at -0.52 V and +0.52 V,
 so step_codes is 2 LSB against 1 LSB (tt and ff_hot give 1 LSB). The first
 cut gave 0 LSB there, with the resistor dummy under which the first-cut
-ringamp's stage 6 would ring. The cause is not isolated yet. The ringamp still
-drifts 2 to 5 mV at ss_cold, and its output pull-down carries 16 to 18 uA
-there. The row is listed in ``signoff/pending``.
+ringamp's stage 6 would ring. The ringamp's drift of 2 to 5 mV at ss_cold
+was suspected first, but the comparator kickback of note 2.8 was the cause. With the
+kickback dummies the row is met, at 1 LSB at ss_cold and 0 LSB at tt and
+ff_hot, and the wake error is 0 LSB at every corner (``adc_steps``, CI run
+of 6d1af71).
 
 4.4 Stage-1 error under mismatch is an offset
 ---------------------------------------------
@@ -622,6 +626,28 @@ factor taken from X against OUT came out at 0.07 to 0.15 and negative,
 because INV1's overlap moves X, so beta is estimated from the capacitances
 (0.35). An effective load capacitance was ill-conditioned, so the load is
 compared as charge.
+
+5.6 CI over its time
+--------------------
+
+``.ci/run`` took 2,944 s of wall time and 344 CPU-minutes on 8 cores on
+2228fd6, over the 45-minute limit. The whole-converter decks gave ngspice a
+print step of 100 ps and no largest step, and ngspice then caps every step
+at the print step, so a converter run took 100 ps steps through every quiet
+stretch of each period. With the largest step set to 1 ns a two-cycle run
+(``make cpu``) took 98 s of CPU against 169 s, and ``adc_steps`` at tt gave
+the same codes. The record also ran in eight segments, each of which
+simulates three discarded samples and the flash's latency besides its eight
+kept samples; it now runs in four segments of sixteen, which simulates
+4.6 us of converter time instead of 6.0 us and gave the same codes and
+50.47 dB at tt. CI also prints the CPU of each sign-off bench, sampled from
+the running processes every two seconds. On 6d1af71, with other runs
+sharing the machine for part of the time, CI took 2,480 s of wall time and
+257 CPU-minutes. The record took 57.6 CPU-minutes, ``stage1`` 54.0,
+``ringamp`` 46.5, ``adc_steps`` 45.9, the planted dead-zone fault 18.5, the
+extracted ``stage1`` 18.3, ``comparator`` 4.9, ``sequencer`` 4.5 and
+``adc_pd`` 2.6. The fault's three ``stage1`` runs start only after every
+other run of ``orcet`` has ended, so they add about 7 minutes at the end.
 
 6 Crossed corners
 =================

@@ -189,8 +189,12 @@ results.
        ss_cold, but the 12 ringamps then overrun the power row, so it stays
        at the first width. The third attempt traced the remaining drift to a
        dead-zone step that lands during amplification rather than before it
-       (design notes 3.14 and 7.8) and kept no change. Not met at ss_cold and
-       ff_hot after three attempts, listed in ``signoff/pending``.
+       (design notes 3.14 and 7.8) and kept no change. The fourth attempt
+       settled that step before amplification, which held tt and ff_hot but
+       not ss_cold or the trip row, and was not kept (design notes 3.15).
+       With the comparator kickback dummies of D2 the ring meets the row at
+       ff_hot, and it is not met at tt and ss_cold, listed in
+       ``signoff/pending``.
      - ``ringamp`` with 8 samples at each corner (rows ringamp_lock,
        ringamp_trip); ``make sweep-deadzone`` over ss_cold, ff_hot, ff at
        1.32 V and -40 C, sf and fs.
@@ -200,8 +204,14 @@ results.
        kicked o1p to 1.43 V at ss_cold.
      - serious
      - The next parity's PHxS rises and its LATCH falls only after RA_EN or
-       CLR has risen, from a detector on the driven nets.
+       CLR has risen, from a detector on the driven nets. The next parity's
+       LATCH still rises after RA_EN has fallen, onto the floating output,
+       and its comparators' input devices drew charge from it, which
+       widened every threshold after stage 1 to about twice its value. Each
+       StrongARM now carries input dummies that return that charge (design
+       notes 2.8).
      - ``stage1`` figure float_mv (row stage1_float) and row stage1_stress;
+       ``adc_steps`` and ``adc_record`` (rows step_codes, record_sndr);
        ``sequencer`` rows sequencer_s_after_ra_en and
        sequencer_reset_after_ra_en; edge-order checks in the ``logic``
        bench (row logic_bench).

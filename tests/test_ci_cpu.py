@@ -16,13 +16,15 @@ def test_runs_grouped_by_configuration_and_bench(tmp_path, capsys):
         f"30 {root}/orcet/spec/stage1/tt_sample_1\n"
         f"120 {root}/orcet/spec/adc_record/tt/segment0\n"
         f"6 {root}/orcet/faults/ringamp_dead_zone_swap/run/spec/stage1/tt\n"
-        f"12 {root}/stage_core/pex\n")
+        f"12 {root}/stage_core/pex\n"
+        f"0 {root}\n")
     cpu.table(tmp_path / "cpu.txt")
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].split() == ["ci:", "2.0", "CPU-min", "orcet", "adc_record"]
     assert "1.5 CPU-min  orcet stage1" in lines[1]
     assert "0.2 CPU-min  stage_core pex" in lines[2]
     assert "0.1 CPU-min  orcet fault ringamp_dead_zone_swap" in lines[3]
+    assert "0.0 CPU-min  sign-off folder" in lines[4]
     assert lines[-1].split()[1] == "3.8"
 
 

@@ -19,34 +19,34 @@ The output code is N = 126 + F + Σ d_k·2^(7−k), clipped to 0..255, with d_k 
 
 ## 2 Results
 
-The figures below come from the whole `signoff run` of `signoff/orcet.toml` and `signoff/stage_core.toml` that `.ci/run` made on a fresh clone of 2228fd6, at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C). The converter's rows come from the schematic, whose drawn leaves no longer carry wire estimates. The stage core is drawn, and its own rows come from the extracted core. The converter does not run on the extracted core yet, because the extracted core misses its stage-1 rows (design notes, section 7). The real-number model is not built, so no figure comes from a model. Rows marked *pending* are not met and stand in `signoff/pending` with their reason. The `stage1` and `ringamp` benches drive the phases from sources at the mapped sequencer's tt edges at every corner.
+The figures below come from the whole `signoff run` of `signoff/orcet.toml` and `signoff/stage_core.toml` that `.ci/run` made on a fresh clone of 6d1af71, at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C). The converter's rows come from the schematic, whose drawn leaves carry no wire estimates. The stage core is drawn, and its own rows come from the extracted core. The converter does not run on the extracted core yet, because the extracted core misses its stage-1 rows (design notes, section 7). The real-number model is not built, so no figure comes from a model. Rows marked *pending* are not met and stand in `signoff/pending` with their reason. The `stage1` and `ringamp` benches drive the phases from sources at the mapped sequencer's tt edges at every corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| stage1_error | ≤ 2.0 mV | 0.79 | 1.08 | 1.37 | stage1 | met |
-| stage1_span_low | ≤ 0.254 V | 0.249 | 0.250 | 0.249 | stage1 | met |
-| stage1_span_high | ≥ 0.846 V | 0.849 | 0.850 | 0.848 | stage1 | met |
-| ringamp_lock (8 samples) | ≤ 0.5 mV | 0.31–0.49 | 1.52–4.16 | 0.79–5.50 | ringamp | pending |
+| stage1_error | ≤ 2.0 mV | 0.80 | 1.64 | 1.37 | stage1 | met |
+| stage1_span_low | ≤ 0.254 V | 0.249 | 0.250 | 0.248 | stage1 | met |
+| stage1_span_high | ≥ 0.846 V | 0.849 | 0.849 | 0.848 | stage1 | met |
+| ringamp_lock (8 samples) | ≤ 0.5 mV | 0.39–0.66 | 1.55–4.41 | 0.23–0.43 | ringamp | pending |
 | bias_startup | ≤ 50 ns | 17.3 | 19.2 | 15.5 | bias | met |
-| wake_sample | ≤ 1 LSB | 0 | 5 | 0 | adc_steps | pending |
-| step_codes | ≤ 1 LSB | 1 | 2 | 1 | adc_steps | pending |
-| pd_current | ≤ 20 µA | | | 13.3 | adc_pd | met |
-| power | ≤ 1.0 mW | 0.865 | | | adc_record | met |
-| record_sndr (64 samples) | ≥ 45 dB | 43.7 | | | adc_record | pending |
+| wake_sample | ≤ 1 LSB | 0 | 0 | 0 | adc_steps | met |
+| step_codes | ≤ 1 LSB | 0 | 1 | 0 | adc_steps | met |
+| pd_current | ≤ 20 µA | | | 13.5 | adc_pd | met |
+| power | ≤ 1.0 mW | 0.874 | | | adc_record | met |
+| record_sndr (64 samples) | ≥ 45 dB | 50.5 | | | adc_record | met |
 | model_agreement, model_sndr | | | | | adc_record, model | pending (no model) |
 | stage1_stress (project) | ≤ 1.65 V | 1.59 | 1.60 | 1.71 | stage1 | pending |
-| stage1_error_mismatch (project, 8 samples) | ≤ 2.0 mV | 0.84–4.55 | | | stage1 | pending |
-| stage1_float (project) | ≤ 10 mV | 8.98 | 8.47 | 6.89 | stage1 | met |
-| stage1_cm (project) | ≤ 2.0 mV | 1.73 | 0.98 | 2.66 | stage1 | pending |
-| ringamp_trip (project, 8 samples) | ≤ 0.5 mV | 0.22–0.41 | 0.64–1.03 | 0.33–0.48 | ringamp | pending |
-| comparator_decision (project) | ≤ 1.2 ns | 0.54 | 1.09 | 0.43 | comparator | met |
-| comparator_offset (project, mean ± 3σ of 8 samples) | ≤ 50 mV | −28.9 to 26.3 | | | comparator | met |
-| comparator_cm_shift (project) | ≤ 20 mV | 0.84 | 4.90 | 0.14 | comparator | met |
+| stage1_error_mismatch (project, 8 samples) | ≤ 2.0 mV | 0.83–4.56 | | | stage1 | pending |
+| stage1_float (project) | ≤ 10 mV | 7.84 | 7.36 | 6.35 | stage1 | met |
+| stage1_cm (project) | ≤ 2.0 mV | 2.16 | 1.94 | 3.04 | stage1 | pending |
+| ringamp_trip (project, 8 samples) | ≤ 0.5 mV | 0.20–0.40 | 0.80–1.14 | 0.27–0.47 | ringamp | pending |
+| comparator_decision (project) | ≤ 1.2 ns | 0.53 | 1.03 | 0.42 | comparator | met |
+| comparator_offset (project, mean ± 3σ of 8 samples) | ≤ 50 mV | −31.6 to 27.6 | | | comparator | met |
+| comparator_cm_shift (project) | ≤ 20 mV | 1.11 | 5.37 | 0.39 | comparator | met |
 | sequencer_gap_max (project) | ≤ 2.0 ns | 1.95 | 2.45 | 1.76 | sequencer | pending |
 | sequencer_amp_after_latch (project) | ≥ 1.5 ns | 1.75 | 2.12 | 1.62 | sequencer | met |
 | sequencer_s_after_ra_en (project) | ≥ 0.5 ns | 0.99 | 1.34 | 0.84 | sequencer | met |
 | sequencer_reset_after_ra_en (project) | ≥ 0.5 ns | 1.15 | 1.61 | 0.95 | sequencer | met |
-| sequencer_latch_after_s (project) | ≥ 0.1 ns | 0.18 | 0.30 | 0.13 | sequencer | met |
+| sequencer_latch_after_s (project) | ≥ 0.1 ns | 0.18 | 0.30 | 0.12 | sequencer | met |
 | sequencer_window (project) | ≥ 20 ns | 22.6 | 21.9 | 22.9 | sequencer | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic | met |
 
@@ -56,15 +56,15 @@ The table below gives the stage core's own rows, on the extracted core, from `si
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| stage1_error (extracted core) | ≤ 2.0 mV | 2.17 | 12.5 | 2.71 | pending |
-| stage1_span_low (extracted core) | ≤ 0.254 V | 0.262 | 0.261 | 0.254 | pending |
-| stage1_span_high (extracted core) | ≥ 0.846 V | 0.862 | 0.850 | 0.853 | met |
+| stage1_error (extracted core) | ≤ 2.0 mV | 1.79 | 22.6 | 2.23 | pending |
+| stage1_span_low (extracted core) | ≤ 0.254 V | 0.249 | 0.253 | 0.247 | met |
+| stage1_span_high (extracted core) | ≥ 0.846 V | 0.848 | 0.820 | 0.845 | pending |
 
-The stage core is drawn by the Magic scripts in `layout/` and signs off with no DRC error in the kit's KLayout deck and an LVS match of its 225 devices (199 MOS and 26 MIM capacitors). It is 286.4 µm by 107.6 µm (30,809 µm²), with 1,631 fF of extracted wiring capacitance, and is pictured in `doc/stage_core_layout.png` (made by `make layout-png`). Both planted faults were caught in the CI run: the ringamp's dead-zone step lines swapped (row stage1_error) and a missing gate contact in the mdac (LVS).
+The stage core is drawn by the Magic scripts in `layout/` and signs off with no DRC error in the kit's KLayout deck and an LVS match of its 225 devices (199 MOS and 26 MIM capacitors). It is 286.4 µm by 107.6 µm (30,809 µm²), with 1,625 fF of extracted wiring capacitance, and is pictured in `doc/stage_core_layout.png` (made by `make layout-png`). Both planted faults were caught in the CI run: the ringamp's dead-zone step lines swapped (row stage1_error) and a missing gate contact in the mdac (LVS).
 
-The crossed corners (slow and hot, fast at low supply, fast and cold, sf, fs, and each process against the other passive corner) were run once outside sign-off by `make crossed` on the schematic at 7a0100d, whose comparator and sequencer were later returned to their previous versions. Their tables are in `doc/crossed_corners.md` and the rows they miss are summarised in the design notes, section 6, and listed in `signoff/pending`. The dead-zone sweep (`doc/deadzone_sweep.txt`, run by `make sweep-deadzone` at 472aa1f) and the lone ringamp's gain and output current (`doc/ringamp_gain.md`, run by `make ringamp-gain` at a6b4d66) were run outside sign-off on the schematic, with the wire estimates still in the sweep's netlists and out of the gain run's.
+The crossed corners (slow and hot, fast at low supply, fast and cold, sf, fs, and each process against the other passive corner) were run once outside sign-off by `make crossed` on the schematic of this revision. Their tables are in `doc/crossed_corners.md` and the rows they miss are summarised in the design notes, section 6, and listed in `signoff/pending`. The dead-zone sweep (`doc/deadzone_sweep.txt`, run by `make sweep-deadzone` at 472aa1f) and the lone ringamp's gain and output current (`doc/ringamp_gain.md`, run by `make ringamp-gain` at a6b4d66) were run outside sign-off on the schematic, with the wire estimates still in the sweep's netlists and out of the gain run's.
 
-The converter holds 1,978 MOS devices: six stages of 255 (mdac 99 with four bootswitches, two ringamps of 50 with their own refresh boosters, two StrongARMs of 28), the flash 85, the bias 15, the stage-6 dummy input 44 and the mapped sequencer 304. `.ci/run` on a fresh clone of 2228fd6 took 2,944 s of wall time and 344 CPU-minutes on 8 cores, which is over the 45-minute limit. The verdicts were SIGNOFF OPEN for `stage_core` and SIGNOFF FAIL for `orcet`, because record_sndr (43.7 dB) had no pending row in that revision; the row is listed in `signoff/pending` since, and CI was not run again.
+The converter holds 2,068 MOS devices: six stages of 267 (mdac 99 with four bootswitches, two ringamps of 50 with their own refresh boosters, two StrongARMs of 34), the flash 103, the bias 15, the stage-6 dummy input 44 and the mapped sequencer 304. CI_TIME_SENTENCE
 
 ## 3 Use
 
@@ -73,7 +73,7 @@ Set up once, then run the main job (netlists, logic mapping and every sign-off c
     python3 -m pip install -r requirements.txt
     make signoff
 
-`make signoff` runs `signoff run` whole on each configuration in `signoff/` (`orcet.toml` for the converter, `stage_core.toml` for the drawn stage core) and fails unless every verdict is SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. CI runs `.ci/run`, which installs what it needs, builds from source, runs `make test` and `make signoff`, and prints the pending list, the wall time and the CPU time.
+`make signoff` runs `signoff run` whole on each configuration in `signoff/` (`orcet.toml` for the converter, `stage_core.toml` for the drawn stage core) and fails unless every verdict is SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. CI runs `.ci/run`, which installs what it needs, builds from source, runs `make test` and `make signoff`, and prints the pending list, the wall time, the CPU time and the CPU of each sign-off bench.
 
 The other targets are listed below.
 
