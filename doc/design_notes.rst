@@ -653,18 +653,15 @@ other run of ``orcet`` has ended, so they add about 7 minutes at the end.
 =================
 
 Each block's shortest bench was run once at the crossings that the
-specification's ranges allow, outside sign-off, by ``make crossed`` on the
-schematic at commit 7a0100d, with its wire estimates (ringamp rows and the
-comparator offset with two mismatch samples, the rest with none). That
-schematic holds the comparator, DAC-logic and sequencer changes of notes 2.7,
-3.12 and 1.7, and not the drawn core. The comparator and sequencer changes
-were later undone because they broke the whole converter, so the comparator
-and sequencer figures below belong to those undone versions, and the crossed
-corners were not run again. The ``stage1`` and ``ringamp`` benches
-drive their phases at the sequencer's tt edges at every corner. The full
-tables are in doc/crossed_corners.md. The table below lists what missed a row;
-every other row was met at every crossed corner, and ``bias`` met its row
-everywhere.
+specification's ranges allow, outside sign-off, on the schematic of this
+revision (ringamp rows and the comparator offset with two mismatch samples,
+the rest with none). ``sequencer`` ran at 6fa0113, whose sequencer is the one
+in use, and the other benches ran after the comparator kickback dummies of
+note 2.8 were merged; each was started with the same corners and samples as
+``make crossed``. The ``stage1`` and ``ringamp`` benches drive their phases at
+the sequencer's tt edges at every corner. The full tables are in
+doc/crossed_corners.md. The table below lists what missed a row; every other
+row was met at every crossed corner, and ``bias`` met its row everywhere.
 
 .. list-table::
    :header-rows: 1
@@ -673,29 +670,34 @@ everywhere.
    * - Corner
      - Rows missed
    * - ss, 1.08 V, 105 C
-     - sequencer gap 2.68 ns (2.0 ns); stage1_cm 3.82 mV; ringamp drift
-       2.87 to 4.48 mV, X error 0.66 to 0.71 mV; comparator offset 57 mV
-       (3 sigma of two samples)
+     - sequencer gap 3.02 ns (2.0 ns) and early fall 0.6004 ns (0.6 ns);
+       stage1_cm 2.19 mV; ringamp drift 3.48 to 4.09 mV, X error 0.56 to
+       0.82 mV; comparator offset 63 mV (3 sigma of two samples)
    * - ff, 1.08 V, 105 C
-     - comparator offset 70 mV (3 sigma of two samples); sequencer gap
-       2.13 ns; ringamp drift 0.45 to 1.24 mV
+     - comparator cm shift 21.8 mV (20 mV), and in one of two samples the
+       threshold at 0.65 V of common mode lies above the bench's 0.248 V
+       search range, so its offset reads 1e6 by the bench's rule; sequencer
+       gap 2.27 ns; stage1_cm 2.70 mV; ringamp drift 0.60 to 1.17 mV
    * - ff, 1.32 V, -40 C
-     - sequencer amplify delay 1.06 ns after LATCH (1.5 ns), PHxS 0.43 ns
-       after RA_EN (0.5 ns); stage1_stress 1.674 V
+     - sequencer amplify delay 1.20 ns after LATCH (1.5 ns); stage1_stress
+       1.675 V; stage1_cm 2.96 mV
    * - sf, 1.2 V, 27 C
-     - ringamp drift 0.53 mV and X error 0.53 mV in one of two samples
+     - ringamp drift 1.02 mV in one sample and X error 0.56 mV in the other
    * - fs, 1.2 V, 27 C
-     - ringamp drift 0.63 to 0.73 mV; stage1_cm 2.64 mV
+     - ringamp drift 0.64 mV in one of two samples; stage1_cm 2.65 mV
    * - ss with bcs passives, 1.08 V, -40 C
-     - stage1_error 2.18 mV; stage1_cm 3.26 mV; ringamp drift 3.00 to
-       5.35 mV, X error 1.09 to 1.24 mV
+     - stage1_error 2.002 mV; stage1_cm 2.73 mV; sequencer gap 2.45 ns;
+       ringamp drift 2.87 to 3.86 mV, X error 0.76 to 0.90 mV
    * - ff with wcs passives, 1.32 V, 105 C
-     - ringamp drift 1.09 to 2.37 mV
+     - stage1_stress 1.708 V; stage1_cm 2.29 mV
 
 None of these is mended yet. Each is listed in ``signoff/pending`` under a key
 that starts with ``crossed``. The fast and cold corner is the one at which the
 sequencer's amplify delay falls short, because its delay cells are fastest
-there, and the locked corners do not show it.
+there, and the locked corners do not show it. Against the earlier run at
+7a0100d, the ringamp now locks at ff with wcs passives (0.41 to 0.48 mV) and
+the comparator offset at ff, 1.08 V, 105 C is no longer a plain 3-sigma
+miss but a threshold that leaves the search range at high common mode.
 
 7 Stage core layout
 ===================

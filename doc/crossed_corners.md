@@ -22,223 +22,223 @@ bias_startup,ff_hot_wcs,19.911,ns
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| StrongARM decision at 2 mV overdrive (transistors) | at most 1.2 | 0.88512 | ns | ss_cold_bcs | 0.26114 | 0.88512 | met on the schematic |
-| StrongARM threshold offset at 0.55 V common mode, 3 sigma over fixed-seed mismatch (transistors) | at most 50 | 69.738 | mV | ff_hot_low, 3sigma of 2 samples | -57.873 | 69.738 | missed on the schematic |
-| Comparator threshold shift for 60 mV of input common-mode error (transistors) | at most 20 | 15.156 | mV | ss_cold_bcs | 1.9922 | 15.156 | met on the schematic |
+| StrongARM decision at 2 mV overdrive (transistors) | at most 1.2 | 1.0311 | ns | ss_cold_bcs | 0.34601 | 1.0311 | met on the schematic |
+| StrongARM threshold offset at 0.55 V common mode, 3 sigma over fixed-seed mismatch (transistors) | at most 50 | 2.6213e+06 | mV | ff_hot_low, 3sigma of 2 samples | -1.6214e+06 | 2.6213e+06 | missed on the schematic |
+| Comparator threshold shift for 60 mV of input common-mode error (transistors) | at most 20 | 21.816 | mV | ff_hot_low | 0.39062 | 21.816 | missed on the schematic |
 
 ```
 row,where,value,unit
-comparator_decision,ss_hot,0.707196,ns
-comparator_decision,ff_hot_low,0.411037,ns
-comparator_decision,ff_cold,0.261137,ns
-comparator_decision,sf,0.417103,ns
-comparator_decision,fs,0.40411,ns
-comparator_decision,ss_cold_bcs,0.885119,ns
-comparator_decision,ff_hot_wcs,0.295607,ns
-comparator_offset,"ss_hot, 3sigma of 2 samples",-56.718885921665915
-comparator_offset,"ss_hot, 3sigma of 2 samples",57.01188592166592
-comparator_offset,"ff_hot_low, 3sigma of 2 samples",-57.87276649163846
-comparator_offset,"ff_hot_low, 3sigma of 2 samples",69.73801649163846
-comparator_offset,"ff_cold, 3sigma of 2 samples",-26.16932303663092
-comparator_offset,"ff_cold, 3sigma of 2 samples",18.991593036630924
-comparator_offset,"sf, 3sigma of 2 samples",-35.15501171430104
-comparator_offset,"sf, 3sigma of 2 samples",29.686241714301037
-comparator_offset,"fs, 3sigma of 2 samples",-38.102487548193004
-comparator_offset,"fs, 3sigma of 2 samples",34.196267548193
-comparator_offset,"ss_cold_bcs, 3sigma of 2 samples",-46.08176254159163
-comparator_offset,"ss_cold_bcs, 3sigma of 2 samples",38.02515254159164
-comparator_offset,"ff_hot_wcs, 3sigma of 2 samples",-24.578809631337528
-comparator_offset,"ff_hot_wcs, 3sigma of 2 samples",24.725299631337528
-comparator_cm_shift,ss_hot,1.99219,mV
-comparator_cm_shift,ff_hot_low,12.3437,mV
-comparator_cm_shift,ff_cold,10.0391,mV
-comparator_cm_shift,sf,9.21875,mV
-comparator_cm_shift,fs,4.08203,mV
-comparator_cm_shift,ss_cold_bcs,15.1562,mV
-comparator_cm_shift,ff_hot_wcs,3.16406,mV
+comparator_decision,ss_hot,0.969559,ns
+comparator_decision,ff_hot_low,0.576176,ns
+comparator_decision,ff_cold,0.346011,ns
+comparator_decision,sf,0.548918,ns
+comparator_decision,fs,0.527057,ns
+comparator_decision,ss_cold_bcs,1.0311,ns
+comparator_decision,ff_hot_wcs,0.424583,ns
+comparator_offset,"ss_hot, 3sigma of 2 samples",-63.10558640112976
+comparator_offset,"ss_hot, 3sigma of 2 samples",62.22668640112976
+comparator_offset,"ff_hot_low, 3sigma of 2 samples",-1621357.397757623
+comparator_offset,"ff_hot_low, 3sigma of 2 samples",2621343.262057623
+comparator_offset,"ff_cold, 3sigma of 2 samples",-36.66474892059907
+comparator_offset,"ff_cold, 3sigma of 2 samples",25.48314892059907
+comparator_offset,"sf, 3sigma of 2 samples",-40.1349863261965
+comparator_offset,"sf, 3sigma of 2 samples",32.371276326196494
+comparator_offset,"fs, 3sigma of 2 samples",-47.42104398911198
+comparator_offset,"fs, 3sigma of 2 samples",40.829233989111984
+comparator_offset,"ss_cold_bcs, 3sigma of 2 samples",-49.141882133864016
+comparator_offset,"ss_cold_bcs, 3sigma of 2 samples",39.52273213386401
+comparator_offset,"ff_hot_wcs, 3sigma of 2 samples",-36.88333224840547
+comparator_offset,"ff_hot_wcs, 3sigma of 2 samples",33.75833224840547
+comparator_cm_shift,ss_hot,10.7617,mV
+comparator_cm_shift,ff_hot_low,21.8164,mV
+comparator_cm_shift,ff_cold,7.73437,mV
+comparator_cm_shift,sf,3.18359,mV
+comparator_cm_shift,fs,0.449219,mV
+comparator_cm_shift,ss_cold_bcs,5.37109,mV
+comparator_cm_shift,ff_hot_wcs,0.390625,mV
 ```
 
 ## sequencer
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| PH1/PH2 non-overlap, smallest, mapped sequencer (transistors) | at least 0.4 | 1.1825 | ns | ff_cold | 1.1825 | 2.6558 | met on the schematic |
-| PH1/PH2 non-overlap, largest, mapped sequencer (transistors) | at most 2 | 2.6819 | ns | ss_hot | 1.1877 | 2.6819 | missed on the schematic |
-| PHxE falling ahead of PHx, smallest (transistors) | at least 0.2 | 0.2318 | ns | ff_cold | 0.2318 | 0.5743 | met on the schematic |
-| PHxE falling ahead of PHx, largest (transistors) | at most 0.6 | 0.575 | ns | ss_cold_bcs | 0.2326 | 0.575 | met on the schematic |
-| Input-switch phase rising after the other parity's LATCH (transistors) | at least 1.5 | 1.5612 | ns | ff_cold | 1.5612 | 3.5154 | met on the schematic |
-| Amplification starting after its own LATCH: 1.2 ns decision and 0.3 ns DAC gating (transistors) | at least 1.5 | 1.0622 | ns | ff_cold | 1.0622 | 2.3529 | missed on the schematic |
-| PHA rising to the next stage's PHSE falling (transistors) | at least 20 | 21.693 | ns | ss_hot | 21.693 | 23.556 | met on the schematic |
-| Input-switch phase rising after the other parity's RA_EN, or CLR in the clear slot (transistors) | at least 0.5 | 0.4324 | ns | ff_cold | 0.4324 | 1.0058 | missed on the schematic |
-| LATCH falling after the other parity's RA_EN, or CLR in the clear slot (transistors) | at least 0.5 | 0.536 | ns | ff_cold | 0.536 | 1.2681 | met on the schematic |
-| LATCH rising after its own parity's input-switch phase falls (transistors) | at least 0.1 | 0.1153 | ns | ff_cold | 0.1153 | 0.2977 | met on the schematic |
+| PH1/PH2 non-overlap, smallest, mapped sequencer (transistors) | at least 0.4 | 1.3179 | ns | ff_cold | 1.3179 | 2.9985 | met on the schematic |
+| PH1/PH2 non-overlap, largest, mapped sequencer (transistors) | at most 2 | 3.021 | ns | ss_hot | 1.3264 | 3.021 | missed on the schematic |
+| PHxE falling ahead of PHx, smallest (transistors) | at least 0.2 | 0.2533 | ns | ff_cold | 0.2533 | 0.5985 | met on the schematic |
+| PHxE falling ahead of PHx, largest (transistors) | at most 0.6 | 0.6004 | ns | ss_hot | 0.2536 | 0.6004 | missed on the schematic |
+| Input-switch phase rising after the other parity's LATCH (transistors) | at least 1.5 | 1.9305 | ns | ff_cold | 1.9305 | 4.3882 | met on the schematic |
+| Amplification starting after its own LATCH: 1.2 ns decision and 0.3 ns DAC gating (transistors) | at least 1.5 | 1.1993 | ns | ff_cold | 1.1993 | 2.7027 | missed on the schematic |
+| PHA rising to the next stage's PHSE falling (transistors) | at least 20 | 21.347 | ns | ss_hot | 21.347 | 23.405 | met on the schematic |
+| Input-switch phase rising after the other parity's RA_EN, or CLR in the clear slot (transistors) | at least 0.5 | 0.668 | ns | ff_cold | 0.668 | 1.538 | met on the schematic |
+| LATCH falling after the other parity's RA_EN, or CLR in the clear slot (transistors) | at least 0.5 | 0.7716 | ns | ff_cold | 0.7716 | 1.7974 | met on the schematic |
+| LATCH rising after its own parity's input-switch phase falls (transistors) | at least 0.1 | 0.1153 | ns | ff_cold | 0.1153 | 0.2981 | met on the schematic |
 
 ```
 row,where,value,unit
-sequencer_gap_min,ss_hot,2.6558,ns
-sequencer_gap_min,ff_hot_low,2.1255,ns
-sequencer_gap_min,ff_cold,1.1825,ns
-sequencer_gap_min,sf,1.7729,ns
-sequencer_gap_min,fs,1.6634,ns
-sequencer_gap_min,ss_cold_bcs,1.917,ns
-sequencer_gap_min,ff_hot_wcs,1.6827,ns
-sequencer_gap_max,ss_hot,2.6819,ns
-sequencer_gap_max,ff_hot_low,2.1318,ns
-sequencer_gap_max,ff_cold,1.1877,ns
-sequencer_gap_max,sf,1.7779,ns
-sequencer_gap_max,fs,1.6776,ns
-sequencer_gap_max,ss_cold_bcs,1.9476,ns
-sequencer_gap_max,ff_hot_wcs,1.6892,ns
-sequencer_early_min,ss_hot,0.5671,ns
-sequencer_early_min,ff_hot_low,0.3486,ns
-sequencer_early_min,ff_cold,0.2318,ns
-sequencer_early_min,sf,0.3427,ns
-sequencer_early_min,fs,0.3691,ns
-sequencer_early_min,ss_cold_bcs,0.5743,ns
-sequencer_early_min,ff_hot_wcs,0.2498,ns
-sequencer_early_max,ss_hot,0.5689,ns
-sequencer_early_max,ff_hot_low,0.3497,ns
-sequencer_early_max,ff_cold,0.2326,ns
-sequencer_early_max,sf,0.3443,ns
-sequencer_early_max,fs,0.3697,ns
-sequencer_early_max,ss_cold_bcs,0.575,ns
-sequencer_early_max,ff_hot_wcs,0.2508,ns
-sequencer_s_after_latch,ss_hot,3.5154,ns
-sequencer_s_after_latch,ff_hot_low,2.7445,ns
-sequencer_s_after_latch,ff_cold,1.5612,ns
-sequencer_s_after_latch,sf,2.3253,ns
-sequencer_s_after_latch,fs,2.225,ns
-sequencer_s_after_latch,ss_cold_bcs,2.6607,ns
-sequencer_s_after_latch,ff_hot_wcs,2.1488,ns
-sequencer_amp_after_latch,ss_hot,2.3529,ns
-sequencer_amp_after_latch,ff_hot_low,1.939,ns
-sequencer_amp_after_latch,ff_cold,1.0622,ns
-sequencer_amp_after_latch,sf,1.59,ns
-sequencer_amp_after_latch,fs,1.4777,ns
-sequencer_amp_after_latch,ss_cold_bcs,1.6079,ns
-sequencer_amp_after_latch,ff_hot_wcs,1.5486,ns
-sequencer_window,ss_hot,21.6934,ns
-sequencer_window,ff_hot_low,22.4799,ns
-sequencer_window,ff_cold,23.5561,ns
-sequencer_window,sf,22.8393,ns
-sequencer_window,fs,22.9164,ns
-sequencer_window,ss_cold_bcs,22.4229,ns
-sequencer_window,ff_hot_wcs,23.0349,ns
-sequencer_s_after_ra_en,ss_hot,1.0058,ns
-sequencer_s_after_ra_en,ff_hot_low,0.7027,ns
-sequencer_s_after_ra_en,ff_cold,0.4324,ns
-sequencer_s_after_ra_en,sf,0.6423,ns
-sequencer_s_after_ra_en,fs,0.641,ns
-sequencer_s_after_ra_en,ss_cold_bcs,0.9063,ns
-sequencer_s_after_ra_en,ff_hot_wcs,0.5246,ns
-sequencer_reset_after_ra_en,ss_hot,1.2681,ns
-sequencer_reset_after_ra_en,ff_hot_low,0.8594,ns
-sequencer_reset_after_ra_en,ff_cold,0.536,ns
-sequencer_reset_after_ra_en,sf,0.8074,ns
-sequencer_reset_after_ra_en,fs,0.7951,ns
-sequencer_reset_after_ra_en,ss_cold_bcs,1.1841,ns
-sequencer_reset_after_ra_en,ff_hot_wcs,0.6349,ns
-sequencer_latch_after_s,ss_hot,0.287,ns
-sequencer_latch_after_s,ff_hot_low,0.1751,ns
+sequencer_gap_min,ss_hot,2.9985,ns
+sequencer_gap_min,ff_hot_low,2.2593,ns
+sequencer_gap_min,ff_cold,1.3179,ns
+sequencer_gap_min,sf,1.9412,ns
+sequencer_gap_min,fs,1.9318,ns
+sequencer_gap_min,ss_cold_bcs,2.4261,ns
+sequencer_gap_min,ff_hot_wcs,1.7565,ns
+sequencer_gap_max,ss_hot,3.021,ns
+sequencer_gap_max,ff_hot_low,2.2711,ns
+sequencer_gap_max,ff_cold,1.3264,ns
+sequencer_gap_max,sf,1.9563,ns
+sequencer_gap_max,fs,1.9434,ns
+sequencer_gap_max,ss_cold_bcs,2.4477,ns
+sequencer_gap_max,ff_hot_wcs,1.7648,ns
+sequencer_early_min,ss_hot,0.5985,ns
+sequencer_early_min,ff_hot_low,0.3903,ns
+sequencer_early_min,ff_cold,0.2533,ns
+sequencer_early_min,sf,0.3775,ns
+sequencer_early_min,fs,0.3843,ns
+sequencer_early_min,ss_cold_bcs,0.5811,ns
+sequencer_early_min,ff_hot_wcs,0.2845,ns
+sequencer_early_max,ss_hot,0.6004,ns
+sequencer_early_max,ff_hot_low,0.3908,ns
+sequencer_early_max,ff_cold,0.2536,ns
+sequencer_early_max,sf,0.3781,ns
+sequencer_early_max,fs,0.3847,ns
+sequencer_early_max,ss_cold_bcs,0.5818,ns
+sequencer_early_max,ff_hot_wcs,0.2847,ns
+sequencer_s_after_latch,ss_hot,4.3882,ns
+sequencer_s_after_latch,ff_hot_low,3.2747,ns
+sequencer_s_after_latch,ff_cold,1.9305,ns
+sequencer_s_after_latch,sf,2.8396,ns
+sequencer_s_after_latch,fs,2.8333,ns
+sequencer_s_after_latch,ss_cold_bcs,3.5992,ns
+sequencer_s_after_latch,ff_hot_wcs,2.5316,ns
+sequencer_amp_after_latch,ss_hot,2.7027,ns
+sequencer_amp_after_latch,ff_hot_low,2.0743,ns
+sequencer_amp_after_latch,ff_cold,1.1993,ns
+sequencer_amp_after_latch,sf,1.762,ns
+sequencer_amp_after_latch,fs,1.7457,ns
+sequencer_amp_after_latch,ss_cold_bcs,2.1233,ns
+sequencer_amp_after_latch,ff_hot_wcs,1.6219,ns
+sequencer_window,ss_hot,21.3467,ns
+sequencer_window,ff_hot_low,22.3135,ns
+sequencer_window,ff_cold,23.4048,ns
+sequencer_window,sf,22.6424,ns
+sequencer_window,fs,22.6529,ns
+sequencer_window,ss_cold_bcs,21.9367,ns
+sequencer_window,ff_hot_wcs,22.9331,ns
+sequencer_s_after_ra_en,ss_hot,1.538,ns
+sequencer_s_after_ra_en,ff_hot_low,1.1016,ns
+sequencer_s_after_ra_en,ff_cold,0.668,ns
+sequencer_s_after_ra_en,sf,0.9899,ns
+sequencer_s_after_ra_en,fs,0.983,ns
+sequencer_s_after_ra_en,ss_cold_bcs,1.3367,ns
+sequencer_s_after_ra_en,ff_hot_wcs,0.8355,ns
+sequencer_reset_after_ra_en,ss_hot,1.7974,ns
+sequencer_reset_after_ra_en,ff_hot_low,1.2583,ns
+sequencer_reset_after_ra_en,ff_cold,0.7716,ns
+sequencer_reset_after_ra_en,sf,1.1547,ns
+sequencer_reset_after_ra_en,fs,1.137,ns
+sequencer_reset_after_ra_en,ss_cold_bcs,1.6148,ns
+sequencer_reset_after_ra_en,ff_hot_wcs,0.9454,ns
+sequencer_latch_after_s,ss_hot,0.2866,ns
+sequencer_latch_after_s,ff_hot_low,0.1754,ns
 sequencer_latch_after_s,ff_cold,0.1153,ns
-sequencer_latch_after_s,sf,0.168,ns
-sequencer_latch_after_s,fs,0.1845,ns
-sequencer_latch_after_s,ss_cold_bcs,0.2977,ns
-sequencer_latch_after_s,ff_hot_wcs,0.1246,ns
+sequencer_latch_after_s,sf,0.1682,ns
+sequencer_latch_after_s,fs,0.1844,ns
+sequencer_latch_after_s,ss_cold_bcs,0.2981,ns
+sequencer_latch_after_s,ff_hot_wcs,0.1249,ns
 ```
 
 ## stage1
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Stage-1 settled input-referred error, 20 ns amplification (transistors) | at most 2 | 2.1797 | mV | ss_cold_bcs | 0.77175 | 2.1797 | missed on the schematic |
-| Lowest settled half output, within the error row's 4 mV at the output (transistors) | at most 0.254 | 0.25317 | V | ss_cold_bcs | 0.2491 | 0.25317 | met on the schematic |
-| Highest settled half output, within the error row's 4 mV at the output (transistors) | at least 0.846 | 0.84874 | V | ff_cold | 0.84874 | 0.85349 | met on the schematic |
-| Largest gate or scaled drain-source voltage in stage 1, from ENABLE and with a railed output (transistors) | at most 1.65 | 1.674 | V | ff_cold | 1.4006 | 1.674 | missed on the schematic |
-| Largest excursion of stage 1's outputs and X while they float, after PHS has fallen and before PHA rises (transistors) | at most 10 | 9.6085 | mV | ff_cold | 5.6968 | 9.6085 | met on the schematic |
-| Common-mode shift of stage 1's output (transistors) | at most 2 | 3.8178 | mV | ss_hot | 0.6878 | 3.8178 | missed on the schematic |
+| Stage-1 settled input-referred error, 20 ns amplification (transistors) | at most 2 | 2.0017 | mV | ss_cold_bcs | 0.76245 | 2.0017 | missed on the schematic |
+| Lowest settled half output, within the error row's 4 mV at the output (transistors) | at most 0.254 | 0.25054 | V | ss_cold_bcs | 0.248 | 0.25054 | met on the schematic |
+| Highest settled half output, within the error row's 4 mV at the output (transistors) | at least 0.846 | 0.84738 | V | ff_hot_low | 0.84738 | 0.84896 | met on the schematic |
+| Largest gate or scaled drain-source voltage in stage 1, from ENABLE and with a railed output (transistors) | at most 1.65 | 1.7079 | V | ff_hot_wcs | 1.44 | 1.7079 | missed on the schematic |
+| Largest excursion of stage 1's outputs and X while they float, after PHS has fallen and before PHA rises (transistors) | at most 10 | 7.8625 | mV | sf | 5.6229 | 7.8625 | met on the schematic |
+| Common-mode shift of stage 1's output (transistors) | at most 2 | 2.9627 | mV | ff_cold | 1.6705 | 2.9627 | missed on the schematic |
 
 ```
 row,where,value,unit
-stage1_error,ss_hot,0.8853,mV
-stage1_error,ff_hot_low,1.3335,mV
-stage1_error,ff_cold,0.97935,mV
-stage1_error,sf,0.77175,mV
-stage1_error,fs,0.84585,mV
-stage1_error,ss_cold_bcs,2.17975,mV
-stage1_error,ff_hot_wcs,1.13045,mV
-stage1_span_low,ss_hot,0.252897,V
-stage1_span_low,ff_hot_low,0.251187,V
-stage1_span_low,ff_cold,0.249103,V
-stage1_span_low,sf,0.25026,V
-stage1_span_low,fs,0.251339,V
-stage1_span_low,ss_cold_bcs,0.253167,V
-stage1_span_low,ff_hot_wcs,0.249866,V
-stage1_span_high,ss_hot,0.853491,V
-stage1_span_high,ff_hot_low,0.850077,V
-stage1_span_high,ff_cold,0.848738,V
-stage1_span_high,sf,0.849916,V
-stage1_span_high,fs,0.851843,V
-stage1_span_high,ss_cold_bcs,0.851085,V
-stage1_span_high,ff_hot_wcs,0.849212,V
-stage1_stress,ss_hot,1.5185,V
-stage1_stress,ff_hot_low,1.4006,V
-stage1_stress,ff_cold,1.674,V
-stage1_stress,sf,1.5804,V
-stage1_stress,fs,1.5267,V
-stage1_stress,ss_cold_bcs,1.5534,V
-stage1_stress,ff_hot_wcs,1.6301,V
-stage1_float,ss_hot,8.4356,mV
-stage1_float,ff_hot_low,5.6968,mV
-stage1_float,ff_cold,9.6085,mV
-stage1_float,sf,8.1932,mV
-stage1_float,fs,8.3765,mV
-stage1_float,ss_cold_bcs,8.5767,mV
-stage1_float,ff_hot_wcs,7.5193,mV
-stage1_cm,ss_hot,3.8178,mV
-stage1_cm,ff_hot_low,1.3963,mV
-stage1_cm,ff_cold,1.90705,mV
-stage1_cm,sf,0.6878,mV
-stage1_cm,fs,2.64045,mV
-stage1_cm,ss_cold_bcs,3.258,mV
-stage1_cm,ff_hot_wcs,1.29255,mV
+stage1_error,ss_hot,0.90045,mV
+stage1_error,ff_hot_low,1.32595,mV
+stage1_error,ff_cold,0.96595,mV
+stage1_error,sf,0.76245,mV
+stage1_error,fs,0.8265,mV
+stage1_error,ss_cold_bcs,2.00175,mV
+stage1_error,ff_hot_wcs,1.11695,mV
+stage1_span_low,ss_hot,0.249043,V
+stage1_span_low,ff_hot_low,0.248622,V
+stage1_span_low,ff_cold,0.248004,V
+stage1_span_low,sf,0.24917,V
+stage1_span_low,fs,0.248172,V
+stage1_span_low,ss_cold_bcs,0.250543,V
+stage1_span_low,ff_hot_wcs,0.248827,V
+stage1_span_high,ss_hot,0.84896,V
+stage1_span_high,ff_hot_low,0.847383,V
+stage1_span_high,ff_cold,0.848188,V
+stage1_span_high,sf,0.848899,V
+stage1_span_high,fs,0.848278,V
+stage1_span_high,ss_cold_bcs,0.848429,V
+stage1_span_high,ff_hot_wcs,0.848538,V
+stage1_stress,ss_hot,1.5289,V
+stage1_stress,ff_hot_low,1.44,V
+stage1_stress,ff_cold,1.6746,V
+stage1_stress,sf,1.5784,V
+stage1_stress,fs,1.5917,V
+stage1_stress,ss_cold_bcs,1.5615,V
+stage1_stress,ff_hot_wcs,1.7079,V
+stage1_float,ss_hot,5.6229,mV
+stage1_float,ff_hot_low,6.3598,mV
+stage1_float,ff_cold,6.9179,mV
+stage1_float,sf,7.8625,mV
+stage1_float,fs,7.4876,mV
+stage1_float,ss_cold_bcs,7.4609,mV
+stage1_float,ff_hot_wcs,6.627,mV
+stage1_cm,ss_hot,2.1904,mV
+stage1_cm,ff_hot_low,2.7045,mV
+stage1_cm,ff_cold,2.96265,mV
+stage1_cm,sf,1.6705,mV
+stage1_cm,fs,2.65485,mV
+stage1_cm,ss_cold_bcs,2.7292,mV
+stage1_cm,ff_hot_wcs,2.289,mV
 ```
 
 ## ringamp
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Ringamp output excursion over the last 5 ns of a 20 ns amplification, fixed-seed mismatch (transistors) | at most 0.5 | 5.3473 | mV | ss_cold_bcs sample 1 | 0.1295 | 5.3473 | missed on the schematic |
-| Each X back at its own autozeroed trip point at the end of amplification, fixed-seed mismatch (transistors) | at most 0.5 | 1.2445 | mV | ss_cold_bcs sample 1 | 0.2754 | 1.2445 | missed on the schematic |
+| Ringamp output excursion over the last 5 ns of a 20 ns amplification, fixed-seed mismatch (transistors) | at most 0.5 | 4.0905 | mV | ss_hot sample 1 | 0.1159 | 4.0905 | missed on the schematic |
+| Each X back at its own autozeroed trip point at the end of amplification, fixed-seed mismatch (transistors) | at most 0.5 | 0.9048 | mV | ss_cold_bcs sample 2 | 0.1834 | 0.9048 | missed on the schematic |
 
 ```
 row,where,value,unit
-ringamp_lock,ss_hot sample 1,2.8727,mV
-ringamp_lock,ss_hot sample 2,4.4815,mV
-ringamp_lock,ff_hot_low sample 1,0.4505,mV
-ringamp_lock,ff_hot_low sample 2,1.2446,mV
-ringamp_lock,ff_cold sample 1,0.1295,mV
-ringamp_lock,ff_cold sample 2,0.1361,mV
-ringamp_lock,sf sample 1,0.2704,mV
-ringamp_lock,sf sample 2,0.5284,mV
-ringamp_lock,fs sample 1,0.7313,mV
-ringamp_lock,fs sample 2,0.6268,mV
-ringamp_lock,ss_cold_bcs sample 1,5.3473,mV
-ringamp_lock,ss_cold_bcs sample 2,2.9985,mV
-ringamp_lock,ff_hot_wcs sample 1,1.0911,mV
-ringamp_lock,ff_hot_wcs sample 2,2.3678,mV
-ringamp_trip,ss_hot sample 1,0.6564,mV
-ringamp_trip,ss_hot sample 2,0.7086,mV
-ringamp_trip,ff_hot_low sample 1,0.4527,mV
-ringamp_trip,ff_hot_low sample 2,0.4337,mV
-ringamp_trip,ff_cold sample 1,0.354,mV
-ringamp_trip,ff_cold sample 2,0.3155,mV
-ringamp_trip,sf sample 1,0.3699,mV
-ringamp_trip,sf sample 2,0.5291,mV
-ringamp_trip,fs sample 1,0.4383,mV
-ringamp_trip,fs sample 2,0.2754,mV
-ringamp_trip,ss_cold_bcs sample 1,1.2445,mV
-ringamp_trip,ss_cold_bcs sample 2,1.0923,mV
-ringamp_trip,ff_hot_wcs sample 1,0.4045,mV
-ringamp_trip,ff_hot_wcs sample 2,0.372,mV
+ringamp_lock,ss_hot sample 1,4.0905,mV
+ringamp_lock,ss_hot sample 2,3.4799,mV
+ringamp_lock,ff_hot_low sample 1,1.1675,mV
+ringamp_lock,ff_hot_low sample 2,0.6031,mV
+ringamp_lock,ff_cold sample 1,0.1159,mV
+ringamp_lock,ff_cold sample 2,0.134,mV
+ringamp_lock,sf sample 1,1.0152,mV
+ringamp_lock,sf sample 2,0.483,mV
+ringamp_lock,fs sample 1,0.4691,mV
+ringamp_lock,fs sample 2,0.636,mV
+ringamp_lock,ss_cold_bcs sample 1,3.8582,mV
+ringamp_lock,ss_cold_bcs sample 2,2.8736,mV
+ringamp_lock,ff_hot_wcs sample 1,0.4149,mV
+ringamp_lock,ff_hot_wcs sample 2,0.4842,mV
+ringamp_trip,ss_hot sample 1,0.5598,mV
+ringamp_trip,ss_hot sample 2,0.8221,mV
+ringamp_trip,ff_hot_low sample 1,0.3356,mV
+ringamp_trip,ff_hot_low sample 2,0.3539,mV
+ringamp_trip,ff_cold sample 1,0.1834,mV
+ringamp_trip,ff_cold sample 2,0.3816,mV
+ringamp_trip,sf sample 1,0.3164,mV
+ringamp_trip,sf sample 2,0.5585,mV
+ringamp_trip,fs sample 1,0.3202,mV
+ringamp_trip,fs sample 2,0.2318,mV
+ringamp_trip,ss_cold_bcs sample 1,0.7555,mV
+ringamp_trip,ss_cold_bcs sample 2,0.9048,mV
+ringamp_trip,ff_hot_wcs sample 1,0.1977,mV
+ringamp_trip,ff_hot_wcs sample 2,0.4898,mV
 ```
