@@ -648,6 +648,10 @@ sharing the machine for part of the time, CI took 2,480 s of wall time and
 extracted ``stage1`` 18.3, ``comparator`` 4.9, ``sequencer`` 4.5 and
 ``adc_pd`` 2.6. The fault's three ``stage1`` runs start only after every
 other run of ``orcet`` has ended, so they add about 7 minutes at the end.
+On fa8fc24, with nothing else running, CI took 2,393 s and 260 CPU-minutes.
+The record's segments start about 12 minutes into the run, because
+``signoff`` starts the benches in the order of the rows, and end about
+34 minutes in, just before the fault's runs.
 
 6 Crossed corners
 =================

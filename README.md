@@ -64,7 +64,7 @@ The stage core is drawn by the Magic scripts in `layout/` and signs off with no 
 
 The crossed corners (slow and hot, fast at low supply, fast and cold, sf, fs, and each process against the other passive corner) were run once outside sign-off by `make crossed` on the schematic of this revision. Their tables are in `doc/crossed_corners.md` and the rows they miss are summarised in the design notes, section 6, and listed in `signoff/pending`. The dead-zone sweep (`doc/deadzone_sweep.txt`, run by `make sweep-deadzone` at 472aa1f) and the lone ringamp's gain and output current (`doc/ringamp_gain.md`, run by `make ringamp-gain` at a6b4d66) were run outside sign-off on the schematic, with the wire estimates still in the sweep's netlists and out of the gain run's.
 
-The converter holds 2,068 MOS devices: six stages of 267 (mdac 99 with four bootswitches, two ringamps of 50 with their own refresh boosters, two StrongARMs of 34), the flash 103, the bias 15, the stage-6 dummy input 44 and the mapped sequencer 304. CI_TIME_SENTENCE
+The converter holds 2,068 MOS devices: six stages of 267 (mdac 99 with four bootswitches, two ringamps of 50 with their own refresh boosters, two StrongARMs of 34), the flash 103, the bias 15, the stage-6 dummy input 44 and the mapped sequencer 304. `.ci/run` on a fresh clone of fa8fc24 took 2,393 s of wall time and 260 CPU-minutes on 8 cores, with both verdicts SIGNOFF OPEN and both planted faults caught; the figures above are from the CI run of 6d1af71, whose circuits, benches and limits are the same. CI prints the CPU of each sign-off bench: the record took 57 CPU-minutes, `stage1` 55, `ringamp` 51, `adc_steps` 50, the extracted `stage1` 19 and the planted dead-zone fault 15. At 260 CPU-minutes a machine with two cores would need more than two hours.
 
 ## 3 Use
 
