@@ -305,7 +305,8 @@ def bench_record(env, options):
 
 def report_cpu(results):
     for name, result in results.items():
-        print(f"# {name}: cpu {result['cpu']:.0f} s, wall {result['wall']:.0f} s")
+        # ngspice's analysis time runs with the clock, so it is CPU only on an idle machine
+        print(f"# {name}: analysis {result['cpu']:.0f} s, wall {result['wall']:.0f} s")
 
 
 def main():

@@ -273,8 +273,8 @@ the back end at ss_cold is not found yet.
 2.8 Kickback onto a floating stage output
 -----------------------------------------
 
-``adc_record`` at tt fell to 43.7 dB (CI run of 2228fd6). Every code of that record more than
-0.8 LSB from the fitted sine had a last residue of about 0.47 to 0.51 V and a
+``adc_record`` at tt fell to 43.7 dB on the schematic (CI run of 2228fd6).
+Every code of that record more than 0.8 LSB from the fitted sine had a last residue of about 0.47 to 0.51 V and a
 flash count one short, and with an ideal flash count the same stage decisions
 gave 50.0 dB. Read against ideal residues, stage 1 switched at 0.11 to
 0.16 V as designed, but stages 2 to 6 switched at 0.23 to 0.41 V and the
@@ -287,25 +287,26 @@ charge from the floating output: at tt, -0.18 V in, o1p and o1n fell from
 difference under decision shrank from 0.238 to 0.165 V. Stage 1's own
 comparators sit on the driven input, and the ``comparator`` bench drives its
 inputs through 50 ohm, so neither showed it. Two StrongARMs on a floating
-input of 25 to 60 fF reproduced thresholds of 0.20 to 0.32 V. This also fits
+input of 25 to 60 fF reproduced thresholds of 0.20 to 0.32 V (schematic
+deck outside the project, on branch record at 6fa0113). This also fits
 note 2.7, where shorter tails drew more charge and left the back end at its
 top decisions. The three schematic changes suspected first (wire estimates
 removed, DAC-logic stack order, ringamp sizes on the drawing grid) changed no
-decision in a nine-level converter run at tt.
+decision in a nine-level converter run on the schematic at tt (outside the
+project, on branch record).
 
 Each StrongARM now has two 4/0.4 um NMOS dummies with their gates on INP and
 INN and their sources and drains on LATCHD, a local two-inverter copy of
 LATCH, so the dummies return about the charge that the input devices draw.
 The floating-input deck then gives thresholds of 0.14 to 0.16 V at tt, 0.16
-to 0.20 V at ss_cold and 0.12 to 0.14 V at ff_hot, and in the whole
-converter on the schematic ``adc_record`` gives 50.5 dB at tt and
-``adc_steps`` at ss_cold 0 LSB of wake error and 1 LSB of step error, against
-5 and 2 LSB (CI run of 6d1af71). Each stage output carries about 50 fF more while LATCH is low,
-and the converter draws 0.874 mW against 0.865 mW. The floating-input deck and
-the nine-level converter runs were made outside the project while the cause
-was traced. Stage 6 still reads 0 at
-a 0.25 V residue at ss_cold and the flash still misses at 0.44 to 0.50 V, so
-full scale reads 244 for 245 there.
+to 0.20 V at ss_cold and 0.12 to 0.14 V at ff_hot (schematic, on branch
+record at 07cc240). In the whole converter on the schematic ``adc_record``
+gives 50.5 dB at tt and ``adc_steps`` at ss_cold 0 LSB of wake error and
+1 LSB of step error, against 5 and 2 LSB, and the converter draws 0.874 mW
+against 0.865 mW (CI run of 6d1af71). Each stage output carries about 50 fF
+more while LATCH is low. Stage 6 still reads 0 at a 0.25 V residue at
+ss_cold and the flash still misses at 0.44 to 0.50 V, so full scale reads
+244 for 245 there (schematic, on branch record at 07cc240).
 
 3 Ringamp and MDAC
 ==================
@@ -511,18 +512,20 @@ every corner. The bias drove both dead-zone lines from source followers held
 at VDDA/4 by a small error amplifier, fired the step switches from a skewed
 inverter chain about 0.5 ns after PHxE fell, and the ringamp's dead-zone
 resistors were shortened from 0.15/10 to 0.15/1 um. With 80 fF on each line
-the step was 91 % in when PHA rose at ss_cold, against 28 % before. In
-``ringamp`` with 8 samples (schematic) the drift became 0.13 to 0.22 mV at tt
+the step was 91 % in when PHA rose at ss_cold, against 28 % before (a
+schematic copy of ``ringamp`` with the wiring added, on branch dzstep). In
+``ringamp`` with 8 samples (schematic, on branch dzstep at d0f6923) the drift became 0.13 to 0.22 mV at tt
 and 0.03 to 0.23 mV at ff_hot, both within the row, but 2.76 to 4.92 mV at
 ss_cold, and the X error rose to 0.42 to 0.67 mV at tt, 0.51 to 0.79 mV at
 ff_hot and 0.83 to 1.50 mV at ss_cold, so ringamp_trip was missed at every
-corner. Stage 1 on the drawn core at ss_cold gave 13.3 mV. The bias drew
-13 uA more. The change was not kept.
+corner. Stage 1 on the extracted core at ss_cold gave 13.3 mV (``stage1``
+on ``stage_core``, same branch). The bias drew 13 uA more (``bias``,
+schematic, tt). The change was not kept.
 
 The runs explain the earlier behaviour. The late step acted as a dead zone
 that grows during amplification: the ring locks tightly while the zone is
 small and then freezes as it grows, which is what held X close to its trip
-point. With the step settled, ff_hot loses lock below about 56 mV of VOS, and
+point. In the same schematic runs, with the step settled, ff_hot loses lock below about 56 mV of VOS, and
 at 56 mV and above X ends 0.5 mV or more from its trip point, so no VOS holds
 both rows there. At ss_cold the drift is the ring's own creep at the INV2N
 edge, about 3 to 4 mV for any settled VOS from 16 to 53 mV, and the still
@@ -635,12 +638,15 @@ compared as charge.
 print step of 100 ps and no largest step, and ngspice then caps every step
 at the print step, so a converter run took 100 ps steps through every quiet
 stretch of each period. With the largest step set to 1 ns a two-cycle run
-(``make cpu``) took 98 s of CPU against 169 s, and ``adc_steps`` at tt gave
-the same codes. The record also ran in eight segments, each of which
+(``make cpu``, schematic, at 6fa0113) took 98 s of CPU against 169 s, and
+``adc_steps`` at tt on the schematic gave the same codes. The record also ran in eight segments, each of which
 simulates three discarded samples and the flash's latency besides its eight
 kept samples; it now runs in four segments of sixteen, which simulates
-4.6 us of converter time instead of 6.0 us and gave the same codes and
-50.47 dB at tt. CI also prints the CPU of each sign-off bench, sampled from
+4.6 us of converter time instead of 6.0 us and gave the same SNDR to
+0.001 dB, 43.7 dB at tt, as the eight segments of the CI run of 2228fd6 (schematic, at
+6fa0113, before note 2.8). The first CPU table crashed on a process whose
+folder was the sign-off folder itself, which names no bench; such a process
+is now listed as the sign-off folder, and a test holds that case. CI also prints the CPU of each sign-off bench, sampled from
 the running processes every two seconds. On 6d1af71, with other runs
 sharing the machine for part of the time, CI took 2,480 s of wall time and
 257 CPU-minutes. The record took 57.6 CPU-minutes, ``stage1`` 54.0,
@@ -788,7 +794,8 @@ starting (stage 1 at tt, 0.5154 V to 0.5076 V), a charge of about 1 fC that
 the schematic does not show, and both outputs carry it.
 
 That fall of X was later found in the schematic too (-6.3 mV at tt against
--6.9 mV extracted). OUT floats after PHS opens and Cf carries its movement to
+-6.9 mV extracted, ``stage1`` on ``orcet`` and on ``stage_core``, branch cm
+at 6fa0113). OUT floats after PHS opens and Cf carries its movement to
 X, and X comes back within 1 mV of its refreshed value in both. The charge
 that moves the common mode is stored on F at the end of the previous
 amplification. PHA falls 0.41 ns into the period and RA_EN 0.58 ns, and the
@@ -797,7 +804,7 @@ pulls OUT down by 110 to 180 mV and, through Cf, X and F, which are still
 joined. PHAC and PHACB, which open the F-to-X switch, carried 21 and 27 fF
 of wiring, so that switch opened at 1.22 ns instead of 0.73 ns, after the
 kick, and F kept 16.8 mV less than X (6.6 mV on the schematic). In a copy of
-the extracted netlist without the PHAC and PHACB wiring the common mode fell
+the extracted netlist (branch cm at 6fa0113) without the PHAC and PHACB wiring the common mode fell
 from 11 to 14 mV to -2.4 to -3.7 mV, while removing F's 33 fF to ground
 changed nothing. The PHAC gates now sit on the axis under the F-to-X
 switches' clock pins, and PHAC and PHACB take the lowest logic tracks, which
@@ -832,13 +839,14 @@ With the common mode mended, stage 1 extracted at tt still missed its error
 row (2.18 mV). The wiring in parallel with Cf (X to OUT 1.60 fF, F to OUT
 0.24 fF) exceeded that in parallel with Cs (F to the DAC plates 1.24 fF, X to
 them 0.22 fF) by 0.38 fF, which sets the stage's gain. Lowering X to OUT by
-exactly that much in a copy of the extracted netlist brought the error to
+exactly that much in a copy of the extracted netlist (branch cm at 8550960)
+brought the error to
 1.39 mV. The two Cf units had shared one strip to X; each Cf plate now has
 its own tab, as the Cs units do, which leaves X to OUT at 1.41 fF and an
 imbalance of 0.17 fF, 0.07 fF of it inside the ringamp. Extracted at tt the
 error is then 1.72 mV (``stage_core``, stage1, run on branch cm at 697b023).
-At ss_cold the error rose from 12.5 to 22.7 mV and the top level fell to
-0.825 V: with the F charge gone both halves sit lower, and the ring, which
+In the same extracted runs the error at ss_cold rose from 12.5 to 22.7 mV
+and the top level fell to 0.825 V: with the F charge gone both halves sit lower, and the ring, which
 still oscillates when the output is read (VA swings 0.29 to 0.89 V 30 ns
 into amplification), leaves the top level short. At ff_hot the error is
 2.22 mV and the top level 0.8456 V, 0.4 mV short, with the common mode 3 to

@@ -84,9 +84,11 @@ the named bench.
      - The CPU budget assumed a 34 ps average timestep.
      - serious
      - CPU per cycle measured on a two-cycle run, run lengths set from it.
+       The converter decks cap the step at 1 ns rather than the 100 ps print
+       step, and the record runs in four segments (design notes 5.6).
      - ``adc_cycles`` (CPU seconds per clock cycle of a two-cycle run at
-       tt), the CPU time that ``adc_steps`` and ``adc_record`` print for each
-       run, and the wall time that CI prints.
+       tt), and the wall time, CPU time and CPU of each sign-off bench that
+       CI prints.
    * - R9
      - The DAC could switch before the comparator decided.
      - minor

@@ -60,7 +60,7 @@ set gt_rows {
 # drops of a gate's input and output run side by side, so inputs take the
 # upper tracks and outputs the lower ones to keep those runs short. PHACB and
 # PHAC take the lowest tracks, next to the NMOS row and the risers from XBFX,
-# because the F-to-X switch must open within about 0.2 ns of PHA falling.
+# because the F-to-X switch must open within about 0.3 ns of PHA falling.
 set lg_nets {
     {PHACB}
     {PHAC}

@@ -181,7 +181,9 @@ output fell 0.25 V and the thresholds of stages 2 to 6
 and the flash nearly doubled.} 40 650 0 0 0.2 0.2 {}
 T {MLBx, MLDx: local LATCH copy, so the
 sequencer's LATCH does not drive the
-dummy channels (about 50 fF)} -410 690 0 0 0.2 0.2 {}
+dummy channels (about 50 fF). MLBx at
+0.6u/0.3u load LATCH like one gate;
+MLDx at 2u/1u drive the dummies.} -410 690 0 0 0.2 0.2 {}
 
 N 340 -100 340 -20 {}
 N 340 -100 880 -100 {}
