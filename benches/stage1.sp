@@ -29,10 +29,11 @@ rref_lo  ref_lo_s ref_lo 50
 *------------------------------------------------------------- input
 * One differential level a period, changed 0.9 ns into the period. The first
 * period after the clear holds 0 V and is not judged, so every judged level is
-* settled operation, not the wake-up that row wake_sample holds. Then both signs
-* of full scale, +-2.5 mV about 0, +-5 mV either side of +-0.075 V (where stage 2
-* decides), the comparator thresholds +-0.15 V, +-0.225 V, and last 0.35 V,
-* which is over full scale and rails stage 2 for the stress figure alone.
+* settled operation, not the wake-up that row wake_sample holds. The levels,
+* differential: both signs of full scale, +-5 mV about 0, 10 mV either side of
+* the stage's own thresholds at +-0.15 V, +-0.3 V and +-0.45 V, then +-0.1487 V
+* just inside each threshold right after full scale of the other sign, and last
+* 0.7 V, which is over full scale and rails stage 2 for the stress figure alone.
 vinp inp_s 0 pwl(0 {vcm}
 + {t0+100.8n}  {vcm}          {t0+100.9n}  {vcm+0.3}
 + {t0+150.8n}  {vcm+0.3}      {t0+150.9n}  {vcm-0.3}
@@ -46,7 +47,11 @@ vinp inp_s 0 pwl(0 {vcm}
 + {t0+550.8n}  {vcm+0.15}     {t0+550.9n}  {vcm-0.15}
 + {t0+600.8n}  {vcm-0.15}     {t0+600.9n}  {vcm+0.225}
 + {t0+650.8n}  {vcm+0.225}    {t0+650.9n}  {vcm-0.225}
-+ {t0+700.8n}  {vcm-0.225}    {t0+700.9n}  {vcm+0.35})
++ {t0+700.8n}  {vcm-0.225}    {t0+700.9n}  {vcm-0.295}
++ {t0+750.8n}  {vcm-0.295}    {t0+750.9n}  {vcm+0.07435}
++ {t0+800.8n}  {vcm+0.07435}  {t0+800.9n}  {vcm+0.295}
++ {t0+850.8n}  {vcm+0.295}    {t0+850.9n}  {vcm-0.07435}
++ {t0+900.8n}  {vcm-0.07435}  {t0+900.9n}  {vcm+0.35})
 rinp inp_s inp 50
 vinn inn_s 0 pwl(0 {vcm}
 + {t0+100.8n}  {vcm}          {t0+100.9n}  {vcm-0.3}
@@ -61,7 +66,11 @@ vinn inn_s 0 pwl(0 {vcm}
 + {t0+550.8n}  {vcm-0.15}     {t0+550.9n}  {vcm+0.15}
 + {t0+600.8n}  {vcm+0.15}     {t0+600.9n}  {vcm-0.225}
 + {t0+650.8n}  {vcm-0.225}    {t0+650.9n}  {vcm+0.225}
-+ {t0+700.8n}  {vcm+0.225}    {t0+700.9n}  {vcm-0.35})
++ {t0+700.8n}  {vcm+0.225}    {t0+700.9n}  {vcm+0.295}
++ {t0+750.8n}  {vcm+0.295}    {t0+750.9n}  {vcm-0.07435}
++ {t0+800.8n}  {vcm-0.07435}  {t0+800.9n}  {vcm-0.295}
++ {t0+850.8n}  {vcm-0.295}    {t0+850.9n}  {vcm+0.07435}
++ {t0+900.8n}  {vcm+0.07435}  {t0+900.9n}  {vcm-0.35})
 rinn inn_s inn 50
 
 *------------------------------------------------------------ clocks
@@ -114,7 +123,7 @@ xload o2p o2n ph1s ph1e ra_fen vdda vddd 0 stageload
 .control
 set num_threads=1
 let t0 = 10n
-tran 100p 760n 0 2n uic
+tran 100p 960n 0 2n uic
 
 * every node for the stress script, before any measure joins the plot
 write stage1.raw
@@ -122,7 +131,7 @@ write stage1.raw
 *-------------------------------------------------- settled transfer
 * Input at the pins just before PHSE falls, outputs 20 ns after PHA rises.
 * Each measure is cleared first, because a failed one keeps its old value.
-let levels  = 12
+let levels  = 16
 let errors  = vector(levels)
 let shifts  = vector(levels)
 let halves  = vector(2 * levels)
@@ -156,9 +165,9 @@ let out_high_v = vecmax(halves)
 * Largest excursion of each output and X from PHS having fallen to PHA (or, in the
 * first period, CLR) rising, when the stage drives nothing.
 let nodes = 4
-let excursions = vector(nodes * 15)
+let excursions = vector(nodes * 19)
 let k = 0
-while k < 15
+while k < 19
   let t_open  = t0 + 25.9n + k * 50n
   let t_drive = t0 + 27.4n + k * 50n
   unlet hi1 lo1 hi2 lo2 hi3 lo3 hi4 lo4

@@ -363,7 +363,7 @@ set switches {
     MUAP p 1.0 -31.0 TAP  UAB VRP
     MDAP n 0.5 -28.0 TAP  DA  VRN
     MSOP n 2.0 -22.0 OUTP GSP INP
-    MFXP n 0.6 -16.0 FP   GFX XP
+    MFXP n 0.6  -2.0 FP   GFX XP
     MSBP n 1.0 -10.0 TBP  GSP INP
     MUBP p 1.0  -7.0 TBP  UBB VRP
     MDBP n 0.5  -4.0 TBP  DB  VRN
@@ -601,6 +601,21 @@ set sw_y [route sw $sw_base $sw_rows \
     {XP left OUTP left INP left VRP left VRN left XN right OUTN right INN right VSS both}]
 set lg_y [route lg $lg_base $lg_rows {VSS both}]
 route gt $gt_base $gt_rows {}
+
+# Cs_a's lead sees about 0.11 fF less of F than Cs_b's does, and the Cf pair
+# sees as much more than the two together. A metal4 stub from the TA track
+# laid along the F track adds that coupling back, so that both Cs units and
+# the Cf pair carry the same wiring in parallel, and neither the ratio nor the
+# DAC step of unit A shifts.
+set trim_len 2.6
+foreach {sign ta f} {-1 TAP FP 1 TAN FN} {
+    set x [expr {$axis + $sign * 33.0}]
+    set y_ta [dict get $sw_y $ta]
+    set y_f [dict get $sw_y $f]
+    via $x $y_ta 3 4
+    vwire metal4 $x $y_f $y_ta 0.3
+    hwire metal4 $x [expr {$x - $sign * $trim_len}] $y_f 0.3
+}
 
 # The long drops of the two phase inverters, output down from the PMOS and
 # input up to the NMOS, get a grounded metal2 line between them.
