@@ -89,12 +89,15 @@ layout-png: layout
 
 # ---------------------------------------------------------------- sign-off
 # Every configuration runs whole and side by side. The target fails unless
-# each verdict is SIGNOFF PASS or SIGNOFF OPEN.
+# each verdict is SIGNOFF PASS or SIGNOFF OPEN. The converter's long runs set
+# the wall time, so the other configurations run at a lower priority and take
+# the cores that it leaves idle.
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: all
 	@for config in $(CONFIGS); do \
-	    signoff run $$config > $(BUILD)/signoff-$$(basename $$config .toml).log 2>&1 & \
+	    case $$config in signoff/orcet.toml) priority=0 ;; *) priority=10 ;; esac; \
+	    nice -n $$priority signoff run $$config > $(BUILD)/signoff-$$(basename $$config .toml).log 2>&1 & \
 	done; wait
 	@status=0; \
 	for config in $(CONFIGS); do \

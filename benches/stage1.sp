@@ -27,50 +27,52 @@ vref_lo  ref_lo_s 0 0.475
 rref_lo  ref_lo_s ref_lo 50
 
 *------------------------------------------------------------- input
-* One differential level a period, changed 0.9 ns into the period. The first
-* period after the clear holds 0 V and is not judged, so every judged level is
+* One differential level a period, applied 20 ns before the clock edge that
+* starts its sampling, while the stage still amplifies the level before, as
+* the converter's own input moves during amplification. The first period
+* after the clear holds 0 V and is not judged, so every judged level is
 * settled operation, not the wake-up that row wake_sample holds. The levels,
 * differential: both signs of full scale, +-5 mV about 0, 10 mV either side of
 * the stage's own thresholds at +-0.15 V, +-0.3 V and +-0.45 V, then +-0.1487 V
 * just inside each threshold right after full scale of the other sign, and last
 * 0.7 V, which is over full scale and rails stage 2 for the stress figure alone.
 vinp inp_s 0 pwl(0 {vcm}
-+ {t0+100.8n}  {vcm}          {t0+100.9n}  {vcm+0.3}
-+ {t0+150.8n}  {vcm+0.3}      {t0+150.9n}  {vcm-0.3}
-+ {t0+200.8n}  {vcm-0.3}      {t0+200.9n}  {vcm+0.0025}
-+ {t0+250.8n}  {vcm+0.0025}   {t0+250.9n}  {vcm-0.0025}
-+ {t0+300.8n}  {vcm-0.0025}   {t0+300.9n}  {vcm+0.08}
-+ {t0+350.8n}  {vcm+0.08}     {t0+350.9n}  {vcm+0.07}
-+ {t0+400.8n}  {vcm+0.07}     {t0+400.9n}  {vcm-0.07}
-+ {t0+450.8n}  {vcm-0.07}     {t0+450.9n}  {vcm-0.08}
-+ {t0+500.8n}  {vcm-0.08}     {t0+500.9n}  {vcm+0.15}
-+ {t0+550.8n}  {vcm+0.15}     {t0+550.9n}  {vcm-0.15}
-+ {t0+600.8n}  {vcm-0.15}     {t0+600.9n}  {vcm+0.225}
-+ {t0+650.8n}  {vcm+0.225}    {t0+650.9n}  {vcm-0.225}
-+ {t0+700.8n}  {vcm-0.225}    {t0+700.9n}  {vcm-0.295}
-+ {t0+750.8n}  {vcm-0.295}    {t0+750.9n}  {vcm+0.07435}
-+ {t0+800.8n}  {vcm+0.07435}  {t0+800.9n}  {vcm+0.295}
-+ {t0+850.8n}  {vcm+0.295}    {t0+850.9n}  {vcm-0.07435}
-+ {t0+900.8n}  {vcm-0.07435}  {t0+900.9n}  {vcm+0.35})
++ {t0+80.8n}    {vcm}           {t0+80.9n}    {vcm+0.3}
++ {t0+130.8n}   {vcm+0.3}       {t0+130.9n}   {vcm-0.3}
++ {t0+180.8n}   {vcm-0.3}       {t0+180.9n}   {vcm+0.0025}
++ {t0+230.8n}   {vcm+0.0025}    {t0+230.9n}   {vcm-0.0025}
++ {t0+280.8n}   {vcm-0.0025}    {t0+280.9n}   {vcm+0.08}
++ {t0+330.8n}   {vcm+0.08}      {t0+330.9n}   {vcm+0.07}
++ {t0+380.8n}   {vcm+0.07}      {t0+380.9n}   {vcm-0.07}
++ {t0+430.8n}   {vcm-0.07}      {t0+430.9n}   {vcm-0.08}
++ {t0+480.8n}   {vcm-0.08}      {t0+480.9n}   {vcm+0.15}
++ {t0+530.8n}   {vcm+0.15}      {t0+530.9n}   {vcm-0.15}
++ {t0+580.8n}   {vcm-0.15}      {t0+580.9n}   {vcm+0.225}
++ {t0+630.8n}   {vcm+0.225}     {t0+630.9n}   {vcm-0.225}
++ {t0+680.8n}   {vcm-0.225}     {t0+680.9n}   {vcm-0.295}
++ {t0+730.8n}   {vcm-0.295}     {t0+730.9n}   {vcm+0.07435}
++ {t0+780.8n}   {vcm+0.07435}   {t0+780.9n}   {vcm+0.295}
++ {t0+830.8n}   {vcm+0.295}     {t0+830.9n}   {vcm-0.07435}
++ {t0+880.8n}   {vcm-0.07435}   {t0+880.9n}   {vcm+0.35})
 rinp inp_s inp 50
 vinn inn_s 0 pwl(0 {vcm}
-+ {t0+100.8n}  {vcm}          {t0+100.9n}  {vcm-0.3}
-+ {t0+150.8n}  {vcm-0.3}      {t0+150.9n}  {vcm+0.3}
-+ {t0+200.8n}  {vcm+0.3}      {t0+200.9n}  {vcm-0.0025}
-+ {t0+250.8n}  {vcm-0.0025}   {t0+250.9n}  {vcm+0.0025}
-+ {t0+300.8n}  {vcm+0.0025}   {t0+300.9n}  {vcm-0.08}
-+ {t0+350.8n}  {vcm-0.08}     {t0+350.9n}  {vcm-0.07}
-+ {t0+400.8n}  {vcm-0.07}     {t0+400.9n}  {vcm+0.07}
-+ {t0+450.8n}  {vcm+0.07}     {t0+450.9n}  {vcm+0.08}
-+ {t0+500.8n}  {vcm+0.08}     {t0+500.9n}  {vcm-0.15}
-+ {t0+550.8n}  {vcm-0.15}     {t0+550.9n}  {vcm+0.15}
-+ {t0+600.8n}  {vcm+0.15}     {t0+600.9n}  {vcm-0.225}
-+ {t0+650.8n}  {vcm-0.225}    {t0+650.9n}  {vcm+0.225}
-+ {t0+700.8n}  {vcm+0.225}    {t0+700.9n}  {vcm+0.295}
-+ {t0+750.8n}  {vcm+0.295}    {t0+750.9n}  {vcm-0.07435}
-+ {t0+800.8n}  {vcm-0.07435}  {t0+800.9n}  {vcm-0.295}
-+ {t0+850.8n}  {vcm-0.295}    {t0+850.9n}  {vcm+0.07435}
-+ {t0+900.8n}  {vcm+0.07435}  {t0+900.9n}  {vcm-0.35})
++ {t0+80.8n}    {vcm}           {t0+80.9n}    {vcm-0.3}
++ {t0+130.8n}   {vcm-0.3}       {t0+130.9n}   {vcm+0.3}
++ {t0+180.8n}   {vcm+0.3}       {t0+180.9n}   {vcm-0.0025}
++ {t0+230.8n}   {vcm-0.0025}    {t0+230.9n}   {vcm+0.0025}
++ {t0+280.8n}   {vcm+0.0025}    {t0+280.9n}   {vcm-0.08}
++ {t0+330.8n}   {vcm-0.08}      {t0+330.9n}   {vcm-0.07}
++ {t0+380.8n}   {vcm-0.07}      {t0+380.9n}   {vcm+0.07}
++ {t0+430.8n}   {vcm+0.07}      {t0+430.9n}   {vcm+0.08}
++ {t0+480.8n}   {vcm+0.08}      {t0+480.9n}   {vcm-0.15}
++ {t0+530.8n}   {vcm-0.15}      {t0+530.9n}   {vcm+0.15}
++ {t0+580.8n}   {vcm+0.15}      {t0+580.9n}   {vcm-0.225}
++ {t0+630.8n}   {vcm-0.225}     {t0+630.9n}   {vcm+0.225}
++ {t0+680.8n}   {vcm+0.225}     {t0+680.9n}   {vcm+0.295}
++ {t0+730.8n}   {vcm+0.295}     {t0+730.9n}   {vcm-0.07435}
++ {t0+780.8n}   {vcm-0.07435}   {t0+780.9n}   {vcm-0.295}
++ {t0+830.8n}   {vcm-0.295}     {t0+830.9n}   {vcm+0.07435}
++ {t0+880.8n}   {vcm+0.07435}   {t0+880.9n}   {vcm-0.35})
 rinn inn_s inn 50
 
 *------------------------------------------------------------ clocks

@@ -659,6 +659,27 @@ The record's segments start about 12 minutes into the run, because
 ``signoff`` starts the benches in the order of the rows, and end about
 34 minutes in, just before the fault's runs.
 
+5.7 Stage-1 levels that never reached the far residue
+-----------------------------------------------------
+
+The drawn core read 1.79 mV at tt in ``stage1`` (CI run of 6d1af71),
+within the error row, although it settled about 2.4 mV off at tt in a
+converter-like testbench driven by the mapped sequencer. The bench judged
+levels 10 mV either side of the thresholds, each after a small input, and
+held every level through the amplification of the sample before it. Its
+worst case, an input just inside a threshold that the comparator decides
+toward the far residue, gives the largest output step, and the converter's
+own input moves while the stage amplifies. ``stage1`` now adds +-0.1487 V,
+each right after full scale of the other sign, and applies every level
+20 ns before the clock edge that starts its sampling, during the previous
+amplification. ``signoff/stage_core.toml`` also runs the drawn core at
+every crossing of 1.08 V and 1.32 V with -40 C and 105 C for each process
+with its own passives. On the drawn core of 9013d2d this bench gives
+2.31 mV at tt and misses the error row at every one of the thirteen
+corners (``stage1`` on ``stage_core``, extracted, run on branch core-error
+with the bench of this revision). The schematic gives the same figures as
+before at tt, ss_cold and ff_hot (``stage1`` on ``orcet``, schematic).
+
 6 Crossed corners
 =================
 
@@ -851,3 +872,138 @@ still oscillates when the output is read (VA swings 0.29 to 0.89 V 30 ns
 into amplification), leaves the top level short. At ff_hot the error is
 2.22 mV and the top level 0.8456 V, 0.4 mV short, with the common mode 3 to
 4 mV low.
+
+7.10 DAC gate lines under the X and F drops
+-------------------------------------------
+
+With the levels of note 5.7 the drawn core of 9013d2d missed the error row
+at tt (2.31 mV). On the first extracted runs (tt, the bench with 16 levels
+held through amplification) removing the wiring of X and F alone took the
+errors that follow the output step away. A charge audit sums for both
+halves the charge that each wiring capacitance on X and F carries between
+the end of sampling and the read-out. On a copy of the extracted netlist
+without the ringamp's inner wiring it matched the difference from a copy
+without any wiring to within 0.1 mV on the four levels checked, and gave
+three causes:
+
+- MFXP sat 16 um from the axis, between the DAC switches of unit A and
+  unit B, so the metal2 drops of X and F crossed the metal3 tracks of UBB
+  and DB (UB and DBB in the N half), about 0.03 fF a crossing. Those lines
+  swing by VDDD when amplification starts, and which pair swings follows H,
+  so the residue moved by +1.4 mV when H = 1 and by -1.4 mV when H = 0
+  (0.7 mV at the input), a step right at the stage's threshold.
+- The wiring in parallel with Cf exceeded that in parallel with both Cs
+  units by 0.16 fF, an error proportional to the output step.
+- Cs_a carried 0.13 fF less wiring than Cs_b, an offset of about 0.35 mV
+  at the input whenever d = 0.
+
+MFXP now sits 2 um from the axis, next to the F join and inboard of every
+DAC switch, so that no DAC track runs under its drops, and a metal4 stub
+from the TA track laid 2.6 um along the F track gives Cs_a the coupling
+that it lacked. Extracted at nominal, the wiring in parallel with Cf now
+exceeds that with Cs by 0.007 fF and the two Cs units differ by 0.002 fF.
+The drops also left the input switches, so the input, which moves during
+amplification, no longer reaches X or F (0.17 fF before). The table below
+gives the error row of ``stage1`` on ``stage_core`` (extracted) before and
+after, both with the bench of this revision (runs on branch core-error).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 9013d2d
+     - This revision
+   * - tt
+     - 2.31 mV
+     - 1.57 mV
+   * - tt, 1.08 V, -40 C
+     - 2.34 mV
+     - 2.51 mV
+   * - tt, 1.08 V, 105 C
+     - 2.75 mV
+     - 3.02 mV
+   * - tt, 1.32 V, -40 C
+     - 2.34 mV
+     - 1.47 mV
+   * - tt, 1.32 V, 105 C
+     - 2.56 mV
+     - 1.99 mV
+   * - ss_cold
+     - 20.0 mV
+     - 19.8 mV
+   * - ss, 1.08 V, 105 C
+     - 2.55 mV
+     - 3.22 mV
+   * - ss, 1.32 V, -40 C
+     - 2.02 mV
+     - 1.17 mV
+   * - ss, 1.32 V, 105 C
+     - 2.27 mV
+     - 1.68 mV
+   * - ff, 1.08 V, -40 C
+     - 2.52 mV
+     - 1.97 mV
+   * - ff, 1.08 V, 105 C
+     - 2.80 mV
+     - 2.39 mV
+   * - ff, 1.32 V, -40 C
+     - 2.66 mV
+     - 1.84 mV
+   * - ff_hot
+     - 2.91 mV
+     - 2.44 mV
+
+At 1.08 V the figure rose at three corners. There the ring does not settle
+(note 7.11), and the DAC lines' error had partly cancelled the ring's own
+error at full scale, which is now the largest.
+
+7.11 Ring nets of the drawn ringamp
+-----------------------------------
+
+The misses that remain come from the ringamp's own wiring. The schematic
+core meets all three rows at all thirteen corners, with errors of 0.53 to
+1.64 mV (``stage1`` on ``stage_core`` with ``--schematic``, bench with 16
+levels held through amplification, run on branch core-error at 78e4da8),
+while the drawn core's error grows with the residue at ff_hot and the ring
+keeps moving by up to 17 mV over the last 5 ns at 1.08 V. Runs of copies of
+the extracted netlist of 78e4da8 with parts of the ringamp's wiring removed
+or halved (same bench) gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring of both ringamps
+     - ff_hot
+     - tt, 1.08 V, 105 C
+   * - As drawn
+     - 2.43 mV
+     - 3.02 mV
+   * - Without any inner net
+     - 1.44 mV
+     - 1.10 mV
+   * - Without BP and BN
+     - 1.40 mV
+     - 1.54 mV
+   * - Without CP and CN
+     - 1.75 mV
+     - 1.64 mV
+   * - Without VA
+     - 2.40 mV
+     - 2.17 mV
+   * - Every inner net halved
+     - 1.95 mV
+     - 1.65 mV
+
+BP and BN carry 5.6 and 5.9 fF of wiring, 2.4 fF of it to ground and
+0.8 to 0.9 fF to CP or CN. This dilutes the dead-zone step that CINJ puts on
+them, so that the zone at the end of amplification is about half the
+schematic's at tt (49 mV against 93 mV of step between BP and BN, 20 ns
+into amplification), and it feeds INV2's output back to its input. CP and
+CN carry 9.3 and 9.5 fF, which slows INV2, and each runs about 55 um of
+metal2 in links and stubs across the pmos and nmos rows. Even with every inner
+net halved, tt at 1.08 V and -40 C read 2.27 mV with the ring still moving
+7 mV. INV2 and the output stage must be redrawn so that these four nets
+carry a small part of their present wiring. That is the next change and
+is not made here. Two quick trials, the tracks of the channel between the
+rows reordered and the track pitch widened from 0.5 to 0.7 um, changed the
+four nets by at most 0.7 fF, some upward, and were not kept.

@@ -357,7 +357,10 @@ foreach {net x} $tabs {
 
 # ---------------------------------------------------------------- switches
 # P half as name, type, w, offset from the axis, drain, gate and source.
-# The N half is drawn as its mirror image.
+# The N half is drawn as its mirror image. MFXP sits next to the F join,
+# inboard of every DAC switch, so that no DAC gate track runs under the X
+# and F drops. Each such crossing put about 0.03 fF from a line that swings
+# by VDDD onto X or F, and the decision then moved the residue by 1.4 mV.
 set switches {
     MSAP n 1.0 -34.0 TAP  GSP INP
     MUAP p 1.0 -31.0 TAP  UAB VRP
