@@ -659,6 +659,16 @@ The record's segments start about 12 minutes into the run, because
 ``signoff`` starts the benches in the order of the rows, and end about
 34 minutes in, just before the fault's runs.
 
+On cd2d69b, with the stage-1 bench 26 % longer and the drawn core at
+thirteen corners (note 5.7), CI took 1,851 s of wall time and 233
+CPU-minutes with nothing else running, and the drawn core's ``stage1``
+took 54.9 CPU-minutes. The drawn core's sign-off now runs at a lower
+priority than the converter's, so that its runs take the cores that the
+converter's benches leave idle instead of slowing them. The benches that
+did not change took 27 to 38 % less CPU than on fa8fc24 (``ringamp`` 31.6
+against 50.9 CPU-minutes), so that host was slower, and CPU figures of the
+two runs do not compare.
+
 5.7 Stage-1 levels that never reached the far residue
 -----------------------------------------------------
 
@@ -955,7 +965,12 @@ after, both with the bench of this revision (runs on branch core-error).
 
 At 1.08 V the figure rose at three corners. There the ring does not settle
 (note 7.11), and the DAC lines' error had partly cancelled the ring's own
-error at full scale, which is now the largest.
+error at full scale, which is now the largest. The highest settled output
+fell by 1.3 to 2.2 mV at every corner but ss_cold, because the DAC lines and
+the moving input had held the top output up. It now misses stage1_span_high
+at tt, 1.32 V, 105 C, at ss, 1.08 V, 105 C and at ff, 1.32 V, -40 C, where
+it had been met by at most 1.8 mV (0.8469, 0.8478 and 0.8476 V against
+0.846 V).
 
 7.11 Ring nets of the drawn ringamp
 -----------------------------------

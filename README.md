@@ -19,11 +19,11 @@ The output code is N = 126 + F + Σ d_k·2^(7−k), clipped to 0..255, with d_k 
 
 ## 2 Results
 
-The figures below come from the whole `signoff run` of `signoff/orcet.toml` and `signoff/stage_core.toml` that `.ci/run` made on a fresh clone of 6d1af71, at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C). The converter's rows come from the schematic, whose drawn leaves carry no wire estimates. The stage core is drawn, and its own rows come from the extracted core. The converter does not run on the extracted core yet, because the extracted core misses its stage-1 rows (design notes, section 7). The real-number model is not built, so no figure comes from a model. Rows marked *pending* are not met and stand in `signoff/pending` with their reason. The `stage1` and `ringamp` benches drive the phases from sources at the mapped sequencer's tt edges at every corner.
+The figures below come from the whole `signoff run` of `signoff/orcet.toml` and `signoff/stage_core.toml` that `.ci/run` made on a fresh clone of cd2d69b, at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C). The drawn stage core also runs at the crossed corners given with its table. The converter's rows come from the schematic, whose drawn leaves carry no wire estimates. The stage core is drawn, and its own rows come from the extracted core. The converter does not run on the extracted core yet, because the extracted core misses its stage-1 rows (design notes, section 7). The real-number model is not built, so no figure comes from a model. Rows marked *pending* are not met and stand in `signoff/pending` with their reason. The `stage1` and `ringamp` benches drive the phases from sources at the mapped sequencer's tt edges at every corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| stage1_error | ≤ 2.0 mV | 0.80 | 1.64 | 1.37 | stage1 | met |
+| stage1_error | ≤ 2.0 mV | 0.80 | 1.63 | 1.37 | stage1 | met |
 | stage1_span_low | ≤ 0.254 V | 0.249 | 0.250 | 0.248 | stage1 | met |
 | stage1_span_high | ≥ 0.846 V | 0.849 | 0.849 | 0.848 | stage1 | met |
 | ringamp_lock (8 samples) | ≤ 0.5 mV | 0.39–0.66 | 1.55–4.41 | 0.23–0.43 | ringamp | pending |
@@ -34,10 +34,10 @@ The figures below come from the whole `signoff run` of `signoff/orcet.toml` and 
 | power | ≤ 1.0 mW | 0.874 | | | adc_record | met |
 | record_sndr (64 samples) | ≥ 45 dB | 50.5 | | | adc_record | met |
 | model_agreement, model_sndr | | | | | adc_record, model | pending (no model) |
-| stage1_stress (project) | ≤ 1.65 V | 1.59 | 1.60 | 1.71 | stage1 | pending |
+| stage1_stress (project) | ≤ 1.65 V | 1.59 | 1.59 | 1.71 | stage1 | pending |
 | stage1_error_mismatch (project, 8 samples) | ≤ 2.0 mV | 0.83–4.56 | | | stage1 | pending |
-| stage1_float (project) | ≤ 10 mV | 7.84 | 7.36 | 6.35 | stage1 | met |
-| stage1_cm (project) | ≤ 2.0 mV | 2.16 | 1.94 | 3.04 | stage1 | pending |
+| stage1_float (project) | ≤ 10 mV | 7.84 | 7.36 | 6.38 | stage1 | met |
+| stage1_cm (project) | ≤ 2.0 mV | 2.16 | 1.93 | 3.05 | stage1 | pending |
 | ringamp_trip (project, 8 samples) | ≤ 0.5 mV | 0.20–0.40 | 0.80–1.14 | 0.27–0.47 | ringamp | pending |
 | comparator_decision (project) | ≤ 1.2 ns | 0.53 | 1.03 | 0.42 | comparator | met |
 | comparator_offset (project, mean ± 3σ of 8 samples) | ≤ 50 mV | −31.6 to 27.6 | | | comparator | met |
@@ -52,19 +52,29 @@ The figures below come from the whole `signoff run` of `signoff/orcet.toml` and 
 
 The other sequencer rows (gap at least 0.4 ns, early fall 0.2 to 0.6 ns, input-switch phase at least 1.5 ns after the other parity's LATCH) are met at every corner. The stock OpenROAD flow of the sequencer, the model and two planted faults (a Cs unit on the wrong decision, a closed non-overlap gap) are not built yet and are listed as pending.
 
-The table below gives the stage core's own rows, on the extracted core, from `signoff/stage_core.toml` in the same CI run. The bench's comparators, bias and dummy load are schematics there, as fixtures.
+The table below gives the stage core's own rows, on the extracted core, from `signoff/stage_core.toml` in the same CI run: stage1_error (at most 2.0 mV), stage1_span_low (at most 0.254 V) and stage1_span_high (at least 0.846 V). They run at the three corners of the specification and at every crossing of 1.08 V and 1.32 V with -40 C and 105 C for each process with its own passives. The bench's comparators, bias and dummy load are schematics there, as fixtures. Figures in bold miss their row, and both rows that miss somewhere are pending. What still misses comes from the ringamp's own wiring (design notes 7.10 and 7.11).
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| stage1_error (extracted core) | ≤ 2.0 mV | 1.79 | 22.6 | 2.23 | pending |
-| stage1_span_low (extracted core) | ≤ 0.254 V | 0.249 | 0.253 | 0.247 | met |
-| stage1_span_high (extracted core) | ≥ 0.846 V | 0.848 | 0.820 | 0.845 | pending |
+| Corner | Conditions | stage1_error (mV) | stage1_span_low (V) | stage1_span_high (V) |
+|---|---|---|---|---|
+| tt | tt, 1.2 V, 27 C | 1.57 | 0.250 | 0.8470 |
+| ss_cold | ss, 1.08 V, -40 C, wcs | **19.8** | 0.234 | **0.8295** |
+| ff_hot | ff, 1.32 V, 105 C, bcs | **2.44** | 0.247 | **0.8437** |
+| tt_low_cold | tt, 1.08 V, -40 C | **2.51** | 0.250 | 0.8492 |
+| tt_low_hot | tt, 1.08 V, 105 C | **3.02** | 0.248 | 0.8469 |
+| tt_high_cold | tt, 1.32 V, -40 C | 1.47 | 0.249 | 0.8470 |
+| tt_high_hot | tt, 1.32 V, 105 C | 1.99 | 0.248 | **0.8450** |
+| ss_low_hot | ss, 1.08 V, 105 C, wcs | **3.22** | 0.246 | **0.8457** |
+| ss_high_cold | ss, 1.32 V, -40 C, wcs | 1.17 | 0.249 | 0.8486 |
+| ss_high_hot | ss, 1.32 V, 105 C, wcs | 1.68 | 0.249 | 0.8466 |
+| ff_low_cold | ff, 1.08 V, -40 C, bcs | 1.97 | 0.250 | 0.8470 |
+| ff_low_hot | ff, 1.08 V, 105 C, bcs | **2.39** | 0.248 | **0.8436** |
+| ff_high_cold | ff, 1.32 V, -40 C, bcs | 1.84 | 0.248 | **0.8455** |
 
-The stage core is drawn by the Magic scripts in `layout/` and signs off with no DRC error in the kit's KLayout deck and an LVS match of its 225 devices (199 MOS and 26 MIM capacitors). It is 286.4 µm by 107.6 µm (30,809 µm²), with 1,625 fF of extracted wiring capacitance, and is pictured in `doc/stage_core_layout.png` (made by `make layout-png`). Both planted faults were caught in the CI run: the ringamp's dead-zone step lines swapped (row stage1_error) and a missing gate contact in the mdac (LVS).
+The stage core is drawn by the Magic scripts in `layout/` and signs off with no DRC error in the kit's KLayout deck and an LVS match of its 225 devices (199 MOS and 26 MIM capacitors). It is 286.4 µm by 107.6 µm (30,809 µm²), with 1,622 fF of extracted wiring capacitance, and is pictured in `doc/stage_core_layout.png` (made by `make layout-png`). Both planted faults were caught in the CI run: the ringamp's dead-zone step lines swapped (row stage1_error) and a missing gate contact in the mdac (LVS).
 
 The crossed corners (slow and hot, fast at low supply, fast and cold, sf, fs, and each process against the other passive corner) were run once outside sign-off by `make crossed` on the schematic of this revision. Their tables are in `doc/crossed_corners.md` and the rows they miss are summarised in the design notes, section 6, and listed in `signoff/pending`. The dead-zone sweep (`doc/deadzone_sweep.txt`, run by `make sweep-deadzone` at 472aa1f) and the lone ringamp's gain and output current (`doc/ringamp_gain.md`, run by `make ringamp-gain` at a6b4d66) were run outside sign-off on the schematic, with the wire estimates still in the sweep's netlists and out of the gain run's.
 
-The converter holds 2,068 MOS devices: six stages of 267 (mdac 99 with four bootswitches, two ringamps of 50 with their own refresh boosters, two StrongARMs of 34), the flash 103, the bias 15, the stage-6 dummy input 44 and the mapped sequencer 304. `.ci/run` on a fresh clone of fa8fc24 took 2,393 s of wall time and 260 CPU-minutes on 8 cores, with both verdicts SIGNOFF OPEN and both planted faults caught; the figures above are from the CI run of 6d1af71, whose circuits, benches and limits are the same. CI prints the CPU of each sign-off bench: the record took 57 CPU-minutes, `stage1` 55, `ringamp` 51, `adc_steps` 50, the extracted `stage1` 19 and the planted dead-zone fault 15. At 260 CPU-minutes a machine with two cores would need more than two hours.
+The converter holds 2,068 MOS devices: six stages of 267 (mdac 99 with four bootswitches, two ringamps of 50 with their own refresh boosters, two StrongARMs of 34), the flash 103, the bias 15, the stage-6 dummy input 44 and the mapped sequencer 304. `.ci/run` on a fresh clone of cd2d69b took 1,851 s of wall time and 233 CPU-minutes on 8 cores, with both verdicts SIGNOFF OPEN and both planted faults caught. CI prints the CPU of each sign-off bench: the extracted `stage1` at its thirteen corners took 55 CPU-minutes, `stage1` 46, the record 42, `adc_steps` 36, `ringamp` 32 and the planted dead-zone fault 12. At 233 CPU-minutes a machine with two cores would need about two hours, which is CI's limit.
 
 ## 3 Use
 
@@ -73,7 +83,7 @@ Set up once, then run the main job (netlists, logic mapping and every sign-off c
     python3 -m pip install -r requirements.txt
     make signoff
 
-`make signoff` runs `signoff run` whole on each configuration in `signoff/` (`orcet.toml` for the converter, `stage_core.toml` for the drawn stage core) and fails unless every verdict is SIGNOFF PASS or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. CI runs `.ci/run`, which installs what it needs, builds from source, runs `make test` and `make signoff`, and prints the pending list, the wall time, the CPU time and the CPU of each sign-off bench.
+`make signoff` runs `signoff run` whole on each configuration in `signoff/` (`orcet.toml` for the converter, `stage_core.toml` for the drawn stage core) and fails unless every verdict is SIGNOFF PASS or SIGNOFF OPEN. The configurations run side by side, the drawn core's at a lower priority, so that it takes the cores that the converter's long runs leave idle. Only SIGNOFF PASS is signed off. CI runs `.ci/run`, which installs what it needs, builds from source, runs `make test` and `make signoff`, and prints the pending list, the wall time, the CPU time and the CPU of each sign-off bench.
 
 The other targets are listed below.
 
