@@ -359,8 +359,8 @@ foreach {net x} $tabs {
 # P half as name, type, w, offset from the axis, drain, gate and source.
 # The N half is drawn as its mirror image. MFXP sits next to the F join,
 # inboard of every DAC switch, so that no DAC gate track runs under the X
-# and F drops. Each such crossing put about 0.03 fF from a line that swings
-# by VDDD onto X or F, and the decision then moved the residue by 1.4 mV.
+# and F drops. Each such crossing would couple about 0.03 fF of a line that
+# swings by VDDD onto X or F, and the residue would move with the decision.
 set switches {
     MSAP n 1.0 -34.0 TAP  GSP INP
     MUAP p 1.0 -31.0 TAP  UAB VRP
@@ -605,11 +605,11 @@ set sw_y [route sw $sw_base $sw_rows \
 set lg_y [route lg $lg_base $lg_rows {VSS both}]
 route gt $gt_base $gt_rows {}
 
-# Cs_a's lead sees about 0.11 fF less of F than Cs_b's does, and the Cf pair
-# sees as much more than the two together. A metal4 stub from the TA track
-# laid along the F track adds that coupling back, so that both Cs units and
-# the Cf pair carry the same wiring in parallel, and neither the ratio nor the
-# DAC step of unit A shifts.
+# Balance stub: without it Cs_a's lead sees about 0.11 fF less of F than
+# Cs_b's, and the Cf pair sees as much more than the two Cs units together.
+# The metal4 stub from the TA track laid along the F track makes up that
+# coupling, so that both Cs units and the Cf pair carry the same wiring in
+# parallel and neither the gain nor unit A's DAC step is off.
 set trim_len 2.6
 foreach {sign ta f} {-1 TAP FP 1 TAN FN} {
     set x [expr {$axis + $sign * 33.0}]
