@@ -672,14 +672,13 @@ two runs do not compare.
 5.7 Stage-1 levels that never reached the far residue
 -----------------------------------------------------
 
-The drawn core read 1.79 mV at tt in ``stage1`` (CI run of 6d1af71),
-within the error row, although it settled about 2.4 mV off at tt in a
-converter-like testbench driven by the mapped sequencer. The bench judged
-levels 10 mV either side of the thresholds, each after a small input, and
-held every level through the amplification of the sample before it. Its
-worst case, an input just inside a threshold that the comparator decides
-toward the far residue, gives the largest output step, and the converter's
-own input moves while the stage amplifies. ``stage1`` now adds +-0.1487 V,
+The drawn core read 1.79 mV at tt in ``stage1`` (extracted, CI run of
+6d1af71), within the error row. The bench judged levels 10 mV either side
+of the thresholds, each after a small input, and held every level through
+the amplification of the sample before it. It missed two cases: an input
+just inside a threshold that the comparator decides toward the far residue,
+which gives the largest output step, and the converter's own input moving
+while the stage amplifies. ``stage1`` now adds +-0.1487 V,
 each right after full scale of the other sign, and applies every level
 20 ns before the clock edge that starts its sampling, during the previous
 amplification. ``signoff/stage_core.toml`` also runs the drawn core at
@@ -1012,8 +1011,10 @@ or halved (same bench) gave the figures below.
 BP and BN carry 5.6 and 5.9 fF of wiring, 2.4 fF of it to ground and
 0.8 to 0.9 fF to CP or CN. This dilutes the dead-zone step that CINJ puts on
 them, so that the zone at the end of amplification is about half the
-schematic's at tt (49 mV against 93 mV of step between BP and BN, 20 ns
-into amplification), and it feeds INV2's output back to its input. CP and
+schematic's (49 mV against 93 mV of step between BP and BN, 20 ns into
+amplification at tt, ``stage1`` on ``stage_core`` extracted at 9013d2d and
+on ``orcet`` on the schematic, same ringamp), and it feeds INV2's output
+back to its input. CP and
 CN carry 9.3 and 9.5 fF, which slows INV2, and each runs about 55 um of
 metal2 in links and stubs across the pmos and nmos rows. Even with every inner
 net halved, tt at 1.08 V and -40 C read 2.27 mV with the ring still moving
