@@ -274,8 +274,8 @@ results.
        generators are deleted.
      - Reading of the sources; no check judges style.
    * - D9
-     - Drawn core settles 2.3 mV off at tt, from DAC tracks under the X
-       and F drops and excess wiring on Cf.
+     - Drawn core settles 2.3 mV off at tt (extracted, 9013d2d), from DAC
+       tracks under the X and F drops and excess wiring on Cf.
      - serious
      - MFX inboard of the DAC switches, Cs_a stub (notes 7.10, 7.11).
      - ``stage1`` on ``stage_core``, 13 corners.
