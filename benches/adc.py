@@ -2,7 +2,7 @@
 # -----------------------------------------------------------------------------
 # adc.py  Whole-converter runs on kit transistors
 # -----------------------------------------------------------------------------
-"""Whole-converter benches: python3 benches/adc.py steps|pd|record|cycles.
+"""Whole-converter benches: python3 benches/adc.py steps|pd|record|power|cycles.
 
 Each run is one ngspice deck of the complete converter (six stages, flash,
 bias and the mapped sequencer as kit transistors) built on the header and the
@@ -269,13 +269,14 @@ def bench_pd(env, options):
     report_cpu({"pd": result})
 
 
-def bench_record(env, options):
-    """Coherent record in side-by-side segments, each discarding three samples."""
-    samples, cycles, discard = 64, 3, 3
-    segments = options.segments
-    if samples % segments:
-        raise SystemExit("adc: segments must divide the record")
-    kept = samples // segments
+def record_decks(env, segments, kept, discard=3):
+    """Decks of a coherent record of 64 samples in side-by-side segments.
+
+    Each segment simulates the record samples from segment * kept on, after
+    `discard` samples that let the pipeline fill; the supplies are averaged
+    from the first kept sample's clock to the end.
+    """
+    samples, cycles = 64, 3
     count = kept + discard
     frequency = cycles / (samples * PERIOD)
     amplitude = (env["vrp"] - env["vrn"]) * 10 ** (FULL_SCALE_DBFS / 20)
@@ -290,6 +291,22 @@ def bench_record(env, options):
         decks[f"segment{segment}"] = deck(env, f"adc record segment {segment}", drive,
                                           stop_time(count),
                                           measure_from=FIRST_CLOCK + discard * PERIOD)
+    return decks, count, cycles
+
+
+def supply_power(env, results):
+    """Average of VDDA and VDDD power over the runs, in W."""
+    return sum(result["idda"] * env["vdd"] + result["iddd"] * env["dvdd"]
+               for result in results.values()) / len(results)
+
+
+def bench_record(env, options):
+    """Coherent record in side-by-side segments, each discarding three samples."""
+    samples, discard = 64, 3
+    segments = options.segments
+    if samples % segments:
+        raise SystemExit("adc: segments must divide the record")
+    decks, count, cycles = record_decks(env, segments, samples // segments, discard)
     results = run_all(env, decks)
     record = []
     for segment in range(segments):
@@ -297,9 +314,21 @@ def bench_record(env, options):
         record.extend(int(code) for code in codes[discard:])
     print(f"# record codes {record}")
     print(f"sndr_db = {sndr_db(record, cycles):.3f}")
-    power = sum(result["idda"] * env["vdd"] + result["iddd"] * env["dvdd"]
-                for result in results.values()) / segments
-    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"power_mw = {supply_power(env, results) * 1e3:.4f}")
+    report_cpu(results)
+
+
+def bench_power(env, options):
+    """Supply power over the record's first eight samples, one run.
+
+    The same sine and clocking as the record, so that the figure matches the
+    record's power; eight samples keep a run on the extracted core short.
+    """
+    decks, _, _ = record_decks(env, 1, 8)
+    results = run_all(env, decks)
+    print(f"power_mw = {supply_power(env, results) * 1e3:.4f}")
+    print(f"# idda_ua = {results['segment0']['idda'] * 1e6:.2f}, "
+          f"iddd_ua = {results['segment0']['iddd'] * 1e6:.2f}")
     report_cpu(results)
 
 
@@ -311,12 +340,12 @@ def report_cpu(results):
 
 def main():
     arguments = argparse.ArgumentParser(prog="benches/adc.py")
-    arguments.add_argument("bench", choices=["steps", "pd", "record", "cycles"])
+    arguments.add_argument("bench", choices=["steps", "pd", "record", "power", "cycles"])
     arguments.add_argument("--segments", type=int, default=8)
     options = arguments.parse_args()
     env = corner()
     try:
-        {"steps": bench_steps, "pd": bench_pd, "record": bench_record,
+        {"steps": bench_steps, "pd": bench_pd, "record": bench_record, "power": bench_power,
          "cycles": bench_cycles}[options.bench](env, options)
     except (RuntimeError, ValueError, OSError) as error:
         print(f"adc: {error}", file=sys.stderr)

@@ -1023,3 +1023,81 @@ carry a small part of their present wiring. That is the next change and
 is not made here. Two quick trials, the tracks of the channel between the
 rows reordered and the track pitch widened from 0.5 to 0.7 um, changed the
 four nets by at most 0.7 fF, some upward, and were not kept.
+
+7.12 Supply power on the drawn core
+-----------------------------------
+
+With the extracted core in all six stages, the converter drew 1.027 mW at tt
+against the 1.0 mW limit (VDDD 154.5 uA, VDDA 701.4 uA; ``adc_power`` on
+``stage_core``, the record's sine over eight samples, layout of c546b29),
+where the schematic core draws 0.873 mW. The core's 1,626 fF of wiring sat
+mostly on nets that switch every cycle: the sequencer drove 104, 94, 77, 52
+and 41 fF per core on CLR, PHSE, RA_EN, PHA and PHS, and the mdac's DAC gate
+lines and phase nets carried 10 to 42 fF each. Most of it was to grounded
+neighbours. Every logic track of the mdac was 0.42 um wide with a grounded
+track 0.28 um away on each side, and the stage core's control columns and
+buses ran 1.0 and 1.5 um apart across the cell's 107 um height and 286 um
+width.
+
+Fix: the mdac's logic tracks are 0.2 um wide and lie side by side with no
+grounded track between them, which also halves the channel's height and
+every drop across it; the DAC gate lines and the boosted input-switch gates
+in the switch channel are 0.2 um wide between their grounded tracks; the
+stage core's control columns are 1.8 um apart and its buses are 0.2 um wide
+and 2.5 um apart. The steps were run one after another on the same bench at
+tt, each on the layout before it plus the change named (``signoff sim``,
+before this revision's commit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - Power
+     - VDDD
+     - VDDA
+   * - As drawn at c546b29
+     - 1.0271 mW
+     - 154.5 uA
+     - 701.4 uA
+   * - Logic tracks 0.2 um with a spare track between them; control columns
+       and buses spread
+     - 0.9975 mW
+     - 130.9 uA
+     - 700.4 uA
+   * - Buses and DAC gate lines 0.2 um
+     - 0.9958 mW
+     - 129.7 uA
+     - 700.2 uA
+   * - Logic tracks side by side, no spare track
+     - 0.9908 mW
+     - 125.5 uA
+     - 700.1 uA
+   * - Boosted input-switch gate lines 0.2 um (this revision)
+     - 0.9904 mW
+     - 125.2 uA
+     - 700.1 uA
+
+The wiring is now 1,279 fF per core, with 66, 66, 54, 30 and 28 fF on CLR,
+PHSE, RA_EN, PHA and PHS. Not kept: the ringamp's track pitch at 0.7 um
+(6 fF less of its 182 fF of inner wiring); the control columns at 2.5 um and
+the buses at 4 um (3 to 4 fF less on each bus net, 1 to 2 fF more on PHA,
+PHS, H and L, which then climb a taller bus area); the DAC gate drops 1.0 um
+apart, which put one onto the VDDD riser beside them (LVS failed).
+
+What is left over the schematic is mostly the ringamps' own wiring on VDDA.
+Copies of the extracted netlist of the second row above ran the same bench
+with parts of it removed: without the wiring of the ringamps' logic nets
+(AZ, AZB, ENB, FENB, G, DZH, VP2, VN2, the enable stacks and the booster's
+nodes, 183 fF a core) VDDA fell by 24.1 uA, and without that of the ring
+nodes (VA, BP, BN, CP, CN, INV1's stack and the dead-zone injection nodes,
+115 fF a core) by 20.2 uA. Each of those nets is made of many short drops
+and links between the ringamp's channels (AZB runs 79 um of metal2 and
+51 um of metal3), so only the redrawn ringamp of 7.11 takes the margin
+further.
+
+The lighter logic nets also moved stage 1 on the drawn core: at ss_cold its
+error fell from 19.8 to 3.11 mV and its top output rose from 0.8295 to
+0.8528 V, and at 1.08 V and -40 C the error fell from 2.51 to 1.47 mV
+(``stage1`` on ``stage_core``, this revision against the CI run of
+cd2d69b). The logic at ss_cold switches sooner with less load, which is the
+likely reason; it was not traced here.

@@ -279,3 +279,9 @@ results.
      - serious
      - MFX inboard of the DAC switches, Cs_a stub (notes 7.10, 7.11).
      - ``stage1`` on ``stage_core``, 13 corners.
+   * - D10
+     - Drawn core in every stage draws 1.027 mW at tt (c546b29), from
+       logic tracks beside grounded tracks.
+     - serious
+     - Narrow logic tracks side by side, spread control lines (note 7.12).
+     - ``adc_power`` on ``stage_core``, row power.

@@ -56,12 +56,15 @@ set gt_rows {
     {GFX}
 }
 
-# Every logic track has grounded neighbours, because each one switches. The
-# drops of a gate's input and output run side by side, so inputs take the
-# upper tracks and outputs the lower ones to keep those runs short. PHACB and
+# Logic tracks are 0.2 um wide and lie next to each other with no grounded
+# track between them, because every logic net is charged from VDDD each
+# cycle: a grounded neighbour on each side and a 0.42 um width would double
+# that charge, and a taller channel would lengthen every drop across it. The drops of a
+# gate's input and output run side by side, so inputs take the upper tracks
+# and outputs the lower ones to keep those runs short. PHACB and
 # PHAC take the lowest tracks, next to the NMOS row and the risers from XBFX,
 # because the F-to-X switch must open within about 0.3 ns of PHA falling.
-set lg_nets {
+set lg_rows {
     {PHACB}
     {PHAC}
     {PHSB}
@@ -79,11 +82,6 @@ set lg_nets {
     {PHA}
     {PHSE UB}
     {PHS}
-}
-set lg_rows {}
-foreach nets $lg_nets {
-    if {[llength $lg_rows]} { lappend lg_rows {VSS} }
-    lappend lg_rows $nets
 }
 
 # ---------------------------------------------------------------- floorplan
@@ -163,7 +161,7 @@ proc pin {chan net kind x y} {
     lappend pins($chan) [list $net $kind $x $y]
 }
 
-proc route {chan base rows edges} {
+proc route {chan base rows edges {wide 0.42} {narrow {}}} {
     global pins track width
     set lo [dict create]
     set hi [dict create]
@@ -193,10 +191,28 @@ proc route {chan base rows edges} {
                 }
             }
             lappend spans [list $x1 $x2]
-            hwire metal3 $x1 $x2 $y 0.42
+            hwire metal3 $x1 $x2 $y [expr {$net in $narrow ? 0.2 : $wide}]
             dict set ys $net $y
         }
         incr k
+    }
+
+    # On a narrow track, via pads closer than the metal3 spacing are joined
+    # into one, so that no notch is left between them.
+    set xs [dict create]
+    foreach p $pins($chan) {
+        lassign $p net kind x y
+        if {$wide < 0.42 || $net in $narrow} { dict lappend xs $net $x }
+    }
+    if {[dict size $xs]} {
+        dict for {net list} $xs {
+            set list [lsort -real $list]
+            for {set i 1} {$i < [llength $list]} {incr i} {
+                set a [lindex $list [expr {$i - 1}]]
+                set b [lindex $list $i]
+                if {$b - $a < 0.63} { hwire metal3 $a $b [dict get $ys $net] 0.42 }
+            }
+        }
     }
 
     # drops
@@ -601,8 +617,9 @@ foreach {net x} $inputs {
 
 # ---------------------------------------------------------------- routing
 set sw_y [route sw $sw_base $sw_rows \
-    {XP left OUTP left INP left VRP left VRN left XN right OUTN right INN right VSS both}]
-set lg_y [route lg $lg_base $lg_rows {VSS both}]
+    {XP left OUTP left INP left VRP left VRN left XN right OUTN right INN right VSS both} \
+    0.42 {DA DB DAB DBB UAB UBB UA UB GSP GSN}]
+set lg_y [route lg $lg_base $lg_rows {} 0.2]
 route gt $gt_base $gt_rows {}
 
 # Balance stub: without it Cs_a's lead sees about 0.11 fF less of F than
@@ -618,17 +635,6 @@ foreach {sign ta f} {-1 TAP FP 1 TAN FN} {
     via $x $y_ta 3 4
     vwire metal4 $x $y_f $y_ta 0.3
     hwire metal4 $x [expr {$x - $sign * $trim_len}] $y_f 0.3
-}
-
-# The long drops of the two phase inverters, output down from the PMOS and
-# input up to the NMOS, get a grounded metal2 line between them.
-foreach {name in out} {MPPHS PHS PHSB MPPHSE PHSE PHSEB} {
-    set x [expr {$x0 + [lsearch $p_row $name] / 5 * $column + 0.4}]
-    set y1 [expr {[dict get $lg_y $out] + $track}]
-    set y2 [expr {[dict get $lg_y $in] - $track}]
-    vwire metal2 $x $y1 $y2 0.2
-    via $x $y1 2 3
-    via $x $y2 2 3
 }
 
 # Under each switch the gate drop is short, so a grounded metal2 line takes

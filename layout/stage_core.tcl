@@ -47,11 +47,15 @@ select top cell
 snap internal
 
 # ---------------------------------------------------------------- floorplan
-# outer channel: two supply straps, five control lines and three ground
+# outer channel: two supply straps, five control lines and two ground
 # shields that keep the dead-zone lines apart from each other and from RA_EN
 # inner gap: OUT, RA_FEN, a ground shield, the input and the two references
-set pitch   1.0
-set outer   10.0
+# The control columns sit 1.8 um apart and the 0.2 um buses 2.5 um apart,
+# because the clock lines that run the cell's height and width are charged
+# from VDDD every cycle, and at the minimum pitch their coupling to each
+# other would be about half of the load that the sequencer drives.
+set pitch   1.8
+set outer   15.0
 set gap     8.0
 set ra_x    $outer
 set md_x    [expr {$ra_x + $ra_w + $gap}]
@@ -60,7 +64,7 @@ set ra_y    [expr {[my XP] - [ry X]}]
 set top_ra  [expr {$ra_y + $ra_h}]
 set bus_y0  [expr {max($md_h, $top_ra) + 1.5}]
 set buses   {PHSE CLR RA_EN RA_FEN GND1 DZP GND2 DZN}
-set bus_dy  1.5
+set bus_dy  2.5
 set height  [expr {$bus_y0 + $bus_dy * [llength $buses]}]
 
 proc bus_y {net} {
@@ -252,7 +256,7 @@ foreach net {PHS PHSE PHA CLR L H} {
 
 # buses across the whole cell, labelled at their left ends
 foreach net $buses {
-    hwire metal5 [outer_x 0] [expr {$width - [outer_x 0]}] [bus_y $net] 0.4
+    hwire metal5 [outer_x 0] [expr {$width - [outer_x 0]}] [bus_y $net] 0.2
     if {[string match GND* $net]} { continue }
     pin $net metal5 [expr {[outer_x 0] - 0.2}] [expr {[bus_y $net] - 0.2}] \
         [expr {[outer_x 0] + 0.2}] [expr {[bus_y $net] + 0.2}] w

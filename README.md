@@ -19,7 +19,7 @@ The output code is N = 126 + F + Σ d_k·2^(7−k), clipped to 0..255, with d_k 
 
 ## 2 Results
 
-The figures below come from the whole `signoff run` of `signoff/orcet.toml` and `signoff/stage_core.toml` that `.ci/run` made on a fresh clone of cd2d69b, at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C). The drawn stage core also runs at the crossed corners given with its table. The converter's rows come from the schematic, whose drawn leaves carry no wire estimates. The stage core is drawn, and its own rows come from the extracted core. The converter does not run on the extracted core yet, because the extracted core misses its stage-1 rows (design notes, section 7). The real-number model is not built, so no figure comes from a model. Rows marked *pending* are not met and stand in `signoff/pending` with their reason. The `stage1` and `ringamp` benches drive the phases from sources at the mapped sequencer's tt edges at every corner.
+The figures below come from the whole `signoff run` of `signoff/orcet.toml` and `signoff/stage_core.toml` that `.ci/run` made on a fresh clone of cd2d69b, at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C). The drawn stage core also runs at the crossed corners given with its table. The converter's rows come from the schematic, whose drawn leaves carry no wire estimates. The stage core is drawn, and its own rows come from the extracted core. The converter's configuration does not run on the extracted core yet, because the extracted core misses its stage-1 rows (design notes, section 7). The power row is also held on the drawn core: `signoff/stage_core.toml` runs the whole converter with the extracted core in all six stages at tt (bench `adc_power`, the record's sine over eight samples) and judges it against the same 1.0 mW. With the drawn core in every stage, the converter's wake sample at ss_cold lands 1 LSB from its settled code, and its step codes there are up to 3 LSB from the ideal code, which misses step_codes (`adc_steps` at ss_cold with the stage core's layout key added to a copy of `signoff/orcet.toml`, run outside CI on this revision). The real-number model is not built, so no figure comes from a model. Rows marked *pending* are not met and stand in `signoff/pending` with their reason. The `stage1` and `ringamp` benches drive the phases from sources at the mapped sequencer's tt edges at every corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -28,10 +28,11 @@ The figures below come from the whole `signoff run` of `signoff/orcet.toml` and 
 | stage1_span_high | ≥ 0.846 V | 0.849 | 0.849 | 0.848 | stage1 | met |
 | ringamp_lock (8 samples) | ≤ 0.5 mV | 0.39–0.66 | 1.55–4.41 | 0.23–0.43 | ringamp | pending |
 | bias_startup | ≤ 50 ns | 17.3 | 19.2 | 15.5 | bias | met |
-| wake_sample | ≤ 1 LSB | 0 | 0 | 0 | adc_steps | met |
-| step_codes | ≤ 1 LSB | 0 | 1 | 0 | adc_steps | met |
+| wake_sample | ≤ 1 LSB | 0 | 0 † | 0 | adc_steps | met |
+| step_codes | ≤ 1 LSB | 0 | 1 † | 0 | adc_steps | met |
 | pd_current | ≤ 20 µA | | | 13.5 | adc_pd | met |
 | power | ≤ 1.0 mW | 0.874 | | | adc_record | met |
+| power, drawn core in every stage (stage_core) | ≤ 1.0 mW | 0.990 | | | adc_power | met |
 | record_sndr (64 samples) | ≥ 45 dB | 50.5 | | | adc_record | met |
 | model_agreement, model_sndr | | | | | adc_record, model | pending (no model) |
 | stage1_stress (project) | ≤ 1.65 V | 1.59 | 1.59 | 1.71 | stage1 | pending |
@@ -50,27 +51,29 @@ The figures below come from the whole `signoff run` of `signoff/orcet.toml` and 
 | sequencer_window (project) | ≥ 20 ns | 22.6 | 21.9 | 22.9 | sequencer | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic | met |
 
+† Schematic figures. With the drawn core in every stage the wake sample at ss_cold is 1 LSB from its settled code and the step codes miss by up to 3 LSB (see above).
+
 The other sequencer rows (gap at least 0.4 ns, early fall 0.2 to 0.6 ns, input-switch phase at least 1.5 ns after the other parity's LATCH) are met at every corner. The stock OpenROAD flow of the sequencer, the model and two planted faults (a Cs unit on the wrong decision, a closed non-overlap gap) are not built yet and are listed as pending.
 
-The table below gives the stage core's own rows, on the extracted core, from `signoff/stage_core.toml` in the same CI run: stage1_error (at most 2.0 mV), stage1_span_low (at most 0.254 V) and stage1_span_high (at least 0.846 V). They run at the three corners of the specification and at every crossing of 1.08 V and 1.32 V with -40 C and 105 C for each process with its own passives. The bench's comparators, bias and dummy load are schematics there, as fixtures. Figures in bold miss their row, and both rows that miss somewhere are pending. What still misses comes from the ringamp's own wiring (design notes 7.10 and 7.11).
+The table below gives the stage core's own rows, on the extracted core, from `signoff/stage_core.toml` in the same CI run: stage1_error (at most 2.0 mV), stage1_span_low (at most 0.254 V) and stage1_span_high (at least 0.846 V). They run at the three corners of the specification and at every crossing of 1.08 V and 1.32 V with -40 C and 105 C for each process with its own passives. The bench's comparators, bias and dummy load are schematics there, as fixtures. Figures in bold miss their row, and both rows that miss somewhere are pending. What still misses comes from the ringamp's own wiring (design notes 7.11).
 
 | Corner | Conditions | stage1_error (mV) | stage1_span_low (V) | stage1_span_high (V) |
 |---|---|---|---|---|
-| tt | tt, 1.2 V, 27 C | 1.57 | 0.250 | 0.8470 |
-| ss_cold | ss, 1.08 V, -40 C, wcs | **19.8** | 0.234 | **0.8295** |
-| ff_hot | ff, 1.32 V, 105 C, bcs | **2.44** | 0.247 | **0.8437** |
-| tt_low_cold | tt, 1.08 V, -40 C | **2.51** | 0.250 | 0.8492 |
-| tt_low_hot | tt, 1.08 V, 105 C | **3.02** | 0.248 | 0.8469 |
-| tt_high_cold | tt, 1.32 V, -40 C | 1.47 | 0.249 | 0.8470 |
-| tt_high_hot | tt, 1.32 V, 105 C | 1.99 | 0.248 | **0.8450** |
-| ss_low_hot | ss, 1.08 V, 105 C, wcs | **3.22** | 0.246 | **0.8457** |
-| ss_high_cold | ss, 1.32 V, -40 C, wcs | 1.17 | 0.249 | 0.8486 |
-| ss_high_hot | ss, 1.32 V, 105 C, wcs | 1.68 | 0.249 | 0.8466 |
-| ff_low_cold | ff, 1.08 V, -40 C, bcs | 1.97 | 0.250 | 0.8470 |
-| ff_low_hot | ff, 1.08 V, 105 C, bcs | **2.39** | 0.248 | **0.8436** |
-| ff_high_cold | ff, 1.32 V, -40 C, bcs | 1.84 | 0.248 | **0.8455** |
+| tt | tt, 1.2 V, 27 C | 1.59 | 0.250 | 0.8472 |
+| ss_cold | ss, 1.08 V, -40 C, wcs | **3.11** | 0.251 | 0.8528 |
+| ff_hot | ff, 1.32 V, 105 C, bcs | **2.41** | 0.248 | **0.8450** |
+| tt_low_cold | tt, 1.08 V, -40 C | 1.47 | 0.249 | 0.8488 |
+| tt_low_hot | tt, 1.08 V, 105 C | **2.98** | 0.250 | 0.8486 |
+| tt_high_cold | tt, 1.32 V, -40 C | 1.45 | 0.249 | 0.8473 |
+| tt_high_hot | tt, 1.32 V, 105 C | 1.99 | 0.249 | 0.8461 |
+| ss_low_hot | ss, 1.08 V, 105 C, wcs | **3.03** | 0.247 | **0.8456** |
+| ss_high_cold | ss, 1.32 V, -40 C, wcs | 1.21 | 0.250 | 0.8484 |
+| ss_high_hot | ss, 1.32 V, 105 C, wcs | 1.72 | 0.250 | 0.8478 |
+| ff_low_cold | ff, 1.08 V, -40 C, bcs | 1.83 | 0.249 | 0.8465 |
+| ff_low_hot | ff, 1.08 V, 105 C, bcs | **2.36** | 0.249 | **0.8444** |
+| ff_high_cold | ff, 1.32 V, -40 C, bcs | 1.85 | 0.249 | 0.8466 |
 
-The stage core is drawn by the Magic scripts in `layout/` and signs off with no DRC error in the kit's KLayout deck and an LVS match of its 225 devices (199 MOS and 26 MIM capacitors). It is 286.4 µm by 107.6 µm (30,809 µm²), with 1,622 fF of extracted wiring capacitance, and is pictured in `doc/stage_core_layout.png` (made by `make layout-png`). Both planted faults were caught in the CI run: the ringamp's dead-zone step lines swapped (row stage1_error) and a missing gate contact in the mdac (LVS).
+The stage core is drawn by the Magic scripts in `layout/` and signs off with no DRC error in the kit's KLayout deck and an LVS match of its 225 devices (199 MOS and 26 MIM capacitors). It is 296.4 µm by 104.4 µm (30,937 µm²), with 1,279 fF of extracted wiring capacitance, and is pictured in `doc/stage_core_layout.png` (made by `make layout-png`). Both planted faults were caught in the CI run: the ringamp's dead-zone step lines swapped (row stage1_error) and a missing gate contact in the mdac (LVS).
 
 The crossed corners (slow and hot, fast at low supply, fast and cold, sf, fs, and each process against the other passive corner) were run once outside sign-off by `make crossed` on the schematic of this revision. Their tables are in `doc/crossed_corners.md` and the rows they miss are summarised in the design notes, section 6, and listed in `signoff/pending`. The dead-zone sweep (`doc/deadzone_sweep.txt`, run by `make sweep-deadzone` at 472aa1f) and the lone ringamp's gain and output current (`doc/ringamp_gain.md`, run by `make ringamp-gain` at a6b4d66) were run outside sign-off on the schematic, with the wire estimates still in the sweep's netlists and out of the gain run's.
 
