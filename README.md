@@ -86,7 +86,7 @@ Set up once, then run the main job (netlists, logic mapping and every sign-off c
     python3 -m pip install -r requirements.txt
     make signoff
 
-`make signoff` runs `signoff run` whole on each configuration in `signoff/` (`orcet.toml` for the converter, `stage_core.toml` for the drawn stage core) and fails unless every verdict is SIGNOFF PASS or SIGNOFF OPEN. The configurations run side by side, the drawn core's at a lower priority, so that it takes the cores that the converter's long runs leave idle. Only SIGNOFF PASS is signed off. CI runs `.ci/run`, which installs what it needs, builds from source, runs `make test` and `make signoff`, and prints the pending list, the wall time, the CPU time and the CPU of each sign-off bench.
+`make signoff` runs `signoff run` whole on each configuration in `signoff/` (`orcet.toml` for the converter, `stage_core.toml` for the drawn stage core and the converter's supply power with it in every stage) and fails unless every verdict is SIGNOFF PASS or SIGNOFF OPEN. The configurations run side by side, the drawn core's at a lower priority, so that it takes the cores that the converter's long runs leave idle. Only SIGNOFF PASS is signed off. CI runs `.ci/run`, which installs what it needs, builds from source, runs `make test` and `make signoff`, and prints the pending list, the wall time, the CPU time and the CPU of each sign-off bench.
 
 The other targets are listed below.
 
