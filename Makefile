@@ -88,16 +88,14 @@ layout-png: layout
 	$(PYTHON_EXE) layout/png.py $(BUILD)/layout/stage_core.gds doc/stage_core_layout.png
 
 # ---------------------------------------------------------------- sign-off
-# Every configuration runs whole and side by side. The target fails unless
-# each verdict is SIGNOFF PASS or SIGNOFF OPEN. The converter's long runs set
-# the wall time, so the other configurations run at a lower priority and take
-# the cores that it leaves idle.
+# Every configuration runs whole and side by side, at one priority, so that
+# no run waits behind another configuration's runs until its own time-out.
+# The target fails unless each verdict is SIGNOFF PASS or SIGNOFF OPEN.
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: all
 	@for config in $(CONFIGS); do \
-	    case $$config in signoff/orcet.toml) priority=0 ;; *) priority=10 ;; esac; \
-	    nice -n $$priority signoff run $$config > $(BUILD)/signoff-$$(basename $$config .toml).log 2>&1 & \
+	    signoff run $$config > $(BUILD)/signoff-$$(basename $$config .toml).log 2>&1 & \
 	done; wait
 	@status=0; \
 	for config in $(CONFIGS); do \

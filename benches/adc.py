@@ -319,12 +319,12 @@ def bench_record(env, options):
 
 
 def bench_power(env, options):
-    """Supply power over the record's first eight samples, one run.
+    """Supply power over the record's first four samples, one run.
 
     The same sine and clocking as the record, so that the figure matches the
-    record's power; eight samples keep a run on the extracted core short.
+    record's power; four samples keep a run on the extracted core short.
     """
-    decks, _, _ = record_decks(env, 1, 8)
+    decks, _, _ = record_decks(env, 1, 4)
     results = run_all(env, decks)
     print(f"power_mw = {supply_power(env, results) * 1e3:.4f}")
     print(f"# idda_ua = {results['segment0']['idda'] * 1e6:.2f}, "

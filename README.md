@@ -19,7 +19,7 @@ The output code is N = 126 + F + Σ d_k·2^(7−k), clipped to 0..255, with d_k 
 
 ## 2 Results
 
-The figures below come from the whole `signoff run` of `signoff/orcet.toml` and `signoff/stage_core.toml` that `.ci/run` made on a fresh clone of cd2d69b, at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C). The drawn stage core also runs at the crossed corners given with its table. The converter's rows come from the schematic, whose drawn leaves carry no wire estimates. The stage core is drawn, and its own rows come from the extracted core. The converter's configuration does not run on the extracted core yet, because the extracted core misses its stage-1 rows (design notes, section 7). The power row is also held on the drawn core: `signoff/stage_core.toml` runs the whole converter with the extracted core in all six stages at tt (bench `adc_power`, the record's sine over eight samples) and judges it against the same 1.0 mW. With the drawn core in every stage, the converter's wake sample at ss_cold lands 1 LSB from its settled code, and its step codes there are up to 3 LSB from the ideal code, which misses step_codes (`adc_steps` at ss_cold with the stage core's layout key added to a copy of `signoff/orcet.toml`, run outside CI on this revision). The real-number model is not built, so no figure comes from a model. Rows marked *pending* are not met and stand in `signoff/pending` with their reason. The `stage1` and `ringamp` benches drive the phases from sources at the mapped sequencer's tt edges at every corner.
+The figures below come from the whole `signoff run` of `signoff/orcet.toml` and `signoff/stage_core.toml` that `.ci/run` made on a fresh clone of cd2d69b, at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C). The drawn stage core also runs at the crossed corners given with its table. The converter's rows come from the schematic, whose drawn leaves carry no wire estimates. The stage core is drawn, and its own rows come from the extracted core. The converter's configuration does not run on the extracted core yet, because the extracted core misses its stage-1 rows (design notes, section 7). The power row is also held on the drawn core: `signoff/stage_core.toml` runs the whole converter with the extracted core in all six stages at tt (bench `adc_power`, the record's sine over four samples) and judges it against the same 1.0 mW. With the drawn core in every stage, the converter's wake sample at ss_cold lands 1 LSB from its settled code, and its step codes there are up to 3 LSB from the ideal code, which misses step_codes (`adc_steps` at ss_cold with the stage core's layout key added to a copy of `signoff/orcet.toml`, run outside CI on this revision). The real-number model is not built, so no figure comes from a model. Rows marked *pending* are not met and stand in `signoff/pending` with their reason. The `stage1` and `ringamp` benches drive the phases from sources at the mapped sequencer's tt edges at every corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -86,7 +86,7 @@ Set up once, then run the main job (netlists, logic mapping and every sign-off c
     python3 -m pip install -r requirements.txt
     make signoff
 
-`make signoff` runs `signoff run` whole on each configuration in `signoff/` (`orcet.toml` for the converter, `stage_core.toml` for the drawn stage core and the converter's supply power with it in every stage) and fails unless every verdict is SIGNOFF PASS or SIGNOFF OPEN. The configurations run side by side, the drawn core's at a lower priority, so that it takes the cores that the converter's long runs leave idle. Only SIGNOFF PASS is signed off. CI runs `.ci/run`, which installs what it needs, builds from source, runs `make test` and `make signoff`, and prints the pending list, the wall time, the CPU time and the CPU of each sign-off bench.
+`make signoff` runs `signoff run` whole on each configuration in `signoff/` (`orcet.toml` for the converter, `stage_core.toml` for the drawn stage core and the converter's supply power with it in every stage) and fails unless every verdict is SIGNOFF PASS or SIGNOFF OPEN. The configurations run side by side at one priority. Only SIGNOFF PASS is signed off. CI runs `.ci/run`, which installs what it needs, builds from source, runs `make test` and `make signoff`, and prints the pending list, the wall time, the CPU time and the CPU of each sign-off bench.
 
 The other targets are listed below.
 
