@@ -662,12 +662,26 @@ The record's segments start about 12 minutes into the run, because
 On cd2d69b, with the stage-1 bench 26 % longer and the drawn core at
 thirteen corners (note 5.7), CI took 1,851 s of wall time and 233
 CPU-minutes with nothing else running, and the drawn core's ``stage1``
-took 54.9 CPU-minutes. The drawn core's sign-off now runs at a lower
-priority than the converter's, so that its runs take the cores that the
-converter's benches leave idle instead of slowing them. The benches that
-did not change took 27 to 38 % less CPU than on fa8fc24 (``ringamp`` 31.6
-against 50.9 CPU-minutes), so that host was slower, and CPU figures of the
-two runs do not compare.
+took 54.9 CPU-minutes. The drawn core's sign-off ran at a lower priority
+than the converter's, so that its runs took the cores that the converter's
+benches left idle. The benches that did not change took 27 to 38 % less
+CPU than on fa8fc24 (``ringamp`` 31.6 against 50.9 CPU-minutes), so that
+host was slower, and CPU figures of the two runs do not compare.
+
+With the drawn core's power bench added (note 7.12), CI on 72c8252 took
+2,398 s and 264 CPU-minutes, the drawn core's configuration ending about
+11 minutes after the converter's. On 94640ba, on a host that ran every
+bench up to twice as slowly (the converter's ``stage1`` 70 against 37
+CPU-minutes), 8 of the drawn core's 13 ``stage1`` runs waited behind the
+converter's at the lower priority until the sign-off's 30-minute time-out
+ended them, and its verdict was SIGNOFF FAIL with no figure from them.
+Fix: both configurations run at one priority, so that no run waits behind
+the other's, and ``adc_power`` averages over four samples instead of
+eight. On ee6f216 CI was green but took 3,489 s and 406 CPU-minutes, over
+the 45 minutes allowed: the host was still slow (the converter's
+``stage1`` 74 CPU-minutes), and with both configurations sharing the cores
+up to about twenty ngspice runs were live at once. No run of a smaller
+share of cores per configuration was made.
 
 5.7 Stage-1 levels that never reached the far residue
 -----------------------------------------------------
@@ -1046,7 +1060,7 @@ in the switch channel are 0.2 um wide between their grounded tracks; the
 stage core's control columns are 1.8 um apart and its buses are 0.2 um wide
 and 2.5 um apart. The steps were run one after another on the same bench at
 tt, each on the layout before it plus the change named (``signoff sim``,
-before this revision's commit).
+outside CI, before the change was committed).
 
 .. list-table::
    :header-rows: 1
@@ -1072,10 +1086,14 @@ before this revision's commit).
      - 0.9908 mW
      - 125.5 uA
      - 700.1 uA
-   * - Boosted input-switch gate lines 0.2 um (this revision)
+   * - Boosted input-switch gate lines 0.2 um (the layout of ee6f216)
      - 0.9904 mW
      - 125.2 uA
      - 700.1 uA
+
+The bench now averages over the record's first four samples, to save CPU,
+and reads 0.9900 mW on the same layout (VDDD 125.4 uA, VDDA 699.6 uA; CI
+run of ee6f216).
 
 The wiring is now 1,279 fF per core, with 66, 66, 54, 30 and 28 fF on CLR,
 PHSE, RA_EN, PHA and PHS. Not kept: the ringamp's track pitch at 0.7 um
@@ -1098,6 +1116,6 @@ further.
 The lighter logic nets also moved stage 1 on the drawn core: at ss_cold its
 error fell from 19.8 to 3.11 mV and its top output rose from 0.8295 to
 0.8528 V, and at 1.08 V and -40 C the error fell from 2.51 to 1.47 mV
-(``stage1`` on ``stage_core``, this revision against the CI run of
+(``stage1`` on ``stage_core``, CI run of ee6f216 against that of
 cd2d69b). The logic at ss_cold switches sooner with less load, which is the
 likely reason; it was not traced here.

@@ -204,14 +204,12 @@ proc route {chan base rows edges {wide 0.42} {narrow {}}} {
         lassign $p net kind x y
         if {$wide < 0.42 || $net in $narrow} { dict lappend xs $net $x }
     }
-    if {[dict size $xs]} {
-        dict for {net list} $xs {
-            set list [lsort -real $list]
-            for {set i 1} {$i < [llength $list]} {incr i} {
-                set a [lindex $list [expr {$i - 1}]]
-                set b [lindex $list $i]
-                if {$b - $a < 0.63} { hwire metal3 $a $b [dict get $ys $net] 0.42 }
-            }
+    dict for {net list} $xs {
+        set list [lsort -real $list]
+        for {set i 1} {$i < [llength $list]} {incr i} {
+            set a [lindex $list [expr {$i - 1}]]
+            set b [lindex $list $i]
+            if {$b - $a < 0.63} { hwire metal3 $a $b [dict get $ys $net] 0.42 }
         }
     }
 

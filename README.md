@@ -19,7 +19,7 @@ The output code is N = 126 + F + Σ d_k·2^(7−k), clipped to 0..255, with d_k 
 
 ## 2 Results
 
-The figures below come from the whole `signoff run` of `signoff/orcet.toml` and `signoff/stage_core.toml` that `.ci/run` made on a fresh clone of cd2d69b, at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C). The drawn stage core also runs at the crossed corners given with its table. The converter's rows come from the schematic, whose drawn leaves carry no wire estimates. The stage core is drawn, and its own rows come from the extracted core. The converter's configuration does not run on the extracted core yet, because the extracted core misses its stage-1 rows (design notes, section 7). The power row is also held on the drawn core: `signoff/stage_core.toml` runs the whole converter with the extracted core in all six stages at tt (bench `adc_power`, the record's sine over four samples) and judges it against the same 1.0 mW. With the drawn core in every stage, the converter's wake sample at ss_cold lands 1 LSB from its settled code, and its step codes there are up to 3 LSB from the ideal code, which misses step_codes (`adc_steps` at ss_cold with the stage core's layout key added to a copy of `signoff/orcet.toml`, run outside CI on this revision). The real-number model is not built, so no figure comes from a model. Rows marked *pending* are not met and stand in `signoff/pending` with their reason. The `stage1` and `ringamp` benches drive the phases from sources at the mapped sequencer's tt edges at every corner.
+The figures below come from the whole `signoff run` of `signoff/orcet.toml` and `signoff/stage_core.toml` that `.ci/run` made on a fresh clone of ee6f216, at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C). The drawn stage core also runs at the crossed corners given with its table. The converter's rows come from the schematic, whose drawn leaves carry no wire estimates. The stage core is drawn, and its own rows come from the extracted core. The converter's configuration does not run on the extracted core yet, because the extracted core misses its stage-1 rows (design notes, section 7). The power row is also held on the drawn core: `signoff/stage_core.toml` runs the whole converter with the extracted core in all six stages at tt (bench `adc_power`, the record's sine over four samples) and judges it against the same 1.0 mW. With the drawn core in every stage, the converter's wake sample at ss_cold lands 1 LSB from its settled code, and its step codes there are up to 3 LSB from the ideal code, which misses step_codes (`adc_steps` at ss_cold with the stage core's layout key added to a copy of `signoff/orcet.toml`, run outside CI on the layout of ee6f216). The real-number model is not built, so no figure comes from a model. Rows marked *pending* are not met and stand in `signoff/pending` with their reason. The `stage1` and `ringamp` benches drive the phases from sources at the mapped sequencer's tt edges at every corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ The stage core is drawn by the Magic scripts in `layout/` and signs off with no 
 
 The crossed corners (slow and hot, fast at low supply, fast and cold, sf, fs, and each process against the other passive corner) were run once outside sign-off by `make crossed` on the schematic of this revision. Their tables are in `doc/crossed_corners.md` and the rows they miss are summarised in the design notes, section 6, and listed in `signoff/pending`. The dead-zone sweep (`doc/deadzone_sweep.txt`, run by `make sweep-deadzone` at 472aa1f) and the lone ringamp's gain and output current (`doc/ringamp_gain.md`, run by `make ringamp-gain` at a6b4d66) were run outside sign-off on the schematic, with the wire estimates still in the sweep's netlists and out of the gain run's.
 
-The converter holds 2,068 MOS devices: six stages of 267 (mdac 99 with four bootswitches, two ringamps of 50 with their own refresh boosters, two StrongARMs of 34), the flash 103, the bias 15, the stage-6 dummy input 44 and the mapped sequencer 304. `.ci/run` on a fresh clone of cd2d69b took 1,851 s of wall time and 233 CPU-minutes on 8 cores, with both verdicts SIGNOFF OPEN and both planted faults caught. CI prints the CPU of each sign-off bench: the extracted `stage1` at its thirteen corners took 55 CPU-minutes, `stage1` 46, the record 42, `adc_steps` 36, `ringamp` 32 and the planted dead-zone fault 12. At 233 CPU-minutes a machine with two cores would need about two hours, which is CI's limit.
+The converter holds 2,068 MOS devices: six stages of 267 (mdac 99 with four bootswitches, two ringamps of 50 with their own refresh boosters, two StrongARMs of 34), the flash 103, the bias 15, the stage-6 dummy input 44 and the mapped sequencer 304. `.ci/run` on a fresh clone of ee6f216 took 3,489 s of wall time and 406 CPU-minutes on 8 cores, with both verdicts SIGNOFF OPEN and both planted faults caught. That is over the 45 minutes that CI is allowed on 8 cores. The host ran the same benches up to twice as slowly in CPU as in the runs of the same day before it (the converter's `stage1` 74 CPU-minutes against 37 in the CI run of 72c8252, and one eight-sample `adc_power` run of the same layout 10.4 minutes alone against 7.4 minutes beside three other runs two hours before), and the drawn core's runs now share the cores at the converter's priority (design notes, section 5). CI prints the CPU of each sign-off bench: the extracted `stage1` at its thirteen corners took 108 CPU-minutes, the converter's `stage1` 74, the record 68, `adc_steps` 56, `ringamp` 54, the planted dead-zone fault 21 and `adc_power` 10. A machine with two cores would need well over CI's 120 minutes at these figures.
 
 ## 3 Use
 
