@@ -670,7 +670,10 @@ host was slower, and CPU figures of the two runs do not compare.
 
 With the drawn core's power bench added (note 7.12), CI on 72c8252 took
 2,398 s and 264 CPU-minutes, the drawn core's configuration ending about
-11 minutes after the converter's. On 94640ba, on a host that ran every
+11 minutes after the converter's, and failed the new power row: the bench
+named the core's leaf cells beside it, which have no layout of their own,
+so the sign-off took its figure as met on the schematic only. The bench
+now names the flat extracted core alone. On 94640ba, on a host that ran every
 bench up to twice as slowly (the converter's ``stage1`` 70 against 37
 CPU-minutes), 8 of the drawn core's 13 ``stage1`` runs waited behind the
 converter's at the lower priority until the sign-off's 30-minute time-out
