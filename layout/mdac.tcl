@@ -59,11 +59,12 @@ set gt_rows {
 # Logic tracks are 0.2 um wide and lie next to each other with no grounded
 # track between them, because every logic net is charged from VDDD each
 # cycle: a grounded neighbour on each side and a 0.42 um width would double
-# that charge, and a taller channel would lengthen every drop across it. The drops of a
-# gate's input and output run side by side, so inputs take the upper tracks
-# and outputs the lower ones to keep those runs short. PHACB and
-# PHAC take the lowest tracks, next to the NMOS row and the risers from XBFX,
-# because the F-to-X switch must open within about 0.3 ns of PHA falling.
+# that charge, and a taller channel would lengthen every drop across it.
+# The drops of a gate's input and output run side by side, so inputs take
+# the upper tracks and outputs the lower ones to keep those runs short.
+# PHACB and PHAC take the lowest tracks, next to the NMOS row and the risers
+# from XBFX, because the F-to-X switch must open within about 0.3 ns of PHA
+# falling.
 set lg_rows {
     {PHACB}
     {PHAC}
@@ -669,16 +670,10 @@ foreach {x drain gate source} $sw_list {
     via $x $y2 2 3
 }
 
-# shield tracks tied to the VSS risers at both ends
-foreach {rows base} [list $sw_rows $sw_base $lg_rows $lg_base] {
-    set k 0
-    foreach nets $rows {
-        if {$nets eq "VSS"} {
-            foreach x [list 1.0 [expr {$width - 1.0}]] {
-                via $x [expr {$base + $track * $k}] 3 4
-            }
-        }
-        incr k
+# shield tracks of the switch channel tied to the VSS risers at both ends
+foreach y $sw_vss {
+    foreach x [list 1.0 [expr {$width - 1.0}]] {
+        via $x $y 3 4
     }
 }
 
