@@ -19,7 +19,7 @@ The output code is N = 126 + F + Σ d_k·2^(7−k), clipped to 0..255, with d_k 
 
 ## 2 Results
 
-The figures below come from the whole `signoff run` of `signoff/orcet.toml` and `signoff/stage_core.toml` that `.ci/run` made on a fresh clone of ee6f216, at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C). The drawn stage core also runs at the crossed corners given with its table. The converter's rows come from the schematic, whose drawn leaves carry no wire estimates. The stage core is drawn, and its own rows come from the extracted core. The converter's configuration does not run on the extracted core yet, because the extracted core misses its stage-1 rows (design notes, section 7). The power row is also held on the drawn core: `signoff/stage_core.toml` runs the whole converter with the extracted core in all six stages at tt (bench `adc_power`, the record's sine over four samples) and judges it against the same 1.0 mW. With the drawn core in every stage, the converter's wake sample at ss_cold lands 1 LSB from its settled code, and its step codes there are up to 3 LSB from the ideal code, which misses step_codes (`adc_steps` at ss_cold with the stage core's layout key added to a copy of `signoff/orcet.toml`, run outside CI on the layout of ee6f216). The real-number model is not built, so no figure comes from a model. Rows marked *pending* are not met and stand in `signoff/pending` with their reason. The `stage1` and `ringamp` benches drive the phases from sources at the mapped sequencer's tt edges at every corner.
+The figures below come from the whole `signoff run` of `signoff/orcet.toml` and `signoff/stage_core.toml` that `.ci/run` made on a fresh clone of ee6f216, at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C). The drawn stage core also runs at the crossed corners given with its table. The converter's rows come from the schematic, whose drawn leaves carry no wire estimates. The stage core is drawn, and its own rows come from the extracted core. The converter's configuration does not run on the extracted core yet, because the extracted core misses its stage-1 rows (design notes, section 7). The power row is also held on the drawn core: `signoff/stage_core.toml` runs the whole converter with the extracted core in all six stages at tt (bench `adc_power`, the record's sine over four samples) and judges it against the same 1.0 mW. With the drawn core in every stage, the converter fails the wake row at ss_cold, and its step codes there are up to 3 LSB from the ideal code, which misses step_codes (`adc_steps` at ss_cold with the stage core's layout key added to a copy of `signoff/orcet.toml`, run outside CI on the layout of ee6f216). The real-number model is not built, so no figure comes from a model. Rows marked *pending* are not met and stand in `signoff/pending` with their reason. The `stage1` and `ringamp` benches drive the phases from sources at the mapped sequencer's tt edges at every corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -51,7 +51,7 @@ The figures below come from the whole `signoff run` of `signoff/orcet.toml` and 
 | sequencer_window (project) | ≥ 20 ns | 22.6 | 21.9 | 22.9 | sequencer | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic | met |
 
-† Schematic figures. With the drawn core in every stage the wake sample at ss_cold is 1 LSB from its settled code and the step codes miss by up to 3 LSB (see above).
+† Schematic figures. With the drawn core in every stage the converter fails the wake row at ss_cold, and the step codes miss by up to 3 LSB (see above).
 
 The other sequencer rows (gap at least 0.4 ns, early fall 0.2 to 0.6 ns, input-switch phase at least 1.5 ns after the other parity's LATCH) are met at every corner. The stock OpenROAD flow of the sequencer, the model and two planted faults (a Cs unit on the wrong decision, a closed non-overlap gap) are not built yet and are listed as pending.
 
