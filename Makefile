@@ -15,7 +15,7 @@ STDCELL    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 CROSSED    := ss_hot,ff_hot_low,ff_cold,sf,fs,ss_cold_bcs,ff_hot_wcs
 
-.PHONY: all netlists logic layout test signoff crossed crossed-table cpu sweep-deadzone ringamp-gain layout-png clean
+.PHONY: all netlists logic layout test signoff crossed crossed-table drawn-steps cpu sweep-deadzone ringamp-gain layout-png clean
 all: netlists logic layout
 
 # ---------------------------------------------------------------- netlists
@@ -129,6 +129,16 @@ crossed-table:
 	      echo; echo "## $$bench"; echo; cat $(BUILD)/crossed/$$bench/spec/table.md; \
 	      echo; echo '```'; cut -d, -f1-4 $(BUILD)/crossed/$$bench/spec/values.csv; echo '```'; \
 	  done; } > doc/crossed_corners.md
+
+# ---------------------------------------------------------------- drawn core in the converter
+# The wake and step bench with the extracted stage core in all six stages,
+# outside sign-off because each run takes tens of CPU-minutes.
+drawn-steps: all
+	signoff sim benches/drawn.toml adc_steps --corner tt,ss_cold,ff_hot -j 3 \
+	    --out $(BUILD)/drawn-steps > $(BUILD)/drawn-steps.log 2>&1; \
+	    grep -q '^row wake_sample' $(BUILD)/drawn-steps.log \
+	        || { tail -n 5 $(BUILD)/drawn-steps.log; exit 1; }
+	grep -E '^(adc_steps|row) ' $(BUILD)/drawn-steps.log
 
 # ---------------------------------------------------------------- CPU per clock cycle
 cpu: all

@@ -111,6 +111,8 @@ def input_sources(env, drive):
 
 
 def deck(env, title, drive, stop, enable=True, presets=None, measure_from=None):
+    """One converter deck. enable is True (high from ENABLE_AT on), False, or
+    a list of (rise, fall) times of ENABLE, fall None for the last."""
     includes = [env["header"], env["netlist"], stdcell_netlist(),
                 ROOT / "build/netlist/sequencer.spice",
                 ROOT / "spice/stage.spice", ROOT / "spice/adc.spice"]
@@ -118,7 +120,17 @@ def deck(env, title, drive, stop, enable=True, presets=None, measure_from=None):
         if not Path(path).exists():
             raise SystemExit(f"adc: {path} not found")
     dvdd = env["dvdd"]
-    enable_wave = pwl([(0, 0), (ENABLE_AT, 0), (ENABLE_AT + EDGE, dvdd)]) if enable else "dc 0"
+    if enable is True:
+        enable = [(ENABLE_AT, None)]
+    if enable:
+        points = [(0, 0)]
+        for rise, fall in enable:
+            points += [(rise, 0), (rise + EDGE, dvdd)]
+            if fall is not None:
+                points += [(fall, dvdd), (fall + EDGE, 0)]
+        enable_wave = pwl(points)
+    else:
+        enable_wave = "dc 0"
     text = [f"* {title}"]
     text += [f".include {path}" for path in includes]
     text.append(f"""
@@ -229,8 +241,23 @@ def bench_cycles(env, options):
     print(f"cpu_s_per_cycle = {result['cpu'] / cycles:.1f}")
 
 
+def presets_at(value):
+    return {f"xadc.xs{k}.xcore.xmdac.{node}": value
+            for k in range(1, STAGES + 1) for node in ("fp", "fn")}
+
+
+# The mid-scale run wakes from a supply ramp at REWAKE[0], converts
+# REWAKE[1] while the first samples' codes leave the pipeline, powers down
+# for two clocks and wakes again at REWAKE[1]. Both levels lie away from
+# full scale, where the drawn core's wake was found to miss at ss_cold.
+REWAKE = (-0.3871, 0.5123)
+PD_CLOCKS = 2
+PD_AT = 9          # ENABLE falls before this clock, once sample 4 is read
+
+
 def bench_steps(env, options):
-    """Wake from power-down near full scale, then levels spanning full scale."""
+    """Wake from a supply ramp near full scale, then levels spanning full
+    scale; and wake at mid-scale levels from a ramp and from a power-down."""
     lsb = 2 * (env["vrp"] - env["vrn"]) / 256
     wake = 0.55
     spread = [-0.52, -0.16, 0.07, 0.41]
@@ -240,19 +267,35 @@ def bench_steps(env, options):
         levels = [lsb * (math.floor(level / lsb) + 0.5) for level in levels]
         drive = {"kind": "levels", "levels": [levels[0]] * 4 + levels[1:]}
         count = len(drive["levels"])
-        presets = {f"xadc.xs{k}.xcore.xmdac.{node}": preset
-                   for k in range(1, STAGES + 1) for node in ("fp", "fn")}
         name = f"wake_{'pos' if sign > 0 else 'neg'}"
-        runs[name] = (deck(env, f"adc steps {name}", drive, stop_time(count), presets=presets), count)
-    results = run_all(env, {name: text for name, (text, _) in runs.items()})
+        runs[name] = (deck(env, f"adc steps {name}", drive, stop_time(count),
+                           presets=presets_at(preset)), count, [0])
+
+    # clock n (1-based) samples at FIRST_CLOCK + (n - 1) PERIOD; ENABLE moves
+    # 20 ns before a clock, as it rises before the first
+    lead = FIRST_CLOCK - ENABLE_AT
+    fall = FIRST_CLOCK + (PD_AT - 1) * PERIOD - lead
+    rise = fall + PD_CLOCKS * PERIOD
+    rewake = PD_AT - 1 + PD_CLOCKS          # index of the first sample after it
+    count = rewake + 4
+    drive = {"kind": "levels", "levels": [REWAKE[0]] * 4 + [REWAKE[1]] * (count - 4)}
+    runs["wake_mid"] = (deck(env, "adc steps wake_mid", drive, stop_time(count),
+                             enable=[(ENABLE_AT, fall), (rise, None)],
+                             presets=presets_at(env["vdd"])), count, [0, rewake])
+
+    results = run_all(env, {name: text for name, (text, _, _) in runs.items()})
     wakes, steps = [], []
-    for name, (_, count) in runs.items():
+    for name, (_, count, starts) in runs.items():
         wave, codes = codes_of(env, results[name], count)
         vin, vrp, vrn = read_inputs(wave, count, FIRST_CLOCK, PERIOD)
         ideal = ideal_code(vin, vrp, vrn)
-        worst, _ = step_error(codes[3:], ideal[3:])
-        wakes.append(wake_error(codes))
-        steps.append(worst)
+        if name != "wake_mid":
+            worst, _ = step_error(codes[3:], ideal[3:])
+            steps.append(worst)
+        for start in starts:
+            error = wake_error(codes[start:start + 4])
+            wakes.append(error)
+            print(f"# {name}: wake at sample {start + 1}: {error} LSB")
         print(f"# {name}: codes {list(map(int, codes))} ideal {list(map(int, ideal))}")
     print(f"wake_error_lsb = {max(wakes)}")
     print(f"step_error_lsb = {max(steps)}")

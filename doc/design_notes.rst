@@ -686,6 +686,22 @@ the 45 minutes allowed: the host was still slow (the converter's
 up to about twenty ngspice runs were live at once. No run of a smaller
 share of cores per configuration was made.
 
+Before the CI run of the ringamp redraw (note 7.13), the ``ringamp`` bench
+ran 4, 8 and 16 mismatch samples side by side at tt on an otherwise idle
+machine (``signoff sim`` with ``-j`` equal to the samples): 1.50, 1.68 and
+1.70 CPU-minutes a run, and 16 runs took twice the wall time of 8. The
+eight cores are real, so sharing them does not waste work, and the
+converter's CI time follows its CPU. KLU, ngspice's other matrix solver,
+was tried: the extracted ``stage1`` at tt, 1.08 V, 105 C gave the same
+error to 1 uV with 9 % less CPU, but a whole-converter deck spends about
+90 % of its time loading the transistor models, and a drawn-core
+``wake_mid`` deck at ss_cold stopped on a time step too small at 853 ns
+with KLU and ran to its end without it. KLU is not used. The new
+``wake_mid`` run adds about 0.9 us of converter time at each corner to
+``adc_steps``. The ``stage1`` benches now have a 60-minute time-out, so
+that a run sharing the cores with the converter's cannot be stopped at
+the default 30 minutes.
+
 5.7 Stage-1 levels that never reached the far residue
 -----------------------------------------------------
 
@@ -1036,10 +1052,10 @@ CN carry 9.3 and 9.5 fF, which slows INV2, and each runs about 55 um of
 metal2 in links and stubs across the pmos and nmos rows. Even with every inner
 net halved, tt at 1.08 V and -40 C read 2.27 mV with the ring still moving
 7 mV. INV2 and the output stage must be redrawn so that these four nets
-carry a small part of their present wiring. That is the next change and
-is not made here. Two quick trials, the tracks of the channel between the
-rows reordered and the track pitch widened from 0.5 to 0.7 um, changed the
-four nets by at most 0.7 fF, some upward, and were not kept.
+carry a small part of their present wiring; 7.13 does so. Two quick
+trials, the tracks of the channel between the rows reordered and the track
+pitch widened from 0.5 to 0.7 um, changed the four nets by at most 0.7 fF,
+some upward, and were not kept.
 
 7.12 Supply power on the drawn core
 -----------------------------------
@@ -1122,3 +1138,127 @@ error fell from 19.8 to 3.11 mV and its top output rose from 0.8295 to
 (``stage1`` on ``stage_core``, CI run of ee6f216 against that of
 cd2d69b). The logic at ss_cold switches sooner with less load, which is the
 likely reason; it was not traced here.
+
+7.13 INV2 and the output stage drawn as one block
+--------------------------------------------------
+
+On the layout of ee6f216 the drawn core missed the stage-1 row at ss_cold
+(3.11 mV), ff_hot (2.41 mV) and at 1.08 V and 105 C for each process (tt
+2.98, ss 3.03, ff 2.36 mV), and its top output fell short at ff_hot, ss and
+ff at 1.08 V and 105 C (``stage1`` on ``stage_core``, CI run of ee6f216).
+The cause was the one that 7.11 found: BP, BN, CP and CN carried 5.6, 5.9,
+9.3 and 9.5 fF of wiring, because every device of INV2 and the output stage
+stood in the ringamp's common rows and reached its net through the channel
+tracks, so CP and CN ran in all three channels joined by 23 um links.
+
+Fix: INV2, its auto-zero switches and the output stage are one block
+(``inv2_block`` in ``layout/ringamp.tcl``) in place of their five columns.
+Each inverter is a pmos over an nmos with their gate pads facing across a
+2.2 um gap: the two gates of an input inverter are joined on poly, a diode
+load's gate pads and drain strips are one metal1 patch, and the ring nets
+cross the gap on two short metal2 tracks, BP and BN low and CP and CN 1.3 um
+higher, so that CP crosses BP only over poly. The auto-zero switches sit
+between the inverters and the output stage with their vias moved apart on
+metal1. The dead-zone caps stand on the block over BP's and BN's drops: an
+island takes the ring net up to TopVia1, CINJ above it and CDZ below it have
+their top plates on the ring net joined by one TopMetal1 bar, and their
+bottom plates, with their substrate capacitance, are on the driven nets
+(CINJ's on the resistor side, which needed its pins swapped in the
+schematic, CDZ's on VA). The ringamp is 66.8 by 31.5 um (73.2 by 34.5 um
+before), the stage core 283.6 by 104.4 um, and its wiring 1,220 fF
+(1,279 fF). BP, BN, CP and CN now carry 2.4, 2.4, 2.7 and 2.8 fF, BP to CP
+0.29 fF (0.89 fF); VA carries 7.6 fF (6.1 fF), because its plates are
+joined on metal5 across the block.
+
+Each step was run on ``stage1`` on ``stage_core`` at six corners, outside
+CI, on the layout before it plus the change named; the last row is the run
+of all thirteen corners of the committed layout. The last two rows ran
+with ngspice's KLU solver, which gave the same error as the default solver
+in a check (note 5.6) and is not used in the committed benches. Figures in
+mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - tt
+     - ss_cold
+     - ff_hot
+     - tt 1.08 V 105 C
+     - ss 1.08 V 105 C
+     - ff 1.08 V 105 C
+   * - ee6f216 (CI)
+     - 1.59
+     - 3.11
+     - 2.41
+     - 2.98
+     - 3.03
+     - 2.36
+   * - Block with metal1 gate straps, caps beside the drops, tracks 0.55 um
+       apart
+     - 1.09
+     - 2.88
+     - 1.85
+     - 2.25
+     - 2.27
+     - 1.74
+   * - Caps stacked over the drops, CINJ's plate on the resistor side,
+       tracks 0.9 um apart
+     - 1.03
+     - 2.82
+     - 1.75
+     - 2.14
+     - 2.30
+     - 1.64
+   * - Gates joined on poly, switch vias apart
+     - 0.97
+     - 3.18
+     - 1.66
+     - 1.92
+     - 2.13
+     - 1.59
+   * - VA joined on a narrower strap (committed)
+     - 0.97
+     - 3.16
+     - 1.66
+     - 1.91
+     - 2.04
+     - 1.59
+
+Copies of the extracted netlist of the second step, with parts of the
+wiring removed, read at tt, 1.08 V, 105 C: 1.60 mV without BP to CP and BN
+to CN (0.49 fF each), 1.85 mV without BP and BN to the supplies, 1.85 mV
+without BP to the injection node, 2.18 mV without BP to VA, 1.10 mV without
+any wiring on BP and BN and 1.54 mV without any on CP and CN, against
+2.14 mV as drawn. The coupling across INV2 counts most for its size, which
+is why the third step moved the CP track off the gate strap.
+
+At ss_cold the same removals do not help: on the third step's netlist the
+error read 4.49 mV without BP and BN wiring, 3.28 mV without CP and CN,
+3.75 mV without VA and 3.73 mV without any inner net of either ringamp,
+against 3.18 mV as drawn. There, and at ss 1.08 V 105 C, the ring still
+moves 5 to 12 mV over the last 5 ns of every level, and the error is where
+that slow swing stands when PH2E falls. The schematic core swings the same
+way at ss_cold (up to 9 mV over the last 5 ns) and meets the row there with
+1.63 mV. These two corners stay missed; the ringamp's own dead zone and
+ring at slow transistors, not its layout, set them (the rows ringamp_lock
+and ringamp_trip, note 3.15).
+
+The stage-1 rows now hold at every other corner, the top output at all
+thirteen (0.8468 V at ff 1.08 V 105 C). The drawn-core power at tt fell from
+0.9900 to 0.9714 mW (``adc_power`` on ``stage_core``, third step, outside
+CI), mostly from the narrower cell.
+
+The wake bench now also wakes at mid-scale levels (``adc_steps``, run
+``wake_mid``): from a supply ramp at -0.3871 V, and at +0.5123 V after a
+power-down of two clocks from running. On the layout of ee6f216, with the
+drawn core in all six stages at ss_cold (that run alone, through
+``benches/drawn.toml``, outside CI), the second clock after the power-down
+converted to 239 against a settled 241, which misses wake_sample (2 LSB);
+the ramp wake read 44 against 43. On the committed layout ``make
+drawn-steps`` reads 0 LSB for both rows at tt and ff_hot. At ss_cold both
+mid-scale wakes land 2 LSB from their settled codes (44 against 42 after
+the ramp, 239 against 241 after the power-down), the full-scale wakes 1 LSB,
+and the step codes up to 3 LSB from the ideal code (248 for 245, 7 for 10),
+so wake_sample and step_codes stay missed there with the drawn core, for
+the same cause as the stage-1 row.

@@ -285,3 +285,9 @@ results.
      - serious
      - Narrow logic tracks side by side, spread control lines (note 7.12).
      - ``adc_power`` on ``stage_core``, row power.
+   * - D11
+     - Drawn core misses stage 1 at 1.08 V 105 C, ff_hot, ss_cold
+       (ee6f216): 5.6 to 9.5 fF on BP, BN, CP, CN.
+     - serious
+     - INV2 and output stage one block (note 7.13); ss corners miss.
+     - ``stage1`` on ``stage_core``; ``wake_mid``.

@@ -85,6 +85,26 @@ proc layer_box {def layer} {
     return $area
 }
 
+# A generated transistor without its ring, and the placing of a generated
+# cell with its origin on (x, y), from its bounding box.
+proc gen_fet {name type w l topc botc} {
+    global drawn_cells
+    box 0 0 0 0
+    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf 1 m 1 guard 0 \
+        topc $topc botc $botc viadrn 0 viasrc 0 viagate 0
+    select cell $name
+    set def [instance list celldef]
+    lappend drawn_cells $def
+    return $def
+}
+
+proc place_at {name cell x y} {
+    load ringamp
+    select cell $name
+    move to [grid [expr {$x + [lindex $cell 0]}]]um [grid [expr {$y + [lindex $cell 1]}]]um
+    select clear
+}
+
 # The ring's top (or bottom) centre line is put on align_y.
 proc device {name type w l cx align_y align gate_side drain gate source sd_ch g_ch {spread 0}} {
     global pins drawn_cells
@@ -106,19 +126,11 @@ proc device {name type w l cx align_y align gate_side drain gate source sd_ch g_
     set ry [lindex $fixed 3]
     if {$align eq "top"} { set cy [expr {$align_y - $ry}] } else { set cy [expr {$align_y + $ry}] }
 
-    box 0 0 0 0
-    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf 1 m 1 guard 0 \
-        topc $topc botc $botc viadrn 0 viasrc 0 viagate 0
-    select cell $name
-    set def [instance list celldef]
-    lappend drawn_cells $def
+    set def [gen_fet $name $type $w $l $topc $botc]
     set cell [layer_box $def "*"]
     set poly_contact [layer_box $def polycont]
     set diff_contact [layer_box $def [string index $type 0]diffc]
-    load ringamp
-    select cell $name
-    move to [grid [expr {$cx + [lindex $cell 0]}]]um [grid [expr {$cy + [lindex $cell 1]}]]um
-    select clear
+    place_at $name $cell $cx $cy
 
     # terminal centres
     lassign $poly_contact px1 py1 px2 py2
@@ -165,13 +177,14 @@ proc device {name type w l cx align_y align gate_side drain gate source sd_ch g_
 
 # ---------------------------------------------------------------- channels
 # Every net in a channel owns one metal3 track, in the order listed. Nets
-# joined by + share a track, end to end. No track of X, VA, BP or BN has a
-# neighbour that overlaps it, so these nets need no shield tracks.
+# joined by + share a track, end to end. The ring nets BP, BN, CP and CN
+# have no track: they are wired inside the INV2 block (see below). The four
+# lowest tracks of ch1 are the only ones that pass under that block.
 set pitch 0.5
 array set tracks {
-    ch0 {FENB+X+CP+PHSE+CLR+AZB+RA_EN  CN+ENB  RA_FEN+VP2}
-    ch1 {VA+BP+BN  CP+CN  net1+net7+net9  net2+VN2  net3+net8+AZB  FENB  net4+ENB  AZ  OUT}
-    ch2 {VA  DZH+AZB  CLR  RA_FEN+DZP+DZN  PHSE  RA_EN  AZ  CP  CN  BP  X  BN}
+    ch0 {FENB+X+net7+PHSE+CLR+AZB+RA_EN  RA_FEN+VP2}
+    ch1 {OUT  net1+VN2  net2+net8  net3+G+AZB  net4+ENB  FENB  AZ  VA+net9}
+    ch2 {VA  DZH+AZB  CLR  RA_FEN+DZP+DZN  PHSE  RA_EN  AZ  X}
     ch3 {G AZB PHSE CLR DZP DZN net5 net6 VDDA}
 }
 
@@ -187,28 +200,20 @@ set columns {
     {MP1E  4     0.13   net1  FENB   VDDA   MN1E  2     0.13   net4  RA_FEN VSS  {FENB RA_FEN}}
     {MP1B  3.6   0.5    net2  X      net1   MN1B  1.8   0.5    net3  X      net4 {X}}
     {MP1A  3.6   0.5    VA    X      net2   MN1A  1.8   0.5    VA    X      net3 {VA}}
-    {MPFI  0.6   0.13   FENB  RA_FEN VDDA   MNFI  0.3   0.13   FENB  RA_FEN VSS  {BP}}
-    {MP2P  1.2   0.13   CP    BP     VP2    MN2P  0.6   0.25   CP    BP     VN2  {CP}}
-    {MP2PD 0.3   0.17   CP    CP     VP2    MN2PD 0.45  1.5    CP    CP     VN2  {BN}}
-    {MP2N  0.6   0.25   CN    BN     VP2    MN2N  1.2   0.13   CN    BN     VN2  {CN}}
-    {MP2ND 0.45  1.5    CN    CN     VP2    MN2ND 0.3   0.17   CN    CN     VN2  {}}
-    {MCP   2     0.13   OUT   CP     net7   MCN   1.5   0.13   OUT   CN     net8 {}}
+    {MPFI  0.6   0.13   FENB  RA_FEN VDDA   MNFI  0.3   0.13   FENB  RA_FEN VSS  {}}
+    INV2
     {MPOE  0.67  0.13   net7  ENB    VDDA   MNOE  0.5   0.13   net8  RA_EN  VSS  {}}
     {MP2E1 4     0.13   VP2   ENB    VDDA   MN2E1 2     0.13   VN2   RA_EN  VSS  {}}
     {MP2E2 4     0.13   VP2   AZB    VDDA   MN2E2 2     0.13   VN2   AZ     VSS  {PHSE}}
     {MPZ1  0.6   0.13   net9  PHSE   VDDA   MNZ1  0.3   0.13   AZB   PHSE   VSS  {CLR}}
     {MPZ2  0.6   0.13   AZB   CLR    net9   MNZ2  0.3   0.13   AZB   CLR    VSS  {AZB}}
     {MPZI  0.6   0.13   AZ    AZB    VDDA   MNZI  0.3   0.13   AZ    AZB    VSS  {RA_EN AZ}}
-    {MPEI  0.6   0.13   ENB   RA_EN  VDDA   MNEI  0.3   0.13   ENB    RA_EN VSS  {ENB}}
+    {MPEI  0.6   0.13   ENB   RA_EN  VDDA   MNEI  0.3   0.13   ENB    RA_EN VSS  {}}
 }
 
-# The INV2 pmos turn their gates down into ch1, so that BP and BN need not
-# climb to ch0, and their drains and sources up into ch0, spread apart
-# because nothing else in ch0 is near them.
-set flipped {MP2P MP2PD MP2N MP2ND MP2E1 MP2E2}
-
-# The INV2 input pmos also sit at the bottom of the row, next to ch1.
-set sunk {MP2P MP2N}
+# The output enable and the INV2 supply switches turn their gates down into
+# ch1 and their drains and sources up into ch0, where VP2 and net7 run.
+set flipped {MPOE MP2E1 MP2E2}
 
 # Links between channels, each in the gap to the right of its column:
 # net, then the channels it joins.
@@ -217,16 +222,12 @@ array set link_channels {
     X      {ch0 ch2}
     VA     {ch1 ch2}
     RA_FEN {ch0 ch2}
-    BP     {ch1 ch2}
-    CP     {ch0 ch1 ch2}
-    BN     {ch1 ch2}
-    CN     {ch0 ch1 ch2}
+    G      {ch1 ch3}
     PHSE   {ch0 ch2}
     CLR    {ch0 ch2}
     AZB    {ch0 ch1 ch2}
     RA_EN  {ch0 ch2}
     AZ     {ch1 ch2}
-    ENB    {ch0 ch1}
 }
 
 # ---------------------------------------------------------------- floorplan
@@ -271,10 +272,282 @@ proc half {w l} {
     return [list [expr {$l / 2 + 0.70}] [expr {$w / 2 + 0.59}]]
 }
 
+# ---------------------------------------------------------------- INV2 block
+# INV2 and the output stage are drawn as one block with their own wiring,
+# because BP, BN, CP and CN are the nodes whose capacitance sets how fast
+# the ring settles (design notes, section 7). Each INV2 is a pmos over an
+# nmos with their gate pads facing across a 2.2 um gap that holds every
+# ring net: the two gates of an input inverter are joined on poly, a diode
+# load's gates and drain by one metal1 patch, and the ring nets run across
+# the gap on two short metal2 tracks, BP and BN low, CP and CN 1.3 um above.
+# Supplies, outputs and gates of the switches leave through the far ends of
+# the devices to the channel tracks. The dead-zone caps stand on the block
+# over BP's and BN's drops (cap_pair below).
+
+# A device of the block: its gap-side diffusion edge on edge_y, with the
+# gate contact above (gate 1) or below (gate -1) the diffusion. Returns the
+# centres of its gate pad and via, its source and drain contact offset and
+# the y of its far-end vias.
+proc bdevice {name type w l cx edge_y anchor gate} {
+    set def [gen_fet $name $type $w $l [expr {$gate > 0}] [expr {$gate < 0}]]
+    set cell [layer_box $def "*"]
+    lassign [layer_box $def polycont] px1 py1 px2 py2
+    lassign [layer_box $def [string index $type 0]diffc] cx1 cy1 cx2 cy2
+    lassign [layer_box $def [string index $type 0]diff] dx1 dy1 dx2 dy2
+    if {$anchor eq "top"} { set oy [expr {$edge_y - $dy2}] } else { set oy [expr {$edge_y - $dy1}] }
+    place_at $name $cell $cx $oy
+
+    set gy [expr {$oy + ($py1 + $py2) / 2}]
+    # gate pad, 0.32 um tall, growing away from the diffusion
+    set inner [expr {$gy - $gate * 0.08}]
+    rect metal1 [expr {$cx - 0.15}] $inner [expr {$cx + 0.15}] [expr {$inner + $gate * 0.32}]
+    set dyc [expr {$oy + ($cy1 + $cy2) / 2}]
+    if {$gate > 0} {
+        set far [expr {min($dyc, $oy + $cy1 + 0.15)}]
+    } else {
+        set far [expr {max($dyc, $oy + $cy2 - 0.15)}]
+    }
+    if {$gate * ($inner - $far) < 0.36} { set far [expr {$inner - $gate * 0.36}] }
+    return [dict create cx $cx gy $gy via [expr {$inner + $gate * 0.16}] \
+        pad_lo [expr {min($inner, $inner + $gate * 0.32)}] \
+        pad_hi [expr {max($inner, $inner + $gate * 0.32)}] \
+        dx [expr {$cx2 - 0.08}] dyc $dyc far $far]
+}
+
+# Source or drain to a via at the device's far end, moved out on metal1 by
+# spread; returns its x and y.
+proc far_via {d side {spread 0}} {
+    set x [expr {[dict get $d cx] + $side * [dict get $d dx]}]
+    set y [dict get $d far]
+    rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [dict get $d dyc]
+    if {$spread > 0} {
+        set moved [expr {$x + $side * $spread}]
+        rect metal1 [expr {min($x, $moved) - 0.13}] [expr {$y - 0.15}] \
+            [expr {max($x, $moved) + 0.15}] [expr {$y + 0.15}]
+        set x $moved
+    }
+    via via1 metal1 metal2 $x $y
+    return [list $x $y]
+}
+
+# The gates of an inverter's nmos and pmos joined on poly between their
+# contact pads, so that the ring nets crossing the gap on metal2 pass over
+# poly rather than metal1.
+proc poly_join {n p} {
+    set cx [dict get $n cx]
+    rect poly [expr {$cx - 0.15}] [dict get $n gy] [expr {$cx + 0.15}] [dict get $p gy]
+}
+
+# Source or drain contact strip extended on metal1 to y (into the gap).
+proc strip_to {d side y} {
+    set x [expr {[dict get $d cx] + $side * [dict get $d dx]}]
+    rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [dict get $d dyc]
+}
+
+proc tap_strip {type x y1 y2 tie_to} {
+    tap $type $x $y1 $y2
+    rect metal1 [expr {$x - 0.15}] [expr {min($y1, $tie_to)}] [expr {$x + 0.15}] [expr {max($y2, $tie_to)}]
+}
+
+# Wires of the block reach over their end points by the half-width of
+# what they join, so that corners leave no notch.
+proc hw {layer y x1 x2 {width 0.2}} {
+    hwire $layer $y [expr {min($x1, $x2) - 0.1}] [expr {max($x1, $x2) + 0.1}] $width
+}
+proc vw {layer x y1 y2 {width 0.2}} {
+    vwire $layer $x [expr {min($y1, $y2) - 0.15}] [expr {max($y1, $y2) + 0.15}] $width
+}
+
+proc inv2_block {x0} {
+    global pins ch1_high ch0_high n2_ring
+    set ndt [expr {$ch1_high - 1.24}]   ;# nmos diffusion tops, in ch1 below the well
+    set pdb [expr {$ndt + 2.2}]         ;# pmos diffusion bottoms
+    set yb  [expr {$ndt + 0.3}]         ;# BP and BN track, through the nmos gate vias
+    set yc  [expr {$ndt + 1.6}]         ;# CP and CN track
+
+    # column centres, each device clear of the next by its ring outline
+    set cxA  [expr {$x0 + 0.45 + 1.45}]
+    set cxB  [expr {$cxA + 1.45 + 0.825 + 0.3}]
+    set cxS1 [expr {$cxB + 0.825 + 0.765 + 0.2}]
+    set cxCp [expr {$cxS1 + 0.765 + 0.765 + 0.3}]
+    set cxCn [expr {$cxCp + 1.2}]
+    set cxS2 [expr {$cxCn + 0.765 + 0.765 + 0.3}]
+    set cxD  [expr {$cxS2 + 0.765 + 0.825 + 0.2}]
+    set cxE  [expr {$cxD + 0.825 + 1.45 + 0.3}]
+    set right [expr {$cxE + 1.45 + 0.45}]
+
+    # taps at both ends, tied up to the VDDA rail and down to the VSS rail
+    foreach x [list [expr {$x0 + 0.3}] [expr {$right - 0.15}]] {
+        tap_strip pmos $x $pdb [expr {$pdb + 2.0}] $ch0_high
+        tap_strip nmos $x [expr {$ndt - 1.5}] $ndt $n2_ring
+    }
+
+    # ---- P half: diode load A, inverter B, auto-zero switch S1
+    # The diode's gate pads, its CP strip and the strap between them are one
+    # metal1 patch.
+    set pA [bdevice MP2PD pmos 0.3 0.17 $cxA $pdb bottom -1]
+    set nA [bdevice MN2PD nmos 0.45 1.5 $cxA $ndt top 1]
+    rect metal1 [expr {$cxA - 0.15}] [dict get $nA pad_lo] [expr {$cxA + 0.15}] [dict get $pA pad_hi]
+    strip_to $pA 1 [dict get $pA pad_lo]
+    strip_to $nA 1 [dict get $nA pad_hi]
+    rect metal1 $cxA [dict get $pA pad_lo] [expr {$cxA + [dict get $pA dx]}] [dict get $pA pad_hi]
+    rect metal1 $cxA [dict get $nA pad_lo] [expr {$cxA + [dict get $nA dx]}] [dict get $nA pad_hi]
+    via via1 metal1 metal2 $cxA $yc
+    lassign [far_via $pA -1] x y ; lappend pins [list VP2 $x $y ch0]
+    lassign [far_via $nA -1] x y ; lappend pins [list VN2 $x $y ch1]
+
+    # inverter B: its gates joined on poly, under the CP track, BP leaving
+    # from the nmos gate's via; CP down its left side
+    set pB [bdevice MP2P pmos 1.2 0.13 $cxB $pdb bottom -1]
+    set nB [bdevice MN2P nmos 0.6 0.25 $cxB $ndt top 1]
+    poly_join $nB $pB
+    via via1 metal1 metal2 $cxB $yb
+    set xcp [expr {$cxB - 0.9}]
+    lassign [far_via $pB -1] x y1
+    hw metal2 $y1 $xcp $x 0.3
+    lassign [far_via $nB -1] x y2
+    hw metal2 $y2 $xcp $x 0.3
+    vw metal2 $xcp $y2 $y1
+    lassign [far_via $pB 1] x y ; lappend pins [list VP2 $x $y ch0]
+    lassign [far_via $nB 1] x y ; lappend pins [list VN2 $x $y ch1]
+
+    # S1 between BP and CP, its gate down to G in ch1
+    set s1 [bdevice MAZP nmos 0.15 0.13 $cxS1 $ndt top -1]
+    lassign [far_via $s1 -1 0.35] xbl ybl
+    lassign [far_via $s1 1 0.35] xcl ycl
+    vw metal2 $xbl $ybl $yb 0.3
+    vw metal2 $xcl $ycl $yc
+    via via1 metal1 metal2 $cxS1 [dict get $s1 via]
+    lappend pins [list G $cxS1 [dict get $s1 via] ch1]
+
+    # ---- output stage: MCP over the gap's left, MCN shifted right so that
+    # CP and CN reach their gates from opposite sides
+    set pC [bdevice MCP pmos 2 0.13 $cxCp $pdb bottom -1]
+    set nC [bdevice MCN nmos 1.5 0.13 $cxCn $ndt top 1]
+    via via1 metal1 metal2 $cxCp [dict get $pC via]
+    vw metal2 $cxCp $yc [dict get $pC via] 0.3
+    via via1 metal1 metal2 $cxCn [dict get $nC via]
+    vw metal2 $cxCn $yc [dict get $nC via]
+    lassign [far_via $pC -1] x y ; lappend pins [list net7 $x $y ch0]
+    set xout [expr {$cxCp + 0.605}]
+    lassign [far_via $pC 1] x y1
+    hw metal2 $y1 $x $xout 0.3
+    lassign [far_via $nC -1] x y2
+    hw metal2 $y2 $xout $x 0.3
+    vw metal2 $xout $y2 $y1
+    lappend pins [list OUT $x $y2 ch1]
+    lassign [far_via $nC 1] x y ; lappend pins [list net8 $x $y ch1]
+
+    # ---- N half, the P half mirrored: S2, inverter D, diode load E
+    set s2 [bdevice MAZN nmos 0.15 0.13 $cxS2 $ndt top -1]
+    lassign [far_via $s2 -1 0.35] xcr ycr
+    lassign [far_via $s2 1 0.35] xbr ybr
+    vw metal2 $xcr $ycr $yc
+    vw metal2 $xbr $ybr $yb 0.3
+    via via1 metal1 metal2 $cxS2 [dict get $s2 via]
+    lappend pins [list G $cxS2 [dict get $s2 via] ch1]
+
+    set pD [bdevice MP2N pmos 0.6 0.25 $cxD $pdb bottom -1]
+    set nD [bdevice MN2N nmos 1.2 0.13 $cxD $ndt top 1]
+    poly_join $nD $pD
+    via via1 metal1 metal2 $cxD $yb
+    set xcn [expr {$cxD + 0.9}]
+    lassign [far_via $pD 1] x y1
+    hw metal2 $y1 $x $xcn 0.3
+    lassign [far_via $nD 1] x y2
+    hw metal2 $y2 $x $xcn 0.3
+    vw metal2 $xcn $y2 $y1
+    lassign [far_via $pD -1] x y ; lappend pins [list VP2 $x $y ch0]
+    lassign [far_via $nD -1] x y ; lappend pins [list VN2 $x $y ch1]
+
+    set pE [bdevice MP2ND pmos 0.45 1.5 $cxE $pdb bottom -1]
+    set nE [bdevice MN2ND nmos 0.3 0.17 $cxE $ndt top 1]
+    rect metal1 [expr {$cxE - 0.15}] [dict get $nE pad_lo] [expr {$cxE + 0.15}] [dict get $pE pad_hi]
+    strip_to $pE -1 [dict get $pE pad_lo]
+    strip_to $nE -1 [dict get $nE pad_hi]
+    rect metal1 [expr {$cxE - [dict get $pE dx]}] [dict get $pE pad_lo] $cxE [dict get $pE pad_hi]
+    rect metal1 [expr {$cxE - [dict get $nE dx]}] [dict get $nE pad_lo] $cxE [dict get $nE pad_hi]
+    via via1 metal1 metal2 $cxE $yc
+    lassign [far_via $pE 1] x y ; lappend pins [list VP2 $x $y ch0]
+    lassign [far_via $nE 1] x y ; lappend pins [list VN2 $x $y ch1]
+
+    # ---- ring-net tracks across the gap
+    hw metal2 $yc $cxA $cxCp
+    hw metal2 $yc $cxCn $cxE
+    hw metal2 $yb $cxB $xbl
+    hw metal2 $yb $xbr $cxD
+
+    # ---- dead-zone caps on the block
+    set xbp [expr {$cxB + 0.35}]
+    set xbn [expr {$cxD - 0.35}]
+    global cap_pairs
+    set cap_pairs [list [list P $xbp $yb 1 net5] [list N $xbn $yb -1 net6]]
+    link_at G $cxS2
+    return $right
+}
+
+# One dead-zone pair on the block, stacked over the ring net's drop: an
+# island that takes the ring net from its metal2 track up to TopVia1, CINJ
+# above it and CDZ below it, both with their top plates on the ring net and
+# joined by one TopMetal1 bar across the island. Their bottom plates, with
+# their substrate capacitance, are on the driven nets: CINJ's on the
+# resistor side, which drops on metal4 to ch3, CDZ's on VA.
+proc cap_pair {tag xb yb side top_net} {
+    global va_plates
+    foreach {cut lower upper} {via2 metal2 metal3 via3 metal3 metal4} {
+        rect $lower [expr {$xb - 0.2}] [expr {$yb - 0.2}] [expr {$xb + 0.2}] [expr {$yb + 0.2}]
+        rect $upper [expr {$xb - 0.2}] [expr {$yb - 0.2}] [expr {$xb + 0.2}] [expr {$yb + 0.2}]
+        rect $cut   [expr {$xb - 0.1}] [expr {$yb - 0.1}] [expr {$xb + 0.1}] [expr {$yb + 0.1}]
+    }
+    via via4 metal4 metal5 $xb $yb
+    cap_island $xb $yb
+
+    set yi [expr {$yb + 0.6 + 0.5 + 1.175}]
+    set yd [expr {$yb - 0.6 - 0.5 - 1.515}]
+    place_cap CINJ$tag 1.15 $xb $yi
+    place_cap CDZ$tag 1.83 $xb $yd
+    rect metal6 [expr {$xb - 0.82}] $yd [expr {$xb + 0.82}] $yi
+
+    # CINJ's plate drops from a tab on its outer side, clear of the island
+    set xo [expr {$xb + $side * 1.75}]
+    rect metal5 [expr {$xb + $side * 1.0}] [expr {$yi - 0.3}] [expr {$xo + $side * 0.3}] [expr {$yi + 0.3}]
+    via via4 metal4 metal5 $xo $yi
+    drop $top_net $xo $yi
+    lappend va_plates $xb $yd
+}
+
+proc place_cap {name w cx cy} {
+    global drawn_cells
+    box 0 0 0 0
+    magic::gencell sg13g2::cap_cmim $name w $w l $w wmin 1.14 lmin 1.14
+    select cell $name
+    set def [instance list celldef]
+    lappend drawn_cells $def
+    place_at $name [layer_box $def "*"] $cx $cy
+    # Below about 1.5 um the generator's contact area is too small for a
+    # Vmim cut (MIM.h), so the contact is widened to the whole plate here.
+    if {$w < 1.5} {
+        set half [expr {$w / 2}]
+        rect mimcc [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]
+    }
+}
+
+proc cap_island {x y} {
+    rect metal5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+}
+
 # ---------------------------------------------------------------- inverter columns
 set cursor 1.0
 set p_low  $p_ring
+set va_plates {}
+set cap_pairs {}
 foreach column $columns {
+    if {$column eq "INV2"} {
+        set block_left $cursor
+        set cursor [expr {[inv2_block $cursor] + 0.5}]
+        continue
+    }
     lassign $column pname pw pl pd pg ps nname nw nl nd ng ns after
     lassign [half $pw $pl] prx pry
     lassign [half $nw $nl] nrx nry
@@ -284,9 +557,7 @@ foreach column $columns {
     set cxp [expr {$cursor + 0.15 + max($prx, $nrx - $shift)}]
     set cxn [expr {$cxp + $shift}]
 
-    if {$pname in $sunk} {
-        lassign [device $pname pmos $pw $pl $cxp $p_bottom bottom down $pd $pg $ps ch0 ch1 0.35] prx pry pcy
-    } elseif {$pname in $flipped} {
+    if {$pname in $flipped} {
         lassign [device $pname pmos $pw $pl $cxp $p_ring top down $pd $pg $ps ch0 ch1 0.35] prx pry pcy
     } else {
         lassign [device $pname pmos $pw $pl $cxp $p_ring top up $pd $pg $ps ch1 ch0] prx pry pcy
@@ -316,21 +587,19 @@ set row_right $cursor
 rect nwell [expr {1.0 - 0.46}] [expr {$p_low - 0.6}] [expr {$row_right + 0.3}] [expr {$p_ring + 0.6}]
 
 # ---------------------------------------------------------------- switch and dead-zone row
-# Drain and source face up into ch2, the gate faces down into ch3. The
-# auto-zero switches spread their drain and source stubs apart, because the
-# two run side by side up to the ring nets' tracks.
+# Drain and source face up into ch2, the gate faces down into ch3. INV1's
+# auto-zero switch spreads its drain and source stubs apart, because the two
+# run side by side up to the tracks of VA and X.
 foreach {name w cx drain gate source spread} {
     MAZ1  0.15  11.7  VA   G     X     0.35
-    MAZP  0.15  24.72 CP   G     BP    0.35
-    MAZN  0.15  35.72 BN   G     CN    0.35
-    MDHP  0.3   50.6  DZH  PHSE  DZP   0
-    MDH0  0.15  54.9  DZH  AZB   VSS   0
-    MDHN  0.3   59.4  DZH  CLR   DZN   0
+    MDHP  0.3   44.8  DZH  PHSE  DZP   0
+    MDH0  0.15  49.1  DZH  AZB   VSS   0
+    MDHN  0.3   53.6  DZH  CLR   DZN   0
 } {
     device $name nmos $w 0.13 $cx $n2_ring top down $drain $gate $source ch2 ch3 $spread
 }
-link_at DZP 47.5
-link_at DZN 63.5
+link_at DZP 41.7
+link_at DZN 57.7
 foreach net {PHSE CLR AZB} { lappend link_channels($net) ch3 }
 set link_channels(DZP) {ch2 ch3}
 set link_channels(DZN) {ch2 ch3}
@@ -375,39 +644,13 @@ foreach entry $links {
 # (side 1) or below it (side -1), and the bottom plate's via sits at the
 # opposite edge. Both drop on Metal4 to their tracks.
 proc mim {name w cx bottom_y side top_net bottom_net} {
-    global pins drawn_cells
     set plate [expr {$w / 2 + 0.6}]
     set cy [expr {$bottom_y + $side * ($plate - 0.3)}]
-    box 0 0 0 0
-    magic::gencell sg13g2::cap_cmim $name w $w l $w wmin 1.14 lmin 1.14
-    select cell $name
-    set def [instance list celldef]
-    lappend drawn_cells $def
-    set cell [layer_box $def "*"]
-    load ringamp
-    select cell $name
-    move to [grid [expr {$cx + [lindex $cell 0]}]]um [grid [expr {$cy + [lindex $cell 1]}]]um
-    select clear
+    place_cap $name $w $cx $cy
 
-    # Below about 1.5 um the generator's contact area is too small for a
-    # Vmim cut (MIM.h), so the contact is widened to the whole plate here.
-    if {$w < 1.5} {
-        set half [expr {$w / 2}]
-        rect mimcc [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]
-    }
-
-    # An island that can sit on the top net's own track does so, to save the drop.
     set island [expr {$cy + $side * ($plate + 1.0)}]
-    if {$top_net ni {net5 net6}} {
-        set ty [track_y ch2 $top_net]
-        if {$side * ($ty - $island) >= 0} {
-            set island $ty
-            rect metal4 [expr {$cx - 0.2}] [expr {$island - 0.2}] [expr {$cx + 0.2}] [expr {$island + 0.2}]
-        }
-    }
     rect metal6 [expr {$cx - 0.82}] $cy [expr {$cx + 0.82}] [expr {$island + $side * 0.82}]
-    rect metal5 [expr {$cx - 0.6}] [expr {$island - 0.6}] [expr {$cx + 0.6}] [expr {$island + 0.6}]
-    rect via5 [expr {$cx - 0.31}] [expr {$island - 0.31}] [expr {$cx + 0.31}] [expr {$island + 0.31}]
+    cap_island $cx $island
     via via4 metal4 metal5 $cx $island
     drop $top_net $cx $island
 
@@ -431,17 +674,19 @@ proc drop {net x y} {
     lappend pins [list $net $x $ty $ch-m4]
 }
 
-# Dead-zone and injection capacitors sit over ch2 beside INV1 and INV2, with
-# the bottom plate's via on its own track, so that VA, BP and BN stay short.
-# The supply-side pair stays on the rail.
-foreach {name w cx track side top_net bottom_net} {
-    CDZP   1.83   16.0  VA  1   BP    VA
-    CDZN   1.83   20.0  VA  1   BN    VA
-    CINJP  1.15   24.0  BP  -1  net5  BP
-    CINJN  1.15   31.0  BN  -1  net6  BN
-} {
-    mim $name $w $cx [track_y ch2 $track] $side $top_net $bottom_net
-}
+# The dead-zone and injection capacitors sit on the INV2 block (above); the
+# supply-side pair stays on the rail.
+foreach pair $cap_pairs { cap_pair {*}$pair }
+
+# VA joins the two CDZ plates on metal5 and runs left on it to a drop onto
+# its ch1 track, left of the block.
+lassign $va_plates xvp yva xvn
+set xva [expr {$block_left - 0.6}]
+hwire metal5 $yva $xva $xvn 0.3
+via via4 metal4 metal5 $xva $yva
+vwire metal4 $xva $yva [track_y ch1 VA]
+track_via via3 metal4 metal3 $xva [track_y ch1 VA]
+lappend pins [list VA $xva [track_y ch1 VA] ch1-m4]
 set rail_via [expr {$rail + 0.6}]
 foreach {name w cx top_net} {
     CDDP   1.826  36.0  net5

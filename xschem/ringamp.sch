@@ -97,12 +97,13 @@ N 560 -200 700 -200 {lab=BP}
 N 480 200 560 200 {lab=BN}
 N 560 200 700 200 {lab=BN}
 
-C {sg13g2_pr/cap_cmim.sym} 560 -260 0 0 {name=CINJP model=cap_cmim w=1.15e-6 l=1.15e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 560 -260 2 0 {name=CINJP model=cap_cmim w=1.15e-6 l=1.15e-6 m=1 spiceprefix=X}
 N 560 -230 560 -200 {lab=BP}
-C {sg13g2_pr/cap_cmim.sym} 560 260 2 0 {name=CINJN model=cap_cmim w=1.15e-6 l=1.15e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 560 260 0 0 {name=CINJN model=cap_cmim w=1.15e-6 l=1.15e-6 m=1 spiceprefix=X}
 N 560 230 560 200 {lab=BN}
 T {CINJP/CINJN 2 fF: VOS 16 mV at ss_cold,
-23 mV at ff_hot, from the dead-zone sweep} 580 -250 0 0 0.2 0.2 {}
+23 mV at ff_hot, from the dead-zone sweep;
+bottom plate (second pin) on the driven side} 580 -250 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 500 -260 0 0 {name=CDDP model=cap_cmim w=1.826e-6 l=1.826e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -230 0 0 {name=l20 lab=VSS}

@@ -19,7 +19,7 @@ The output code is N = 126 + F + Σ d_k·2^(7−k), clipped to 0..255, with d_k 
 
 ## 2 Results
 
-The figures below come from the whole `signoff run` of `signoff/orcet.toml` and `signoff/stage_core.toml` that `.ci/run` made on a fresh clone of ee6f216, at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C). The drawn stage core also runs at the crossed corners given with its table. The converter's rows come from the schematic, whose drawn leaves carry no wire estimates. The stage core is drawn, and its own rows come from the extracted core. The converter's configuration does not run on the extracted core yet, because the extracted core misses its stage-1 rows (design notes, section 7). The power row is also held on the drawn core: `signoff/stage_core.toml` runs the whole converter with the extracted core in all six stages at tt (bench `adc_power`, the record's sine over four samples) and judges it against the same 1.0 mW. With the drawn core in every stage, the converter fails the wake row at ss_cold, and its step codes there are up to 3 LSB from the ideal code, which misses step_codes (`adc_steps` at ss_cold with the stage core's layout key added to a copy of `signoff/orcet.toml`, run outside CI on the layout of ee6f216). The real-number model is not built, so no figure comes from a model. Rows marked *pending* are not met and stand in `signoff/pending` with their reason. The `stage1` and `ringamp` benches drive the phases from sources at the mapped sequencer's tt edges at every corner.
+The figures below come from the whole `signoff run` of `signoff/orcet.toml` and `signoff/stage_core.toml` that `.ci/run` made on a fresh clone of ee6f216, at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C). The drawn stage core also runs at the crossed corners given with its table. The converter's rows come from the schematic, whose drawn leaves carry no wire estimates. The stage core is drawn, and its own rows come from the extracted core. The converter's configuration does not run on the extracted core yet, because the extracted core misses its stage-1 row at ss_cold and at ss, 1.08 V, 105 C (design notes 7.13). The power row is also held on the drawn core: `signoff/stage_core.toml` runs the whole converter with the extracted core in all six stages at tt (bench `adc_power`, the record's sine over four samples) and judges it against the same 1.0 mW. With the drawn core in every stage, the converter fails the wake row at ss_cold, where both mid-scale wakes of `adc_steps` land 2 LSB from their settled codes, and its step codes there are up to 3 LSB from the ideal code, which misses step_codes; at tt and ff_hot both rows read 0 LSB (`make drawn-steps`, which runs `adc_steps` through `benches/drawn.toml`, outside CI, on the layout that the CI run below judged). The real-number model is not built, so no figure comes from a model. Rows marked *pending* are not met and stand in `signoff/pending` with their reason. The `stage1` and `ringamp` benches drive the phases from sources at the mapped sequencer's tt edges at every corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -55,25 +55,25 @@ The figures below come from the whole `signoff run` of `signoff/orcet.toml` and 
 
 The other sequencer rows (gap at least 0.4 ns, early fall 0.2 to 0.6 ns, input-switch phase at least 1.5 ns after the other parity's LATCH) are met at every corner. The stock OpenROAD flow of the sequencer, the model and two planted faults (a Cs unit on the wrong decision, a closed non-overlap gap) are not built yet and are listed as pending.
 
-The table below gives the stage core's own rows, on the extracted core, from `signoff/stage_core.toml` in the same CI run: stage1_error (at most 2.0 mV), stage1_span_low (at most 0.254 V) and stage1_span_high (at least 0.846 V). They run at the three corners of the specification and at every crossing of 1.08 V and 1.32 V with -40 C and 105 C for each process with its own passives. The bench's comparators, bias and dummy load are schematics there, as fixtures. Figures in bold miss their row, and both rows that miss somewhere are pending. What still misses comes from the ringamp's own wiring (design notes 7.11).
+The table below gives the stage core's own rows, on the extracted core, from `stage1` on `signoff/stage_core.toml` run outside CI on this revision's layout, which the CI run repeats: stage1_error (at most 2.0 mV), stage1_span_low (at most 0.254 V) and stage1_span_high (at least 0.846 V). They run at the three corners of the specification and at every crossing of 1.08 V and 1.32 V with -40 C and 105 C for each process with its own passives. The bench's comparators, bias and dummy load are schematics there, as fixtures. Figures in bold miss their row, and the row that misses somewhere is pending. The two ss corners at 1.08 V still miss because the ring is still moving at the end of amplification there, as the schematic core's ring does at ss_cold, and not because of the ringamp's wiring (design notes 7.13).
 
 | Corner | Conditions | stage1_error (mV) | stage1_span_low (V) | stage1_span_high (V) |
 |---|---|---|---|---|
-| tt | tt, 1.2 V, 27 C | 1.59 | 0.250 | 0.8472 |
-| ss_cold | ss, 1.08 V, -40 C, wcs | **3.11** | 0.251 | 0.8528 |
-| ff_hot | ff, 1.32 V, 105 C, bcs | **2.41** | 0.248 | **0.8450** |
-| tt_low_cold | tt, 1.08 V, -40 C | 1.47 | 0.249 | 0.8488 |
-| tt_low_hot | tt, 1.08 V, 105 C | **2.98** | 0.250 | 0.8486 |
-| tt_high_cold | tt, 1.32 V, -40 C | 1.45 | 0.249 | 0.8473 |
-| tt_high_hot | tt, 1.32 V, 105 C | 1.99 | 0.249 | 0.8461 |
-| ss_low_hot | ss, 1.08 V, 105 C, wcs | **3.03** | 0.247 | **0.8456** |
-| ss_high_cold | ss, 1.32 V, -40 C, wcs | 1.21 | 0.250 | 0.8484 |
-| ss_high_hot | ss, 1.32 V, 105 C, wcs | 1.72 | 0.250 | 0.8478 |
-| ff_low_cold | ff, 1.08 V, -40 C, bcs | 1.83 | 0.249 | 0.8465 |
-| ff_low_hot | ff, 1.08 V, 105 C, bcs | **2.36** | 0.249 | **0.8444** |
-| ff_high_cold | ff, 1.32 V, -40 C, bcs | 1.85 | 0.249 | 0.8466 |
+| tt | tt, 1.2 V, 27 C | 0.97 | 0.250 | 0.8489 |
+| ss_cold | ss, 1.08 V, -40 C, wcs | **3.16** | 0.251 | 0.8530 |
+| ff_hot | ff, 1.32 V, 105 C, bcs | 1.66 | 0.249 | 0.8470 |
+| tt_low_cold | tt, 1.08 V, -40 C | 1.46 | 0.251 | 0.8499 |
+| tt_low_hot | tt, 1.08 V, 105 C | 1.91 | 0.249 | 0.8485 |
+| tt_high_cold | tt, 1.32 V, -40 C | 0.93 | 0.250 | 0.8494 |
+| tt_high_hot | tt, 1.32 V, 105 C | 1.25 | 0.249 | 0.8477 |
+| ss_low_hot | ss, 1.08 V, 105 C, wcs | **2.04** | 0.248 | 0.8486 |
+| ss_high_cold | ss, 1.32 V, -40 C, wcs | 0.71 | 0.251 | 0.8498 |
+| ss_high_hot | ss, 1.32 V, 105 C, wcs | 1.02 | 0.250 | 0.8495 |
+| ff_low_cold | ff, 1.08 V, -40 C, bcs | 1.37 | 0.250 | 0.8484 |
+| ff_low_hot | ff, 1.08 V, 105 C, bcs | 1.59 | 0.249 | 0.8468 |
+| ff_high_cold | ff, 1.32 V, -40 C, bcs | 1.20 | 0.250 | 0.8488 |
 
-The stage core is drawn by the Magic scripts in `layout/` and signs off with no DRC error in the kit's KLayout deck and an LVS match of its 225 devices (199 MOS and 26 MIM capacitors). It is 296.4 µm by 104.4 µm (30,937 µm²), with 1,279 fF of extracted wiring capacitance, and is pictured in `doc/stage_core_layout.png` (made by `make layout-png`). Both planted faults were caught in the CI run: the ringamp's dead-zone step lines swapped (row stage1_error) and a missing gate contact in the mdac (LVS).
+The stage core is drawn by the Magic scripts in `layout/` and signs off with no DRC error in the kit's KLayout deck and an LVS match of its 225 devices (199 MOS and 26 MIM capacitors). It is 283.6 µm by 104.4 µm (29,607 µm²), with 1,220 fF of extracted wiring capacitance, and is pictured in `doc/stage_core_layout.png` (made by `make layout-png`). Both planted faults were caught in the CI run: the ringamp's dead-zone step lines swapped (row stage1_error) and a missing gate contact in the mdac (LVS).
 
 The crossed corners (slow and hot, fast at low supply, fast and cold, sf, fs, and each process against the other passive corner) were run once outside sign-off by `make crossed` on the schematic of this revision. Their tables are in `doc/crossed_corners.md` and the rows they miss are summarised in the design notes, section 6, and listed in `signoff/pending`. The dead-zone sweep (`doc/deadzone_sweep.txt`, run by `make sweep-deadzone` at 472aa1f) and the lone ringamp's gain and output current (`doc/ringamp_gain.md`, run by `make ringamp-gain` at a6b4d66) were run outside sign-off on the schematic, with the wire estimates still in the sweep's netlists and out of the gain run's.
 
@@ -100,6 +100,7 @@ The other targets are listed below.
 | `make crossed-table` | rewrites `doc/crossed_corners.md` from the last `make crossed` run |
 | `make sweep-deadzone` | the dead-zone sweep of the ringamp over five corners, outside sign-off; writes `doc/deadzone_sweep.txt` and `doc/deadzone_sweep.png` |
 | `make ringamp-gain` | INV1 gain and output current of a lone schematic ringamp at every corner, outside sign-off; writes `doc/ringamp_gain.md` |
+| `make drawn-steps` | the wake and step bench with the extracted stage core in all six stages, at tt, ss_cold and ff_hot, outside sign-off (`benches/drawn.toml`) |
 | `make cpu` | a two-cycle whole-converter run at tt that prints CPU seconds per clock cycle |
 
 One bench at one corner runs with `signoff sim signoff/orcet.toml BENCH --corner tt`.
@@ -128,7 +129,7 @@ The project needs the tools below on the PATH and the IHP SG13G2 kit under `$PDK
 | `layout/` | one Magic script for each drawn cell: bootswitch, raboost, ringamp, mdac and stage_core, and the picture script |
 | `spice/` | SPICE levels above them: stage, adc |
 | `rtl/`, `flow/` | sequencer and its mapping to kit cells |
-| `benches/` | ngspice decks, the whole-converter bench script, the dead-zone sweep and the configuration of runs outside sign-off (`outside.toml`) |
+| `benches/` | ngspice decks, the whole-converter bench script, the dead-zone sweep and the configurations of runs outside sign-off (`outside.toml`, and `drawn.toml` for the converter on the drawn core) |
 | `measure/` | RSD sum, alignment, SNDR, wake and step errors, device stress |
 | `tests/` | pytest tests; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
