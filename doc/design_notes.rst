@@ -700,7 +700,18 @@ with KLU and ran to its end without it. KLU is not used. The new
 ``wake_mid`` run adds about 0.9 us of converter time at each corner to
 ``adc_steps``. The ``stage1`` benches now have a 60-minute time-out, so
 that a run sharing the cores with the converter's cannot be stopped at
-the default 30 minutes.
+the default 30 minutes. CI on 86b7ad6 was green but took 2,954 s and 345
+CPU-minutes, still over the 45 minutes allowed: all eight cores were busy
+until the converter's last runs ended 41.6 minutes in, and the sign-off
+then ran the planted dead-zone fault's three ``stage1`` runs, which it
+starts only after every other run of the configuration, for 7.6 minutes
+on three cores. The bench CPU was 89 CPU-minutes for the extracted
+``stage1``, 67 for ``adc_steps`` (55.6 on ee6f216, before ``wake_mid``),
+58 for the converter's ``stage1``, 47 for the record and 46 for
+``ringamp``; the benches that did not change took 12 to 30 % less CPU
+than on ee6f216, so that host was faster. No change was found that cuts
+the rest without running fewer cases: the runs are CPU-bound, and the
+fault's tail is set by the sign-off's order.
 
 5.7 Stage-1 levels that never reached the far residue
 -----------------------------------------------------
@@ -1244,10 +1255,12 @@ way at ss_cold (up to 9 mV over the last 5 ns) and meets the row there with
 ring at slow transistors, not its layout, set them (the rows ringamp_lock
 and ringamp_trip, note 3.15).
 
-The stage-1 rows now hold at every other corner, the top output at all
-thirteen (0.8468 V at ff 1.08 V 105 C). The drawn-core power at tt fell from
-0.9900 to 0.9714 mW (``adc_power`` on ``stage_core``, third step, outside
-CI), mostly from the narrower cell.
+The CI run of 86b7ad6 repeated the thirteen corners without KLU and read
+the same errors to 0.04 mV (tt 0.97, ss_cold 3.16, ss 1.08 V 105 C
+2.04 mV). The stage-1 rows now hold at every other corner, the top output
+at all thirteen (0.8468 V at ff 1.08 V 105 C). The drawn-core power at tt fell from
+0.9900 to 0.9713 mW (``adc_power`` on ``stage_core``, CI run of
+86b7ad6), mostly from the narrower cell.
 
 The wake bench now also wakes at mid-scale levels (``adc_steps``, run
 ``wake_mid``): from a supply ramp at -0.3871 V, and at +0.5123 V after a

@@ -49,8 +49,9 @@ the named bench.
        power-down at ss.
      - serious
      - Each parity's first amplify slot after ENABLE is a clear (CLR).
-     - ``adc_steps`` started with F preset at 0 V and at VDD (row
-       wake_sample).
+     - ``adc_steps`` started with F preset at 0 V and at VDD, and its run
+       ``wake_mid``, which wakes at mid-scale levels from a supply ramp and
+       after two clocks of power-down (row wake_sample).
    * - R4
      - Four-input StrongARM thresholds move with common mode, and the old
        H/L decode disagreed with the DAC where thresholds crossed.
