@@ -136,8 +136,10 @@ crossed-table:
 drawn-steps: all
 	signoff sim benches/drawn.toml adc_steps --corner tt,ss_cold,ff_hot -j 3 \
 	    --out $(BUILD)/drawn-steps > $(BUILD)/drawn-steps.log 2>&1; \
-	    grep -q '^row wake_sample' $(BUILD)/drawn-steps.log \
-	        || { tail -n 5 $(BUILD)/drawn-steps.log; exit 1; }
+	    for row in wake_sample step_codes; do \
+	        grep -Eq "^row $$row, (met|missed)" $(BUILD)/drawn-steps.log \
+	            || { tail -n 5 $(BUILD)/drawn-steps.log; exit 1; }; \
+	    done
 	grep -E '^(adc_steps|row) ' $(BUILD)/drawn-steps.log
 
 # ---------------------------------------------------------------- CPU per clock cycle
