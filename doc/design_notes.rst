@@ -687,8 +687,8 @@ up to about twenty ngspice runs were live at once. No run of a smaller
 share of cores per configuration was made.
 
 Before the CI run of the ringamp redraw (note 7.13), the ``ringamp`` bench
-ran 4, 8 and 16 mismatch samples side by side at tt on an otherwise idle
-machine (``signoff sim`` with ``-j`` equal to the samples): 1.50, 1.68 and
+ran 4, 8 and 16 mismatch samples side by side at tt on the schematic, on
+an otherwise idle machine (``signoff sim`` with ``-j`` equal to the samples): 1.50, 1.68 and
 1.70 CPU-minutes a run, and 16 runs took twice the wall time of 8. The
 eight cores are real, so sharing them does not waste work, and the
 converter's CI time follows its CPU. KLU, ngspice's other matrix solver,
@@ -732,6 +732,15 @@ with its own passives. On the drawn core of 9013d2d this bench gives
 corners (``stage1`` on ``stage_core``, extracted, run on branch core-error
 with the bench of this revision). The schematic gives the same figures as
 before at tt, ss_cold and ff_hot (``stage1`` on ``orcet``, schematic).
+
+5.8 An unmeasured outside run taken as a result
+-----------------------------------------------
+
+The first ``make drawn-steps`` stopped in one ngspice deck (the KLU trial
+of 5.6) and the target still ended with no error, because it took any line
+naming row wake_sample as a result, and the sign-off prints such a line for
+a row it could not measure. The target now fails unless both wake_sample
+and step_codes are printed as met or missed.
 
 6 Crossed corners
 =================
@@ -1179,7 +1188,8 @@ schematic, CDZ's on VA). The ringamp is 66.8 by 31.5 um (73.2 by 34.5 um
 before), the stage core 283.6 by 104.4 um, and its wiring 1,220 fF
 (1,279 fF). BP, BN, CP and CN now carry 2.4, 2.4, 2.7 and 2.8 fF, BP to CP
 0.29 fF (0.89 fF); VA carries 7.6 fF (6.1 fF), because its plates are
-joined on metal5 across the block.
+joined on metal5 across the block. These wiring figures are the extracted
+core's (``signoff extract``, layout of 86b7ad6 against that of ee6f216).
 
 Each step was run on ``stage1`` on ``stage_core`` at six corners, outside
 CI, on the layout before it plus the change named; the last row is the run
@@ -1275,3 +1285,20 @@ the ramp, 239 against 241 after the power-down), the full-scale wakes 1 LSB,
 and the step codes up to 3 LSB from the ideal code (248 for 245, 7 for 10),
 so wake_sample and step_codes stay missed there with the drawn core, for
 the same cause as the stage-1 row.
+
+7.14 Notches and a shared track after the block went in
+--------------------------------------------------------
+
+The first draws of the INV2 block failed DRC on Metal2 width and notch
+rules: a 0.3 um jog ended at the centre line of the 0.2 um riser it met,
+the riser of a short stub left a 0.05 um notch beside a 0.3 um via pad, and
+moving an auto-zero switch's vias apart put its riser 0.1 um from the BP
+via stack. The block's wires now reach over their end points by half the
+width of what they meet, short risers are as wide as their pads, and the
+stack sits against the gate via. With the block 6.4 um narrower than the
+five columns it replaced, the columns after it moved left but the dead-zone
+switches below them did not, and DZH and AZB then overlapped on their
+shared ch2 track (the script's warning); the switches and their links moved
+left by 5.8 um with the columns. DRC and LVS pass on the committed layout
+(``signoff run --only drc,lvs`` on ``stage_core``, and CI run of 86b7ad6).
+

@@ -107,7 +107,7 @@ proc place_at {name cell x y} {
 
 # The ring's top (or bottom) centre line is put on align_y.
 proc device {name type w l cx align_y align gate_side drain gate source sd_ch g_ch {spread 0}} {
-    global pins drawn_cells
+    global pins
     if {$type eq "pmos"} { set bulk VDDA } else { set bulk VSS }
     set topc [expr {$gate_side ne "down"}]
     set botc [expr {$gate_side eq "down"}]
@@ -358,12 +358,75 @@ proc vw {layer x y1 y2 {width 0.2}} {
     vwire $layer $x [expr {min($y1, $y2) - 0.15}] [expr {max($y1, $y2) + 0.15}] $width
 }
 
+# Heights in the gap, set by inv2_block: nmos diffusion tops (ndt), pmos
+# diffusion bottoms (pdb), the BP and BN track (yb, through the nmos gate
+# vias) and the CP and CN track (yc).
+proc gap_levels {} {
+    global gap
+    return [list $gap(ndt) $gap(pdb) $gap(yb) $gap(yc)]
+}
+
+# A diode load: gate pads, the strips on the ring side (side 1 right, -1
+# left) and the strap between them are one metal1 patch, on the CP or CN
+# track; the supply strips leave at the far ends.
+proc diode_load {pname pw pl nname nw nl cx side} {
+    global pins
+    lassign [gap_levels] ndt pdb yb yc
+    set p [bdevice $pname pmos $pw $pl $cx $pdb bottom -1]
+    set n [bdevice $nname nmos $nw $nl $cx $ndt top 1]
+    rect metal1 [expr {$cx - 0.15}] [dict get $n pad_lo] [expr {$cx + 0.15}] [dict get $p pad_hi]
+    strip_to $p $side [dict get $p pad_lo]
+    strip_to $n $side [dict get $n pad_hi]
+    rect metal1 $cx [dict get $p pad_lo] [expr {$cx + $side * [dict get $p dx]}] [dict get $p pad_hi]
+    rect metal1 $cx [dict get $n pad_lo] [expr {$cx + $side * [dict get $n dx]}] [dict get $n pad_hi]
+    via via1 metal1 metal2 $cx $yc
+    lassign [far_via $p [expr {-$side}]] x y ; lappend pins [list VP2 $x $y ch0]
+    lassign [far_via $n [expr {-$side}]] x y ; lappend pins [list VN2 $x $y ch1]
+}
+
+# An input inverter: gates joined on poly, under the CP or CN track, the
+# ring input leaving from the nmos gate's via on the BP or BN track; its
+# output down the ring side (side) on metal2, 0.9 um out.
+proc input_inverter {pname pw pl nname nw nl cx side} {
+    global pins
+    lassign [gap_levels] ndt pdb yb yc
+    set p [bdevice $pname pmos $pw $pl $cx $pdb bottom -1]
+    set n [bdevice $nname nmos $nw $nl $cx $ndt top 1]
+    poly_join $n $p
+    via via1 metal1 metal2 $cx $yb
+    set xr [expr {$cx + $side * 0.9}]
+    lassign [far_via $p $side] x y1
+    hw metal2 $y1 $xr $x 0.3
+    lassign [far_via $n $side] x y2
+    hw metal2 $y2 $xr $x 0.3
+    vw metal2 $xr $y2 $y1
+    lassign [far_via $p [expr {-$side}]] x y ; lappend pins [list VP2 $x $y ch0]
+    lassign [far_via $n [expr {-$side}]] x y ; lappend pins [list VN2 $x $y ch1]
+}
+
+# An auto-zero switch between an inverter's input (on side) and its output,
+# vias moved apart on metal1, its gate down to G in ch1. Returns the x of
+# the input's riser.
+proc az_switch {name cx side} {
+    global pins
+    lassign [gap_levels] ndt pdb yb yc
+    set s [bdevice $name nmos 0.15 0.13 $cx $ndt top -1]
+    lassign [far_via $s $side 0.35] xb y
+    vw metal2 $xb $y $yb 0.3
+    lassign [far_via $s [expr {-$side}] 0.35] xc y
+    vw metal2 $xc $y $yc
+    via via1 metal1 metal2 $cx [dict get $s via]
+    lappend pins [list G $cx [dict get $s via] ch1]
+    return $xb
+}
+
 proc inv2_block {x0} {
-    global pins ch1_high ch0_high n2_ring
-    set ndt [expr {$ch1_high - 1.24}]   ;# nmos diffusion tops, in ch1 below the well
-    set pdb [expr {$ndt + 2.2}]         ;# pmos diffusion bottoms
-    set yb  [expr {$ndt + 0.3}]         ;# BP and BN track, through the nmos gate vias
-    set yc  [expr {$ndt + 1.6}]         ;# CP and CN track
+    global pins ch1_high ch0_high n2_ring gap
+    set gap(ndt) [expr {$ch1_high - 1.24}]   ;# in ch1, below the well
+    set gap(pdb) [expr {$gap(ndt) + 2.2}]
+    set gap(yb)  [expr {$gap(ndt) + 0.3}]
+    set gap(yc)  [expr {$gap(ndt) + 1.6}]
+    lassign [gap_levels] ndt pdb yb yc
 
     # column centres, each device clear of the next by its ring outline
     set cxA  [expr {$x0 + 0.45 + 1.45}]
@@ -382,43 +445,11 @@ proc inv2_block {x0} {
         tap_strip nmos $x [expr {$ndt - 1.5}] $ndt $n2_ring
     }
 
-    # ---- P half: diode load A, inverter B, auto-zero switch S1
-    # The diode's gate pads, its CP strip and the strap between them are one
-    # metal1 patch.
-    set pA [bdevice MP2PD pmos 0.3 0.17 $cxA $pdb bottom -1]
-    set nA [bdevice MN2PD nmos 0.45 1.5 $cxA $ndt top 1]
-    rect metal1 [expr {$cxA - 0.15}] [dict get $nA pad_lo] [expr {$cxA + 0.15}] [dict get $pA pad_hi]
-    strip_to $pA 1 [dict get $pA pad_lo]
-    strip_to $nA 1 [dict get $nA pad_hi]
-    rect metal1 $cxA [dict get $pA pad_lo] [expr {$cxA + [dict get $pA dx]}] [dict get $pA pad_hi]
-    rect metal1 $cxA [dict get $nA pad_lo] [expr {$cxA + [dict get $nA dx]}] [dict get $nA pad_hi]
-    via via1 metal1 metal2 $cxA $yc
-    lassign [far_via $pA -1] x y ; lappend pins [list VP2 $x $y ch0]
-    lassign [far_via $nA -1] x y ; lappend pins [list VN2 $x $y ch1]
-
-    # inverter B: its gates joined on poly, under the CP track, BP leaving
-    # from the nmos gate's via; CP down its left side
-    set pB [bdevice MP2P pmos 1.2 0.13 $cxB $pdb bottom -1]
-    set nB [bdevice MN2P nmos 0.6 0.25 $cxB $ndt top 1]
-    poly_join $nB $pB
-    via via1 metal1 metal2 $cxB $yb
-    set xcp [expr {$cxB - 0.9}]
-    lassign [far_via $pB -1] x y1
-    hw metal2 $y1 $xcp $x 0.3
-    lassign [far_via $nB -1] x y2
-    hw metal2 $y2 $xcp $x 0.3
-    vw metal2 $xcp $y2 $y1
-    lassign [far_via $pB 1] x y ; lappend pins [list VP2 $x $y ch0]
-    lassign [far_via $nB 1] x y ; lappend pins [list VN2 $x $y ch1]
-
-    # S1 between BP and CP, its gate down to G in ch1
-    set s1 [bdevice MAZP nmos 0.15 0.13 $cxS1 $ndt top -1]
-    lassign [far_via $s1 -1 0.35] xbl ybl
-    lassign [far_via $s1 1 0.35] xcl ycl
-    vw metal2 $xbl $ybl $yb 0.3
-    vw metal2 $xcl $ycl $yc
-    via via1 metal1 metal2 $cxS1 [dict get $s1 via]
-    lappend pins [list G $cxS1 [dict get $s1 via] ch1]
+    # ---- P half: diode load A, inverter B, auto-zero switch S1; sizes as
+    # in xschem/ringamp.sch, where their reasons stand
+    diode_load MP2PD 0.3 0.17 MN2PD 0.45 1.5 $cxA 1
+    input_inverter MP2P 1.2 0.13 MN2P 0.6 0.25 $cxB -1
+    set xbl [az_switch MAZP $cxS1 -1]
 
     # ---- output stage: MCP over the gap's left, MCN shifted right so that
     # CP and CN reach their gates from opposite sides
@@ -439,37 +470,9 @@ proc inv2_block {x0} {
     lassign [far_via $nC 1] x y ; lappend pins [list net8 $x $y ch1]
 
     # ---- N half, the P half mirrored: S2, inverter D, diode load E
-    set s2 [bdevice MAZN nmos 0.15 0.13 $cxS2 $ndt top -1]
-    lassign [far_via $s2 -1 0.35] xcr ycr
-    lassign [far_via $s2 1 0.35] xbr ybr
-    vw metal2 $xcr $ycr $yc
-    vw metal2 $xbr $ybr $yb 0.3
-    via via1 metal1 metal2 $cxS2 [dict get $s2 via]
-    lappend pins [list G $cxS2 [dict get $s2 via] ch1]
-
-    set pD [bdevice MP2N pmos 0.6 0.25 $cxD $pdb bottom -1]
-    set nD [bdevice MN2N nmos 1.2 0.13 $cxD $ndt top 1]
-    poly_join $nD $pD
-    via via1 metal1 metal2 $cxD $yb
-    set xcn [expr {$cxD + 0.9}]
-    lassign [far_via $pD 1] x y1
-    hw metal2 $y1 $x $xcn 0.3
-    lassign [far_via $nD 1] x y2
-    hw metal2 $y2 $x $xcn 0.3
-    vw metal2 $xcn $y2 $y1
-    lassign [far_via $pD -1] x y ; lappend pins [list VP2 $x $y ch0]
-    lassign [far_via $nD -1] x y ; lappend pins [list VN2 $x $y ch1]
-
-    set pE [bdevice MP2ND pmos 0.45 1.5 $cxE $pdb bottom -1]
-    set nE [bdevice MN2ND nmos 0.3 0.17 $cxE $ndt top 1]
-    rect metal1 [expr {$cxE - 0.15}] [dict get $nE pad_lo] [expr {$cxE + 0.15}] [dict get $pE pad_hi]
-    strip_to $pE -1 [dict get $pE pad_lo]
-    strip_to $nE -1 [dict get $nE pad_hi]
-    rect metal1 [expr {$cxE - [dict get $pE dx]}] [dict get $pE pad_lo] $cxE [dict get $pE pad_hi]
-    rect metal1 [expr {$cxE - [dict get $nE dx]}] [dict get $nE pad_lo] $cxE [dict get $nE pad_hi]
-    via via1 metal1 metal2 $cxE $yc
-    lassign [far_via $pE 1] x y ; lappend pins [list VP2 $x $y ch0]
-    lassign [far_via $nE 1] x y ; lappend pins [list VN2 $x $y ch1]
+    set xbr [az_switch MAZN $cxS2 1]
+    input_inverter MP2N 0.6 0.25 MN2N 1.2 0.13 $cxD 1
+    diode_load MP2ND 0.45 1.5 MN2ND 0.3 0.17 $cxE -1
 
     # ---- ring-net tracks across the gap
     hw metal2 $yc $cxA $cxCp
