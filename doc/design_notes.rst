@@ -1261,9 +1261,10 @@ against 3.18 mV as drawn. There, and at ss 1.08 V 105 C, the ring still
 moves 5 to 12 mV over the last 5 ns of every level, and the error is where
 that slow swing stands when PH2E falls. The schematic core swings the same
 way at ss_cold (up to 9 mV over the last 5 ns) and meets the row there with
-1.63 mV. These two corners stay missed; the ringamp's own dead zone and
-ring at slow transistors, not its layout, set them (the rows ringamp_lock
-and ringamp_trip, note 3.15).
+1.63 mV. These two corners stayed missed. The reading drawn here, that
+the ringamp's ring at slow transistors and not the layout set them, was
+wrong: these removals took out only the ringamps' inner nets, never the
+mdac's signal nets, and note 7.15 gives the cause that later runs show.
 
 The CI run of 86b7ad6 repeated the thirteen corners without KLU and read
 the same errors to 0.04 mV (tt 0.97, ss_cold 3.16, ss 1.08 V 105 C
@@ -1284,7 +1285,7 @@ mid-scale wakes land 2 LSB from their settled codes (44 against 42 after
 the ramp, 239 against 241 after the power-down), the full-scale wakes 1 LSB,
 and the step codes up to 3 LSB from the ideal code (248 for 245, 7 for 10),
 so wake_sample and step_codes stay missed there with the drawn core, for
-the same cause as the stage-1 row.
+the same cause as the stage-1 row (note 7.15).
 
 7.14 Notches and a shared track after the block went in
 --------------------------------------------------------
@@ -1302,3 +1303,140 @@ shared ch2 track (the script's warning); the switches and their links moved
 left by 5.8 um with the columns. DRC and LVS pass on the committed layout
 (``signoff run --only drc,lvs`` on ``stage_core``, and CI run of 86b7ad6).
 
+
+7.15 Stage 1 at ss_cold: the ring does not settle on the drawn core
+--------------------------------------------------------------------
+
+On the layout of c4b9420 the drawn core missed the stage-1 row at ss_cold
+(3.16 mV) and at ss, 1.08 V, 105 C (2.04 mV). A review ran the core in
+conditions of its own (the mapped sequencer on kit transistors at the same
+corner, one level per clock) and read 4.13 mV at ss_cold. It found that
+copies of the core met the row with the ring settled only when the wiring
+of both the ringamps' nets and the mdac's signal nets was taken out, and
+that neither group alone was enough. Note 7.13 had taken out only the
+ringamps' inner nets, so its reading was wrong.
+
+Runs here used copies of the extracted netlist of c4b9420 in the ``stage1``
+run of ``signoff/stage_core.toml`` at ss_cold. Each copy had the wiring
+capacitance of the named nets taken out, and each is one ngspice run outside
+sign-off. The error is the bench's figure. The movement is half the largest
+range of OUTP - OUTN over the last 5 ns before PH2E falls, over the 16
+levels, at the output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring taken out
+     - Error (mV)
+     - Movement (mV)
+   * - none (as drawn)
+     - 3.16
+     - 6.0
+   * - every net of both ringamps
+     - 3.73
+     - 1.7
+   * - the signal nets (IN, TA, TB, F, X, OUT)
+     - 2.44
+     - 3.9
+   * - both groups
+     - 1.09
+     - 0.7
+   * - the ring's nets inside the amplifier (VA, the INV1 stack, BP, BN,
+       CP, CN, VP2, VN2, the output stack) and the signal nets
+     - 0.78
+     - 2.7
+   * - half of it on those same nets
+     - 2.22
+     - not read
+   * - the dead-zone lines DZP and DZN and the injection nodes
+     - 3.78
+     - 2.2
+   * - the dead-zone lines, the injection nodes and the signal nets
+     - 1.98
+     - 3.3
+   * - X alone
+     - 4.92
+     - 5.7
+   * - F alone
+     - 3.41
+     - 5.8
+   * - VA alone
+     - 3.68
+     - 3.9
+   * - INP and INN alone
+     - 2.54
+     - 6.0
+   * - the control lines PHS, PHSE, PHA, CLR, RA_EN and RA_FEN alone
+     - 1.94
+     - 5.5
+   * - VDDA alone
+     - 2.10
+     - 4.5
+
+Cause: at ss_cold the drawn core's ring has not settled when PH2E falls, and
+the error is wherever that slow swing stands at that moment. Taking out the
+wiring of nets that carry no signal, such as the control lines or VDDA,
+moves the error as far as taking it off the signal nets does, in either
+direction. So one reading of one group does not show the cause. The ring
+settles only when the wiring of both groups is taken out, as the review
+found. Two parts of the wiring are at work.
+
+- The dead-zone step reaches BP and BN late. On the drawn core each
+  dead-zone line carries 57 fF of the core's wiring, on top of the bias's
+  40 fF line estimate. The injection nodes carry 10 and 9 fF against CDD's
+  5 fF. In the run as drawn, stage 1's injection node on the
+  DZN side still rose 88 mV over the last 12 ns of a level's amplification
+  and stood at 219 mV when PH2E fell. On the schematic it rose 50 mV and
+  stood at 254 mV (``stage1`` on ``orcet``, ss_cold).
+- With the dead-zone lines and injection nodes bare, the ring nearly stops.
+  It then stops short, by up to 3.8 mV: that is the residue left by the dead
+  zone, and the X and F wiring enlarges it by lowering the feedback factor.
+  This residue is what the rows ringamp_lock, ringamp_trip and
+  ringamp_residue leave unmet at ss on the schematic.
+
+Fix tried (attempt 3): cut the wiring of the signal nets and the ringamps'
+nets where the layout allows. Each trial ran ``stage1`` on ``stage_core``
+(``signoff sim``, outside CI).
+
+- The dead-zone channel of the ringamp was reordered so that the two
+  injection nodes no longer run side by side, and neither runs beside the
+  other side's line. Their mutual wiring fell from 3.8 to 1.5 fF, and each
+  dead-zone line's from 57 to 49 fF. Alone this read 0.92, 3.37, 1.65 and
+  2.17 mV at tt, ss_cold, ff_hot and ss 1.08 V 105 C.
+- With the mdac change below, it read 2.94 mV at ss_cold at all thirteen
+  corners, but tt 1.08 V 105 C rose from 1.91 to 2.04 mV and missed. It was
+  not kept.
+- Kept: in the mdac's switch channel, F gets a spare track between it and
+  its grounded shield. The F-to-X switch also loses the grounded metal2
+  line between its drain and source drops, because that switch joins X and
+  F through the whole amplification. X and F to ground fell from 13.8 and
+  15.4 fF to 12.2 and 9.9 fF a half. X to F rose from 3.3 to 4.0 fF, which
+  lies across that switch. The stage core is 0.7 um taller (283.6 by
+  105.1 um) and carries 1,208 fF of wiring.
+
+With the kept change, the thirteen corners read as follows (errors in mV):
+
+- tt 0.99, ss_cold **3.36**, ff_hot 1.65;
+- tt at 1.08 V: 1.35 at -40 C and 1.86 at 105 C;
+- tt at 1.32 V: 0.92 at -40 C and 1.23 at 105 C;
+- ss: 1.91 at 1.08 V 105 C, 0.73 at 1.32 V -40 C and 0.99 at 1.32 V 105 C;
+- ff: 1.27 at 1.08 V -40 C, 1.60 at 1.08 V 105 C and 1.19 at 1.32 V -40 C.
+
+The lowest top output is 0.8470 V (ff 1.08 V 105 C) and the highest bottom
+output 0.2510 V. ss 1.08 V 105 C now meets the row, but the corners near the
+limit move by about 0.3 mV with any of these changes: tt 1.08 V 105 C read
+1.91, 2.04 and 1.86 mV on the three layouts. The ring still moves 6.7 mV
+over the last 5 ns at ss_cold.
+
+``make drawn-steps`` on the kept layout reads 0 LSB for both rows at tt and
+ff_hot. At ss_cold the wake after the supply ramp at -0.3871 V lands 2 LSB
+from its settled code (44 against 42). The wake after the power-down at
++0.5123 V lands 1 LSB away (239 against 240), and the full-scale wakes
+1 LSB. The step codes are up to 3 LSB from the ideal code. So wake_sample
+and step_codes stay missed at ss_cold with the drawn core.
+
+This is the third recorded attempt. The runs above show that the row is
+met only with nearly all the wiring of both groups gone: half of it still
+reads 2.22 mV, and a drawn core cannot do without it. The row stays unmet
+at ss_cold with 3.36 mV, and the cause lies with the ringamp's dead zone and
+the settling of its dead-zone step at slow transistors.

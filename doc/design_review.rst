@@ -290,5 +290,11 @@ results.
      - Drawn core misses stage 1 at 1.08 V 105 C, ff_hot, ss_cold
        (ee6f216): 5.6 to 9.5 fF on BP, BN, CP, CN.
      - serious
-     - INV2 and output stage one block (note 7.13); ss corners miss.
+     - INV2 and output stage one block (note 7.13); ss_cold misses (D12).
      - ``stage1`` on ``stage_core``; ``wake_mid``.
+   * - D12
+     - Drawn core's ring unsettled at ss_cold (c4b9420): late dead-zone
+       step, X and F wiring.
+     - serious
+     - X and F wiring cut (note 7.15); ss_cold still missed, pending.
+     - ``stage1`` on ``stage_core``.

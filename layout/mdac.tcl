@@ -25,13 +25,16 @@ snap internal
 # In the switch channel the input, X and F are kept from every switching
 # track and from each other by a grounded track, or by spare tracks where
 # those add less to them, and the port tracks (X, OUT, IN and the references)
-# keep their heights. Gate lines run next to the switch row, so that their
-# drops stay short and never cross the input. The F switches are driven from
+# keep their heights. F keeps a spare track below its shield as well: F joins
+# X through the amplification, and a grounded track at the minimum spacing
+# along it lowered the feedback factor. Gate lines run next to the switch
+# row, so that their drops stay short and never cross the input. The F switches are driven from
 # a channel over the row instead, so that no F drop runs beside their gates.
 set sw_rows {
     {XP XN}
     {}
     {FP FN}
+    {}
     {VSS}
     {OUTP OUTN TBP TBN}
     {VSS}
@@ -652,6 +655,9 @@ foreach {name type w x drain gate source} $switches {
         [string map $mirror $gate] [string map $mirror $source]
 }
 foreach {x drain gate source} $sw_list {
+    # The F-to-X switch has none: it joins its two sides through the whole
+    # amplification, and the line would only load X and F.
+    if {$drain in {FP FN}} { continue }
     set low [expr {max([dict get $sw_y $drain], [dict get $sw_y $source])}]
     set high [expr {[dict exists $sw_y $gate] ? [dict get $sw_y $gate] : $y_sw}]
     set y1 ""

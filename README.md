@@ -19,7 +19,7 @@ The output code is N = 126 + F + Σ d_k·2^(7−k), clipped to 0..255, with d_k 
 
 ## 2 Results
 
-The figures below come from the whole `signoff run` of `signoff/orcet.toml` and `signoff/stage_core.toml` that `.ci/run` made on a fresh clone of 86b7ad6, at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C). The drawn stage core also runs at the crossed corners given with its table. The converter's rows come from the schematic, whose drawn leaves carry no wire estimates. The stage core is drawn, and its own rows come from the extracted core. The converter's configuration does not run on the extracted core yet, because the extracted core misses its stage-1 row at ss_cold and at ss, 1.08 V, 105 C (design notes 7.13). The power row is also held on the drawn core: `signoff/stage_core.toml` runs the whole converter with the extracted core in all six stages at tt (bench `adc_power`, the record's sine over four samples) and judges it against the same 1.0 mW. With the drawn core in every stage, the converter fails the wake row at ss_cold, where both mid-scale wakes of `adc_steps` land 2 LSB from their settled codes, and its step codes there are up to 3 LSB from the ideal code, which misses step_codes; at tt and ff_hot both rows read 0 LSB (`make drawn-steps`, which runs `adc_steps` through `benches/drawn.toml`, outside CI, on the layout that the CI run below judged). The real-number model is not built, so no figure comes from a model. Rows marked *pending* are not met and stand in `signoff/pending` with their reason. The `stage1` and `ringamp` benches drive the phases from sources at the mapped sequencer's tt edges at every corner.
+The figures below come from the whole `signoff run` of `signoff/orcet.toml` and `signoff/stage_core.toml` that `.ci/run` made on a fresh clone of 86b7ad6, at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C). The drawn stage core also runs at the crossed corners given with its table. The converter's rows come from the schematic, whose drawn leaves carry no wire estimates. The stage core is drawn, and its own rows come from the extracted core. The converter's configuration does not run on the extracted core yet, because the extracted core misses its stage-1 row at ss_cold (design notes 7.15). The power row is also held on the drawn core: `signoff/stage_core.toml` runs the whole converter with the extracted core in all six stages at tt (bench `adc_power`, the record's sine over four samples) and judges it against the same 1.0 mW. With the drawn core in every stage, the converter fails the wake row at ss_cold, where the mid-scale wake after a supply ramp lands 2 LSB from its settled code, and its step codes there are up to 3 LSB from the ideal code, which misses step_codes; at tt and ff_hot both rows read 0 LSB (`make drawn-steps`, which runs `adc_steps` through `benches/drawn.toml`, outside CI, on the layout of the stage-core table below). The real-number model is not built, so no figure comes from a model. Rows marked *pending* are not met and stand in `signoff/pending` with their reason. The `stage1` and `ringamp` benches drive the phases from sources at the mapped sequencer's tt edges at every corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -55,25 +55,25 @@ The figures below come from the whole `signoff run` of `signoff/orcet.toml` and 
 
 The other sequencer rows (gap at least 0.4 ns, early fall 0.2 to 0.6 ns, input-switch phase at least 1.5 ns after the other parity's LATCH) are met at every corner. The stock OpenROAD flow of the sequencer, the model and two planted faults (a Cs unit on the wrong decision, a closed non-overlap gap) are not built yet and are listed as pending.
 
-The table below gives the stage core's own rows, on the extracted core, from `signoff/stage_core.toml` in the same CI run: stage1_error (at most 2.0 mV), stage1_span_low (at most 0.254 V) and stage1_span_high (at least 0.846 V). They run at the three corners of the specification and at every crossing of 1.08 V and 1.32 V with -40 C and 105 C for each process with its own passives. The bench's comparators, bias and dummy load are schematics there, as fixtures. Figures in bold miss their row, and the row that misses somewhere is pending. The two ss corners at 1.08 V still miss because the ring is still moving at the end of amplification there, as the schematic core's ring does at ss_cold, and not because of the ringamp's wiring (design notes 7.13).
+The table below gives the stage core's own rows, on the extracted core, from `signoff sim signoff/stage_core.toml stage1` on this layout, run outside CI: stage1_error (at most 2.0 mV), stage1_span_low (at most 0.254 V) and stage1_span_high (at least 0.846 V). They run at the three corners of the specification and at every crossing of 1.08 V and 1.32 V with -40 C and 105 C for each process with its own passives. The bench's comparators, bias and dummy load are schematics there, as fixtures. Figures in bold miss their row, and the row that misses somewhere is pending. ss_cold misses because the ring has not settled when PH2E falls: the dead-zone step reaches the second inverters late through the wiring of the dead-zone lines and injection nodes, and the ring then stops short by the residue of the dead zone, which the X and F wiring enlarges by lowering the feedback factor. Copies of the netlist meet the row there only with nearly all wiring on the ringamps' nets and the mdac's signal nets taken out (design notes 7.15).
 
 | Corner | Conditions | stage1_error (mV) | stage1_span_low (V) | stage1_span_high (V) |
 |---|---|---|---|---|
-| tt | tt, 1.2 V, 27 C | 0.97 | 0.250 | 0.8489 |
-| ss_cold | ss, 1.08 V, -40 C, wcs | **3.16** | 0.251 | 0.8531 |
-| ff_hot | ff, 1.32 V, 105 C, bcs | 1.66 | 0.249 | 0.8470 |
-| tt_low_cold | tt, 1.08 V, -40 C | 1.42 | 0.251 | 0.8500 |
-| tt_low_hot | tt, 1.08 V, 105 C | 1.91 | 0.249 | 0.8485 |
-| tt_high_cold | tt, 1.32 V, -40 C | 0.93 | 0.250 | 0.8494 |
-| tt_high_hot | tt, 1.32 V, 105 C | 1.25 | 0.249 | 0.8477 |
-| ss_low_hot | ss, 1.08 V, 105 C, wcs | **2.04** | 0.248 | 0.8486 |
-| ss_high_cold | ss, 1.32 V, -40 C, wcs | 0.71 | 0.251 | 0.8498 |
-| ss_high_hot | ss, 1.32 V, 105 C, wcs | 1.02 | 0.250 | 0.8495 |
-| ff_low_cold | ff, 1.08 V, -40 C, bcs | 1.37 | 0.250 | 0.8484 |
-| ff_low_hot | ff, 1.08 V, 105 C, bcs | 1.59 | 0.249 | 0.8468 |
-| ff_high_cold | ff, 1.32 V, -40 C, bcs | 1.20 | 0.250 | 0.8488 |
+| tt | tt, 1.2 V, 27 C | 0.99 | 0.251 | 0.8491 |
+| ss_cold | ss, 1.08 V, -40 C, wcs | **3.36** | 0.250 | 0.8536 |
+| ff_hot | ff, 1.32 V, 105 C, bcs | 1.65 | 0.249 | 0.8471 |
+| tt_low_cold | tt, 1.08 V, -40 C | 1.35 | 0.251 | 0.8500 |
+| tt_low_hot | tt, 1.08 V, 105 C | 1.86 | 0.249 | 0.8480 |
+| tt_high_cold | tt, 1.32 V, -40 C | 0.92 | 0.250 | 0.8494 |
+| tt_high_hot | tt, 1.32 V, 105 C | 1.23 | 0.249 | 0.8478 |
+| ss_low_hot | ss, 1.08 V, 105 C, wcs | 1.91 | 0.248 | 0.8487 |
+| ss_high_cold | ss, 1.32 V, -40 C, wcs | 0.73 | 0.251 | 0.8499 |
+| ss_high_hot | ss, 1.32 V, 105 C, wcs | 0.99 | 0.250 | 0.8496 |
+| ff_low_cold | ff, 1.08 V, -40 C, bcs | 1.27 | 0.250 | 0.8484 |
+| ff_low_hot | ff, 1.08 V, 105 C, bcs | 1.60 | 0.250 | 0.8470 |
+| ff_high_cold | ff, 1.32 V, -40 C, bcs | 1.19 | 0.250 | 0.8489 |
 
-The stage core is drawn by the Magic scripts in `layout/` and signs off with no DRC error in the kit's KLayout deck and an LVS match of its 225 devices (199 MOS and 26 MIM capacitors). It is 283.6 µm by 104.4 µm (29,607 µm²), with 1,220 fF of extracted wiring capacitance, and is pictured in `doc/stage_core_layout.png` (made by `make layout-png`). Both planted faults were caught in the CI run: the ringamp's dead-zone step lines swapped (row stage1_error) and a missing gate contact in the mdac (LVS).
+The stage core is drawn by the Magic scripts in `layout/` and signs off with no DRC error in the kit's KLayout deck and an LVS match of its 225 devices (199 MOS and 26 MIM capacitors). It is 283.6 µm by 105.1 µm (29,806 µm²), with 1,208 fF of extracted wiring capacitance, and is pictured in `doc/stage_core_layout.png` (made by `make layout-png`). Both planted faults were caught in the CI run: the ringamp's dead-zone step lines swapped (row stage1_error) and a missing gate contact in the mdac (LVS).
 
 The crossed corners (slow and hot, fast at low supply, fast and cold, sf, fs, and each process against the other passive corner) were run once outside sign-off by `make crossed` on the schematic of this revision. Their tables are in `doc/crossed_corners.md` and the rows they miss are summarised in the design notes, section 6, and listed in `signoff/pending`. The dead-zone sweep (`doc/deadzone_sweep.txt`, run by `make sweep-deadzone` at 472aa1f) and the lone ringamp's gain and output current (`doc/ringamp_gain.md`, run by `make ringamp-gain` at a6b4d66) were run outside sign-off on the schematic, with the wire estimates still in the sweep's netlists and out of the gain run's.
 
