@@ -711,7 +711,10 @@ on three cores. The bench CPU was 89 CPU-minutes for the extracted
 ``ringamp``; the benches that did not change took 12 to 30 % less CPU
 than on ee6f216, so that host was faster. No change was found that cuts
 the rest without running fewer cases: the runs are CPU-bound, and the
-fault's tail is set by the sign-off's order.
+fault's tail is set by the sign-off's order. CI on 660b586, with the same
+benches, took 1,994 s and 235 CPU-minutes: each bench took 25 to 46 %
+less CPU than on 86b7ad6, so this host was faster, and the time is within
+45 minutes on that host only.
 
 5.7 Stage-1 levels that never reached the far residue
 -----------------------------------------------------
@@ -1332,7 +1335,7 @@ levels, at the output.
    * - none (as drawn)
      - 3.16
      - 6.0
-   * - every net of both ringamps
+   * - every inner net of both ringamps
      - 3.73
      - 1.7
    * - the signal nets (IN, TA, TB, F, X, OUT)
@@ -1400,12 +1403,15 @@ nets where the layout allows. Each trial ran ``stage1`` on ``stage_core``
 
 - The dead-zone channel of the ringamp was reordered so that the two
   injection nodes no longer run side by side, and neither runs beside the
-  other side's line. Their mutual wiring fell from 3.8 to 1.5 fF, and each
-  dead-zone line's from 57 to 49 fF. Alone this read 0.92, 3.37, 1.65 and
-  2.17 mV at tt, ss_cold, ff_hot and ss 1.08 V 105 C.
-- With the mdac change below, it read 2.94 mV at ss_cold at all thirteen
-  corners, but tt 1.08 V 105 C rose from 1.91 to 2.04 mV and missed. It was
-  not kept.
+  other side's line. Their mutual wiring fell from 3.8 to 1.5 fF, and the
+  dead-zone lines' from 57 to 48 and 49 fF. Its first draw failed DRC on
+  the Metal4 minimum area: CDDN's drop to the moved track had become
+  shorter than the rule allows, and a longer pad on such short drops mended
+  it. Alone this read 0.92, 3.37, 1.65 and 2.17 mV at tt, ss_cold, ff_hot
+  and ss 1.08 V 105 C.
+- Together with the mdac change below, run at all thirteen corners, it
+  read 2.94 mV at ss_cold, but tt 1.08 V 105 C rose from 1.91 to 2.04 mV
+  and missed. It was not kept.
 - Kept: in the mdac's switch channel, F gets a spare track between it and
   its grounded shield. The F-to-X switch also loses the grounded metal2
   line between its drain and source drops, because that switch joins X and
@@ -1426,7 +1432,8 @@ The lowest top output is 0.8470 V (ff 1.08 V 105 C) and the highest bottom
 output 0.2510 V. ss 1.08 V 105 C now meets the row, but the corners near the
 limit move by about 0.3 mV with any of these changes: tt 1.08 V 105 C read
 1.91, 2.04 and 1.86 mV on the three layouts. The ring still moves 6.7 mV
-over the last 5 ns at ss_cold.
+over the last 5 ns at ss_cold. The CI run of 660b586 read the same thirteen
+figures, and the drawn-core power at tt 0.9723 mW (0.9713 mW before).
 
 ``make drawn-steps`` on the kept layout reads 0 LSB for both rows at tt and
 ff_hot. At ss_cold the wake after the supply ramp at -0.3871 V lands 2 LSB

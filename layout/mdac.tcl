@@ -28,8 +28,9 @@ snap internal
 # keep their heights. F keeps a spare track below its shield as well: F joins
 # X through the amplification, and a grounded track at the minimum spacing
 # along it lowered the feedback factor. Gate lines run next to the switch
-# row, so that their drops stay short and never cross the input. The F switches are driven from
-# a channel over the row instead, so that no F drop runs beside their gates.
+# row, so that their drops stay short and never cross the input. The F
+# switches are driven from a channel over the row instead, so that no F drop
+# runs beside their gates.
 set sw_rows {
     {XP XN}
     {}

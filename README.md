@@ -19,7 +19,7 @@ The output code is N = 126 + F + Σ d_k·2^(7−k), clipped to 0..255, with d_k 
 
 ## 2 Results
 
-The figures below come from the whole `signoff run` of `signoff/orcet.toml` and `signoff/stage_core.toml` that `.ci/run` made on a fresh clone of 86b7ad6, at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C). The drawn stage core also runs at the crossed corners given with its table. The converter's rows come from the schematic, whose drawn leaves carry no wire estimates. The stage core is drawn, and its own rows come from the extracted core. The converter's configuration does not run on the extracted core yet, because the extracted core misses its stage-1 row at ss_cold (design notes 7.15). The power row is also held on the drawn core: `signoff/stage_core.toml` runs the whole converter with the extracted core in all six stages at tt (bench `adc_power`, the record's sine over four samples) and judges it against the same 1.0 mW. With the drawn core in every stage, the converter fails the wake row at ss_cold, where the mid-scale wake after a supply ramp lands 2 LSB from its settled code, and its step codes there are up to 3 LSB from the ideal code, which misses step_codes; at tt and ff_hot both rows read 0 LSB (`make drawn-steps`, which runs `adc_steps` through `benches/drawn.toml`, outside CI, on the layout of the stage-core table below). The real-number model is not built, so no figure comes from a model. Rows marked *pending* are not met and stand in `signoff/pending` with their reason. The `stage1` and `ringamp` benches drive the phases from sources at the mapped sequencer's tt edges at every corner.
+The figures below come from the whole `signoff run` of `signoff/orcet.toml` and `signoff/stage_core.toml` that `.ci/run` made on a fresh clone of 660b586, at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C). The drawn stage core also runs at the crossed corners given with its table. The converter's rows come from the schematic, whose drawn leaves carry no wire estimates. The stage core is drawn, and its own rows come from the extracted core. The converter's configuration does not run on the extracted core yet, because the extracted core misses its stage-1 row at ss_cold (design notes 7.15). The power row is also held on the drawn core: `signoff/stage_core.toml` runs the whole converter with the extracted core in all six stages at tt (bench `adc_power`, the record's sine over four samples) and judges it against the same 1.0 mW. With the drawn core in every stage, the converter fails the wake row at ss_cold, where the mid-scale wake after a supply ramp lands 2 LSB from its settled code, and its step codes there are up to 3 LSB from the ideal code, which misses step_codes; at tt and ff_hot both rows read 0 LSB (`make drawn-steps`, which runs `adc_steps` through `benches/drawn.toml`, outside CI, on the layout of the stage-core table below). The real-number model is not built, so no figure comes from a model. Rows marked *pending* are not met and stand in `signoff/pending` with their reason. The `stage1` and `ringamp` benches drive the phases from sources at the mapped sequencer's tt edges at every corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -32,7 +32,7 @@ The figures below come from the whole `signoff run` of `signoff/orcet.toml` and 
 | step_codes | ≤ 1 LSB | 0 | 1 † | 0 | adc_steps | met |
 | pd_current | ≤ 20 µA | | | 13.5 | adc_pd | met |
 | power | ≤ 1.0 mW | 0.874 | | | adc_record | met |
-| power, drawn core in every stage (stage_core) | ≤ 1.0 mW | 0.971 | | | adc_power | met |
+| power, drawn core in every stage (stage_core) | ≤ 1.0 mW | 0.972 | | | adc_power | met |
 | record_sndr (64 samples) | ≥ 45 dB | 50.5 | | | adc_record | met |
 | model_agreement, model_sndr | | | | | adc_record, model | pending (no model) |
 | stage1_stress (project) | ≤ 1.65 V | 1.59 | 1.59 | 1.71 | stage1 | pending |
@@ -55,7 +55,7 @@ The figures below come from the whole `signoff run` of `signoff/orcet.toml` and 
 
 The other sequencer rows (gap at least 0.4 ns, early fall 0.2 to 0.6 ns, input-switch phase at least 1.5 ns after the other parity's LATCH) are met at every corner. The stock OpenROAD flow of the sequencer, the model and two planted faults (a Cs unit on the wrong decision, a closed non-overlap gap) are not built yet and are listed as pending.
 
-The table below gives the stage core's own rows, on the extracted core, from `signoff sim signoff/stage_core.toml stage1` on this layout, run outside CI: stage1_error (at most 2.0 mV), stage1_span_low (at most 0.254 V) and stage1_span_high (at least 0.846 V). They run at the three corners of the specification and at every crossing of 1.08 V and 1.32 V with -40 C and 105 C for each process with its own passives. The bench's comparators, bias and dummy load are schematics there, as fixtures. Figures in bold miss their row, and the row that misses somewhere is pending. ss_cold misses because the ring has not settled when PH2E falls: the dead-zone step reaches the second inverters late through the wiring of the dead-zone lines and injection nodes, and the ring then stops short by the residue of the dead zone, which the X and F wiring enlarges by lowering the feedback factor. Copies of the netlist meet the row there only with nearly all wiring on the ringamps' nets and the mdac's signal nets taken out (design notes 7.15).
+The table below gives the stage core's own rows, on the extracted core, from `signoff/stage_core.toml` in the same CI run: stage1_error (at most 2.0 mV), stage1_span_low (at most 0.254 V) and stage1_span_high (at least 0.846 V). They run at the three corners of the specification and at every crossing of 1.08 V and 1.32 V with -40 C and 105 C for each process with its own passives. The bench's comparators, bias and dummy load are schematics there, as fixtures. Figures in bold miss their row, and the row that misses somewhere is pending. ss_cold misses because the ring has not settled when PH2E falls: the dead-zone step reaches the second inverters late through the wiring of the dead-zone lines and injection nodes, and the ring then stops short by the residue of the dead zone, which the X and F wiring enlarges by lowering the feedback factor. Copies of the netlist meet the row there only with nearly all wiring on the ringamps' nets and the mdac's signal nets taken out (design notes 7.15).
 
 | Corner | Conditions | stage1_error (mV) | stage1_span_low (V) | stage1_span_high (V) |
 |---|---|---|---|---|
@@ -66,7 +66,7 @@ The table below gives the stage core's own rows, on the extracted core, from `si
 | tt_low_hot | tt, 1.08 V, 105 C | 1.86 | 0.249 | 0.8480 |
 | tt_high_cold | tt, 1.32 V, -40 C | 0.92 | 0.250 | 0.8494 |
 | tt_high_hot | tt, 1.32 V, 105 C | 1.23 | 0.249 | 0.8478 |
-| ss_low_hot | ss, 1.08 V, 105 C, wcs | 1.91 | 0.248 | 0.8487 |
+| ss_low_hot | ss, 1.08 V, 105 C, wcs | 1.91 | 0.248 | 0.8486 |
 | ss_high_cold | ss, 1.32 V, -40 C, wcs | 0.73 | 0.251 | 0.8499 |
 | ss_high_hot | ss, 1.32 V, 105 C, wcs | 0.99 | 0.250 | 0.8496 |
 | ff_low_cold | ff, 1.08 V, -40 C, bcs | 1.27 | 0.250 | 0.8484 |
@@ -77,7 +77,7 @@ The stage core is drawn by the Magic scripts in `layout/` and signs off with no 
 
 The crossed corners (slow and hot, fast at low supply, fast and cold, sf, fs, and each process against the other passive corner) were run once outside sign-off by `make crossed` on the schematic of this revision. Their tables are in `doc/crossed_corners.md` and the rows they miss are summarised in the design notes, section 6, and listed in `signoff/pending`. The dead-zone sweep (`doc/deadzone_sweep.txt`, run by `make sweep-deadzone` at 472aa1f) and the lone ringamp's gain and output current (`doc/ringamp_gain.md`, run by `make ringamp-gain` at a6b4d66) were run outside sign-off on the schematic, with the wire estimates still in the sweep's netlists and out of the gain run's.
 
-The converter holds 2,068 MOS devices: six stages of 267 (mdac 99 with four bootswitches, two ringamps of 50 with their own refresh boosters, two StrongARMs of 34), the flash 103, the bias 15, the stage-6 dummy input 44 and the mapped sequencer 304. `.ci/run` on a fresh clone of 86b7ad6 took 2,954 s of wall time and 345 CPU-minutes on 8 cores, with both verdicts SIGNOFF OPEN and both planted faults caught. That is over the 45 minutes that CI is allowed on 8 cores, by about 4 minutes. The converter's runs kept all eight cores busy until 41.6 minutes in, and the sign-off then ran the planted dead-zone fault's three `stage1` runs, which it starts only after every other run of the configuration has ended, for another 7.6 minutes on three cores (design notes, section 5). CI prints the CPU of each sign-off bench: the extracted `stage1` at its thirteen corners took 89 CPU-minutes, `adc_steps` 67 (its new mid-scale wake run among them), the converter's `stage1` 58, the record 47, `ringamp` 46, the planted dead-zone fault 19 and `adc_power` 7. A machine with two cores would need well over CI's 120 minutes at these figures.
+The converter holds 2,068 MOS devices: six stages of 267 (mdac 99 with four bootswitches, two ringamps of 50 with their own refresh boosters, two StrongARMs of 34), the flash 103, the bias 15, the stage-6 dummy input 44 and the mapped sequencer 304. `.ci/run` on a fresh clone of 660b586 took 1,994 s of wall time and 235 CPU-minutes on 8 cores, with both verdicts SIGNOFF OPEN and both planted faults caught. CI prints the CPU of each sign-off bench: the extracted `stage1` at its thirteen corners took 59 CPU-minutes, `adc_steps` 50, the converter's `stage1` 37, the record 34, `ringamp` 30, the planted dead-zone fault 10 and `adc_power` 5. The same benches took 345 CPU-minutes and 2,954 s on the host of the run before (86b7ad6), which was over the 45 minutes allowed; this host needed 25 to 46 % less CPU a bench, and the sign-off still runs the planted fault's three `stage1` runs last, on three cores (design notes, section 5). A machine with two cores would need about two hours at these figures, at CI's 120-minute limit.
 
 ## 3 Use
 
